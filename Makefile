@@ -8,7 +8,7 @@ SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CYCLE_TT := build/signoff/duira.sim.cycle/spec/cycle/tt
 
-.PHONY: all rtl dac pytest signoff test cycle-plot blocks
+.PHONY: all rtl dac pytest signoff test cycle-plot blocks spread crossing layout
 
 all: rtl
 
@@ -25,6 +25,9 @@ build/rtl/duira_sequencer.vvp: rtl/duira_sequencer.sv
 dac:
 	$(PYTHON) cells/gen_dac.py
 
+layout:
+	$(or $(PYTHON_EXE),$(PYTHON)) layout/duira_ccii.py
+
 # ----------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------
@@ -32,7 +35,7 @@ dac:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -44,7 +47,7 @@ test: pytest signoff
 # Design runs
 # ----------------------------------------------------------------
 
-cycle-plot: rtl
+cycle-plot: rtl layout
 	$(SIGNOFF) sim signoff/duira.toml cycle --corner tt --samples 0
 	$(PYTHON) -m duira.plot $(CYCLE_TT) doc/plots/cycle_tt.png
 
@@ -52,5 +55,24 @@ blocks: rtl
 	@for bench in bias dac_step sequencer_drive; do \
 	  for corner in tt slow fast; do \
 	    $(SIGNOFF) sim benches/blocks/blocks.toml $$bench --corner $$corner || exit 1; \
+	  done; \
+	done
+
+# 30 fixed-seed mismatch samples of the cycle at tt, schematic, outside CI
+SPREAD := build/spread
+spread: rtl
+	$(SIGNOFF) sim signoff/duira.toml cycle --corner tt --samples 30 -j 2 --schematic --out $(SPREAD)
+	$(PYTHON) -m duira.spread $(SPREAD)/spec/cycle --corner tt
+
+# crossing runs, outside CI: each bench of benches/crossing.toml at each crossing
+CROSSINGS := ss_hot ff_cold_low ss_rlow ff_rhigh sf fs
+CROSS_BENCHES := follower classab dac_rout short startup loop cycle
+crossing: rtl
+	@for corner in $(CROSSINGS); do \
+	  for bench in $(CROSS_BENCHES); do \
+	    $(SIGNOFF) sim benches/crossing.toml $$bench --corner $$corner --samples 0 \
+	      --out build/crossing/$$bench-$$corner > build/crossing-$$bench-$$corner.log 2>&1; \
+	    echo "$$bench $$corner: exit $$?"; \
+	    grep -h '^row ' build/crossing-$$bench-$$corner.log || echo "$$bench $$corner: no row judged"; \
 	  done; \
 	done

@@ -38,17 +38,8 @@ re     elec   ves 1k
 * ----------------------------------------------------------------
 * DUT
 * ----------------------------------------------------------------
-* The channel's blocks and wiring, with the probe between X and XS.
-xbias  vdd 0 vbn vbp vcn vcp duira_bias
-xdac   vdd 0 vrefh vrefl c6 clow clow clow clow clow c0 vdac duira_dac
-xccii  vdd 0 vdac x xs elec vbn vbp vcn vcp duira_ccii
-xshort vdd 0 short elec vmid duira_short
-xrx    x vrx 0 sky130_fd_pr__res_high_po w=2.85 l=20.3
-cwdac  vdac 0 50f
-cwx    x    0 150f
-cwelec elec 0 300f
-cwbn   vbn  0 50f
-cwbp   vbp  0 50f
+* The channel's own wiring, with the probe between X and XS.
+xcore  vdd vdd 0 vrefh vrefl vrx vmid elec c6 clow clow clow clow clow c0 short x xs duira_core
 
 * probe: XS returns to X through the injection source
 vinj   xs     x  dc 0 ac {vac}
@@ -114,12 +105,52 @@ foreach code 64 127 1
   let t = (tv*ti - 1)/(tv + ti + 2)
   let tdb = db(t)
   let tph = 180/pi*cph(t)
-  meas ac fc when tdb=0 fall=1
-  meas ac phc find tph at=fc
-  meas ac loop_db find tdb at=1e3
-  let pm = 180 + phc
-  let fcm = fc/1e6
-  echo "code $code: loop_db = $&loop_db fc_mhz = $&fcm"
+  let loop_db = tdb[0]
+
+  * Phase margin at every 0 dB crossing, the worst kept, since a loop
+  * that crosses 0 dB more than once is judged at its worst crossing.
+  * Gain margin at every -180 degree crossing below the last 0 dB one.
+  let f = frequency
+  let npts = length(tdb)
+  let pm = 1000
+  let fcm = -1
+  let crossings = 0
+  let k = 1
+  while k < npts
+    if (tdb[k-1] ge 0 and tdb[k] lt 0) or (tdb[k-1] lt 0 and tdb[k] ge 0)
+      let share = tdb[k-1]/(tdb[k-1] - tdb[k])
+      let phk = tph[k-1] + share*(tph[k] - tph[k-1])
+      let pmk = 180 + phk
+      let crossings = crossings + 1
+      if pmk lt pm
+        let pm = pmk
+        let fcm = real(f[k-1] + share*(f[k] - f[k-1]))/1e6
+      end
+    end
+    let k = k + 1
+  end
+  if crossings = 0
+    echo "code $code: the loop gain never crosses 0 dB"
+    quit 1
+  end
+  let gm = 1000
+  let k = 1
+  while k < npts
+    if (tph[k-1] gt -180 and tph[k] le -180) or (tph[k-1] le -180 and tph[k] gt -180)
+      let share = (tph[k-1] + 180)/(tph[k-1] - tph[k])
+      let gmk = -(tdb[k-1] + share*(tdb[k] - tdb[k-1]))
+      if gmk lt gm
+        let gm = gmk
+      end
+    end
+    let k = k + 1
+  end
+  echo "code $code: loop_db = $&loop_db fc_mhz = $&fcm crossings = $&crossings"
+  if gm lt 1000
+    echo "code $code: gain margin $&gm dB"
+  else
+    echo "code $code: no -180 degree crossing up to 1 GHz"
+  end
   echo "pm_deg = $&pm"
   alter iinj acmag = 0
 end

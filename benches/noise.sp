@@ -1,6 +1,10 @@
 noise bench: output current noise at codes 1 and 127, estimated from .noise
 
 * ----------------------------------------------------------------
+* noise.sp  output current noise at codes 1 and 127
+* ----------------------------------------------------------------
+
+* ----------------------------------------------------------------
 * Include
 * ----------------------------------------------------------------
 .include cells/duira_channel.sp
@@ -62,10 +66,44 @@ foreach code 127 1
     quit 1
   end
 
-  noise v(elec,ves) vrefhs dec 20 100 100k
+  * one point a summary keeps each device's integrated share
+  noise v(elec,ves) vrefhs dec 20 100 100k 1
   let inoise = onoise_total/1k*1e9
-  echo "code $code:"
+
+  * RX floor: RX and its bench resistor
+  let rxbody = onoise_total_r.xch.xcore.xrx.rbody_thermal
+  let rxhead = onoise_total_r.xch.xcore.xrx.rhead_thermal
+  let rxfloor = sqrt(rxbody^2 + rxhead^2 + onoise_total_rrx_thermal^2)/1k*1e9
+
+  * The kit's width-specific res_high_po cells wrap the generic model,
+  * whose resistors make thermal noise, so the string and the bias
+  * resistor are already in the total and need no bench generators.
+  * Their shares are read by name and stop the run if they are missing
+  * or zero, as they would be under a kit whose models were silent.
+  let string = 0
+  let segment = 0
+  while segment < 128
+    let body = 0
+    let head = 0
+    let body = onoise_total_r.xch.xcore.xdac.xr{$&segment}.x0.rbody_thermal
+    let head = onoise_total_r.xch.xcore.xdac.xr{$&segment}.x0.rhead_thermal
+    let string = string + body^2 + head^2
+    let segment = segment + 1
+  end
+  let string = sqrt(string)/1k*1e9
+  let biasbody = 0
+  let biashead = 0
+  let biasbody = onoise_total_r.xch.xcore.xbias.xres.x0.rbody_thermal
+  let biashead = onoise_total_r.xch.xcore.xbias.xres.x0.rhead_thermal
+  let biasres = sqrt(biasbody^2 + biashead^2)/1k*1e9
+  if string le 0 or biasres le 0
+    echo "string or bias resistor silent in .noise"
+    quit 1
+  end
+
+  echo "code $code: string $&string nA, bias resistor $&biasres nA"
   echo "noise_na = $&inoise"
+  echo "rx_floor_na = $&rxfloor"
 end
 .endc
 .end

@@ -50,17 +50,8 @@ rleak  eint   mid 1meg
 * ----------------------------------------------------------------
 * DUT
 * ----------------------------------------------------------------
-* The channel's blocks and wiring, with the bias on its own supply.
-xbias  vddb 0 vbn vbp vcn vcp duira_bias
-xdac   vdd 0 vrefh vrefl c6 c5 c4 c3 c2 c1 c0 vdac duira_dac
-xccii  vdd 0 vdac x x elec vbn vbp vcn vcp duira_ccii
-xshort vdd 0 short elec mid duira_short
-xrx    x vrx 0 sky130_fd_pr__res_high_po w=2.85 l=20.3
-cwdac  vdac 0 50f
-cwx    x    0 150f
-cwelec elec 0 300f
-cwbn   vbn  0 50f
-cwbp   vbp  0 50f
+* The channel's own wiring, with the bias on its own supply.
+xcore  vdd vddb 0 vrefh vrefl vrx mid elec c6 c5 c4 c3 c2 c1 c0 short x x duira_core
 
 .save i(vddb) v(vdd)
 

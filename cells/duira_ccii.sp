@@ -7,8 +7,4 @@
 xfol   VDD VSS Y X XS gp gn vcpo vcno VBN VBP VCN VCP duira_follower
 xzm    VDD VSS Z gp gn vcpo vcno duira_zmirror
 
-* estimated wire loads, gates routed across the common centroid
-cwgp   gp   VSS 100f
-cwgn   gn   VSS 100f
-
 .ends

@@ -1,24 +1,42 @@
 * ----------------------------------------------------------------
-* duira_channel.sp  stimulator channel top
+* duira_channel.sp  stimulator channel top and its wiring
+* ----------------------------------------------------------------
+
+* ----------------------------------------------------------------
+* Wiring
+* ----------------------------------------------------------------
+* X and XS are separate pins, and the bias has its own supply pin VDDB,
+* so the loop and startup benches can break or sense them on this very
+* wiring. duira_channel ties both.
+
+.subckt duira_core VDD VDDB VSS VREFH VREFL VRX VMID ELEC C6 C5 C4 C3 C2 C1 C0 SHORT X XS
+
+* blocks
+xbias  VDDB VSS vbn vbp vcn vcp duira_bias
+xdac   VDD VSS VREFH VREFL C6 C5 C4 C3 C2 C1 C0 vdac duira_dac
+xccii  VDD VSS vdac X XS ELEC vbn vbp vcn vcp duira_ccii
+xshort VDD VSS SHORT ELEC VMID duira_short
+
+* X resistor, 2.46 kOhm with its heads
+xrx    X VRX VSS sky130_fd_pr__res_high_po w=2.85 l=20.3
+
+* estimated loads of the wires between the blocks; the drawn core's own
+* wiring comes with its extraction
+cwdac  vdac VSS 50f
+cwx    X    VSS 150f
+cwelec ELEC VSS 300f
+cwbn   vbn  VSS 50f
+cwbp   vbp  VSS 50f
+
+.ends
+
+* ----------------------------------------------------------------
+* Top
 * ----------------------------------------------------------------
 
 .subckt duira_channel VDD VSS VREFH VREFL VRX VMID ELEC C6 C5 C4 C3 C2 C1 C0 SHORT
 
-* blocks
-xbias  VDD VSS vbn vbp vcn vcp duira_bias
-xdac   VDD VSS VREFH VREFL C6 C5 C4 C3 C2 C1 C0 vdac duira_dac
 * XS senses X at the resistor terminal
-xccii  VDD VSS vdac x x ELEC vbn vbp vcn vcp duira_ccii
-xshort VDD VSS SHORT ELEC VMID duira_short
-
-* X resistor, 2.46 kOhm with its heads
-xrx    x VRX VSS sky130_fd_pr__res_high_po w=2.85 l=20.3
-
-* estimated wire loads
-cwdac  vdac VSS 50f
-cwx    x    VSS 150f
-cwelec ELEC VSS 300f
-cwbn   vbn  VSS 50f
-cwbp   vbp  VSS 50f
+xcore  VDD VDD VSS VREFH VREFL VRX VMID ELEC C6 C5 C4 C3 C2 C1 C0 SHORT x x duira_core
 
 .ends

@@ -104,8 +104,8 @@ are benches of signoff/duira.toml unless a block configuration is named.
      - serious
      - Diode as large as the output device, about 10 uA of quiescent
        current.
-     - loop bench at code 64 at every corner. The follower block bench
-       does not yet print the gate-pole frequency itself
+     - loop bench at code 64 at every corner; the follower block bench
+       prints the gate-pole frequency at codes 1, 64 and 127 (R3-6)
 
 2 Cases from the second review
 ------------------------------
@@ -141,3 +141,204 @@ and are handled as follows.
        side of VMID, and while SHORT is low charge and settling are taken
        from the ELEC current alone.
      - short_switch row at every corner, cycle bench
+
+3 Review of the first cut
+-------------------------
+
+The first cut was read and rerun as a designer would, at the three locked
+corners. Each finding below has its failing case, severity, fix and the
+run or test that covers it. Figures marked extracted come from the
+capacitance-only extraction of the drawn core (duira_ccii) in
+`signoff run signoff/duira.toml`; the others come from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - The specification describes a Miller-compensated follower; the
+       first cut returns 3.9 pF from each first-stage node to VSS.
+     - serious
+     - Three Miller arrangements were tried on the final follower against
+       the shunt scheme: a Miller RC from X to pull, an indirect capacitor
+       from X into the pull-side fold cascode's source, and that capacitor
+       with both shunt RCs. Each gave less phase margin or slower settling
+       (2.84 LSB at slow for the first, an oscillation for the second,
+       10 degrees less margin for the third). The shunt scheme stays; the
+       part is listed in signoff/pending as duira_follower_miller.
+     - note 'Miller compensation of the follower: three arrangements
+       against the shunt scheme' (loop bench at tt and fast, cycle bench
+       at slow, on variant copies); phase_margin and settle rows
+   * - R3-2
+     - Slow corner: the anodic current is 0.87 uA off 2 us after its
+       edge (0.65 LSB); the phase margin is 53.3 degrees at fast.
+     - serious
+     - With the larger devices of R3-3 the class-AB control rang at full
+       scale (1.16 LSB at slow). Its node cm is three times faster, the
+       compensation is 7.2 pF with a series 3.8 kOhm zero near 6 MHz. The
+       cycle at slow settles to 0.032 LSB (schematic) and the loop has
+       68.6 degrees or more at every corner (schematic); see the note
+       'Class-AB control rang at full scale'. Each phase onset at tt still
+       overshoots, by 9 % for about 0.37 us after a slewed rise of
+       0.65 us (cycle bench, schematic), alike in both phases; the net
+       charge without mismatch is -0.13 %. The first stage's slew current
+       was left at 6 uA, since more would cost power.
+     - settle and phase_margin rows at every corner, extracted:
+       0.042 LSB (slow) and 66.4 degrees (fast) at worst, in the whole run of the README's results
+   * - R3-3
+     - The matched devices are about a third of the error budget's areas;
+       the charge spread has a sigma near 1.05 %.
+     - serious
+     - Input pair 100/7 (700 um2 each), fold sources 45/6.5 from a local
+       diode, output devices pfet_01v8 300/2.5 (750 um2) and nfet_01v8
+       150/3 (450 um2), each Z copy the same, all drawn in common centroid.
+       The gate drivers shrank to 24/2 so that the output-gate poles stay
+       at 4.1 to 9.4 MHz at code 64, four times the crossover or more.
+     - charge row (ten samples at every corner, extracted); `make spread`,
+       30 samples at tt on the schematic: sigma 0.68 % (first cut about 1.05 %) against the budget's 0.55 %, worst sample -2.12 %; the budget is missed, see the error budget's status section
+   * - R3-4
+     - The width-specific res_high_po cells are said to be silent in
+       .noise, so the string and bias resistor would be missing from the
+       noise figure.
+     - minor
+     - Did not hold on this machine: the known-answer deck gives their
+       4kT/R within 3 %, so bench-side generators would count them twice
+       and none were added. The noise bench reads both shares by name,
+       stops if either is zero, and prints the RX floor beside the total.
+     - tests/test_resistor_noise.py (known answer, and a silent or
+       wrong resistor fails); noise row; note 'Noise of the
+       width-specific res_high_po cells'
+   * - R3-5
+     - No bench shows the stability of the class-AB control loop.
+     - serious
+     - A block bench steps the quiescent reference by 50 nA at codes 64,
+       127 and 1 and reads overshoot and 2 % settling of the controlled
+       device; a ring or drift stops the run. It found 45 to 49 %
+       overshoot at full scale, mended under R3-2.
+     - classab_overshoot (at most 20 %) and classab_settle (at most 2 us)
+       rows at every corner and at the crossings
+   * - R3-6
+     - The follower bench does not print the output-gate pole of DR-12.
+     - minor
+     - The bench drives each gate with an AC current while the sense
+       copies see it through buffers, and prints the -3 dB frequency of
+       the gate impedance at codes 1, 64 and 127.
+     - follower bench, gate_pole_mhz at every corner
+   * - R3-7
+     - The crossing runs were not done for the follower or the channel.
+     - minor
+     - benches/crossing.toml states the six crossings of the plan and runs
+       each block's shortest bench, the loop, start-up and the cycle at
+       each (`make crossing`, by hand).
+     - crossing table of the README
+   * - R3-8
+     - The loop and startup benches repeat the channel's blocks and wire
+       loads, and drift from duira_channel.
+     - minor
+     - duira_core holds the channel's wiring with X and XS apart;
+       duira_channel instantiates it with XS tied to X, and the loop and
+       startup benches instantiate it too.
+     - loop and startup rows at every corner
+
+4 Review of the follower change
+-------------------------------
+
+The plan of the follower change (sizes, the comparison of Miller
+arrangements, the class-AB control, the benches and the drawn core) was
+reviewed by a reader given only the specification, the architecture and
+the plan. Its findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or outcome
+     - Covered by
+   * - F1
+     - Slow corner: a capacitor chosen on phase margin alone gives away
+       settling.
+     - serious
+     - Held: 5.4 and 7.2 pF gave 1.70 and 3.61 LSB at slow. The choice is
+       now made on the cycle's settling at slow as well, and the loop
+       bench prints the crossover beside each margin.
+     - settle row at every corner; loop bench fc_mhz
+   * - F2
+     - Code 1, ss, 1.7 V: the pull path's pfet mirror may leave the
+       driver no headroom; the selector may be a forbidden stack.
+     - serious
+     - Not confirmed: the quiescent row holds at slow and at every
+       crossing, and INL and compliance hold at slow (extracted). The
+       selector's L = 0.5 um pfet_01v8 inputs sense the nfet_01v8_lvt gate
+       level; the stack's margin was not printed, and no drain-source
+       margin print was added.
+     - quiescent, inl and compliance rows; crossing runs
+   * - F3
+     - The Miller comparison used one value each, no nulling resistor,
+       first-crossing margins and the older control.
+     - serious
+     - Held: redone on the final follower with a nulling resistor, scored
+       on the worst crossing, gain margin, settling and charge. The loop
+       bench now takes the worst margin over all 0 dB crossings and
+       prints the gain margin. No pole-zero analysis was run.
+     - note 'Miller compensation of the follower: three arrangements
+       against the shunt scheme'
+   * - F4
+     - The class-AB control was stepped at code 64 only.
+     - serious
+     - Held: at codes 127 and 1 it overshot by 45 to 49 % (slow); mended
+       under R3-2. The control's loop gain was not probed at cm, and no
+       follower start-up at a supply ramp beyond the bias was run.
+     - classab rows at codes 64, 127 and 1, every corner and crossing
+   * - F5
+     - Thin margins and gate poles near the crossover.
+     - serious
+     - Held for the 3.9 pF state. Margins are now 68.6 degrees or more at
+       every corner on the schematic and 66.4 degrees extracted, the gate
+       poles at code 64 are 4.1 to
+       9.4 MHz against crossovers of 0.86 to 1.3 MHz, and the quiescent
+       current rose to 12 to 22 uA.
+     - phase_margin row (extracted), follower bench, crossing runs
+   * - F6
+     - The output-device areas may fall short of the budget at their real
+       overdrive.
+     - serious
+     - Measured rather than estimated: held in part. The charge sigma over 30 samples at tt is 0.68 % against the budget's 0.55 %, with each mirror spreading 0.45 to 0.55 %, so the output devices are still too small for the budget; the charge row is met (worst of ten samples -1.72 %, extracted). Larger devices are not drawn yet.
+     - `make spread`; charge row
+   * - F7
+     - Capacitance-only extraction hides rail resistance between an
+       output device and its Z copy.
+     - serious
+     - Held: an extraction with resistance, outside sign-off, showed the
+       Z copy 0.37 % short. The rails were widened and the finger order
+       given equal second moments; the error is then within 0.05 %. Magic
+       keeps fingers as separate devices, each with its own mismatch draw.
+     - note 'Z copy error from source rail drop'; z_copy row of the drawn
+       core's configuration
+   * - F8
+     - Edge charge is not judged on its own.
+     - minor
+     - The charge figure without mismatch is printed at every corner by
+       the cycle bench (-0.17 % at slow, schematic) and sits inside the
+       edge allowance.
+     - cycle bench charge_pct
+   * - F9
+     - Quiescent current and power at the crossings are unproven.
+     - minor
+     - Held as a gap: the crossing runs now include the follower bench;
+       idle power at tt is 206.9 uW (extracted).
+     - quiescent row at the crossings; idle_power row
+   * - F10
+     - The loop bench may load the follower with a plain resistor.
+     - minor
+     - Did not hold: the loop bench drives the follower from the DAC cell
+       through duira_core, with junction areas on every device. It runs
+       with ELEC at mid-supply only; the compliance ends were not run.
+     - loop bench

@@ -60,15 +60,58 @@ and 5.46 for nfet_01v8_lvt) that asks for about 700 um2 for each lvt input
 device, 760 to 1,350 um2 for each pfet_01v8 output device (0.2 to 0.15 V of
 overdrive) and about 450 um2 for each nfet_01v8 one.
 
-4 Status of the first cut
--------------------------
+4 Status
+--------
 
-The first cut of the follower is smaller than these areas: 200 um2 for
-each input device, 225 um2 for each pfet_01v8 output device and 120 um2 for
-each nfet_01v8 one. Its random share is therefore expected to exceed
-1.4 %, and the charge row's ten mismatch samples will show by how much.
-The loop gain is 46.4 to 46.6 dB at code 64 and 61 to 70 dB at full scale (loop
-bench, schematic, tt, slow and fast), under the 70 dB that the follower
-share assumes. Its
-effect on INL is small because the gain error multiplies the current, so
-the INL row, not this rule, is the judge.
+The follower's matched devices now have the areas of section 3: 700 um2
+for each nfet_01v8_lvt input device (100/7), 750 um2 for each pfet_01v8
+output device and its Z copy (300/2.5), and 450 um2 for each nfet_01v8
+one (150/3), drawn in common centroid with their copies. The first cut had
+200, 225 and 120 um2.
+
+The spread was measured with `make spread`: 30 fixed-seed mismatch samples
+of the cycle bench at tt on the schematic (run of 2026-12-24, final
+follower).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Measured
+     - Budget
+   * - Sigma of the net charge
+     - 0.68 %
+     - under 0.55 %
+   * - Mean of the net charge over the samples
+     - -0.32 %
+     - (systematic share 0.5 %)
+   * - Mean plus three sigma
+     - 2.36 %
+     - (stretch row: three sigma under 2 %, from the model)
+   * - Worst of the 30 samples
+     - -2.12 %
+     - 3 % (charge row)
+   * - Sigma of the anodic current (pfet_01v8 copy)
+     - 0.55 %
+     - 0.3 % a mirror
+   * - Sigma of the cathodic current (nfet_01v8 copy)
+     - 0.45 %
+     - 0.3 % a mirror
+
+The first cut's charge figures spread with a sigma near 1.05 %. The sigma
+is now 0.68 %, still 24 % above the budget's 0.55 %. The anodic and
+cathodic currents are nearly uncorrelated over the samples (correlation
+0.17), so the spread comes from the two mirrors rather than from the
+follower's offset, which would move both phases alike: each mirror spreads
+about 1.5 to 1.8 times the 0.3 % that the kit's threshold coefficient
+alone predicts for these areas. At 2.56 sigma the random share is then
+1.75 % against its 1.4 % allowance, and the budget sums to 2.85 % against
+the 3 % row instead of 2.5 %. The charge row itself, the worst of ten
+samples at every corner on the extracted core, is in the results table of
+the README. Larger output devices would close the gap at the cost of the
+output-gate poles; they are not drawn yet.
+
+The loop gain is about 53 dB at code 64 and 61 to 65 dB at full scale
+(loop bench, schematic, tt, slow and fast), under the 70 dB that the
+follower share assumes. Its effect on INL is small because the gain error
+multiplies the current, so the INL row, not this rule, is the judge.

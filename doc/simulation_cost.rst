@@ -5,27 +5,31 @@ Duira simulation cost
 --------------------
 
 Each ngspice run has one thread. The table lists the analysis time that
-ngspice reported for one run of each long bench at tt, on the schematic,
-in the whole sign-off run of the results table, where eight runs shared an
-8-core machine. The budget of the plan is 2 CPU-minutes a bench.
+ngspice reported for one run of each long bench at tt in the whole sign-off
+run of the README's results (2026-12-24, `signoff run signoff/duira.toml
+-j 5`), where the drawn core is simulated from its extraction and five runs
+shared the machine with three other runs. The budget of the plan is 2
+CPU-minutes a bench.
 
 ==============  ==================  ===================================================
 Bench           Analysis time       Note
 ==============  ==================  ===================================================
-cycle           174 s               128 s when run alone; 33 runs in the charge row
-inl             441 s               transient staircase, three levels of 127 codes
-compliance      96 s                2 x 23 points of 50 mV, each by gmin stepping
-startup         6 s                 both ramps
+cycle           194 s               212 s on average over its 33 runs in the charge row
+inl             567 s               transient staircase, three levels of 127 codes
+compliance      104 s               2 x 23 points of 50 mV, each by gmin stepping
+startup         8 s                 both ramps
 ==============  ==================  ===================================================
 
-The loop, idle, noise and block benches print no run time; each took
-under a minute of wall time at tt. The whole run took 16.6 minutes of wall
-time and 128.6 CPU-minutes.
+The loop, idle, noise and block benches print no run time; each took a few
+minutes of wall time at most. The spec check of the whole run took 1910 s
+(32 minutes) of wall time.
 
-The cycle bench is at the edge of its budget when run alone. The inl bench
-misses its budget by a factor of about 3.7. Its first version, an operating
-point at each code, took 712 s at tt because each point needs gmin
+The cycle bench misses its budget by a factor of about 1.6 and the inl
+bench by a factor of about 4.7. The first cut's run gave 174 s and 441 s
+on the schematic with the smaller follower; this run differs in both the
+follower and the extraction, and the rise is not split between them. The
+inl bench's first version, an operating point at each code, took 712 s at
+tt because each point needs gmin
 stepping (see the note on operating points), so the codes are now walked
-in one transient of 1.5 us a code. Faults, when they come, are to aim at
-the short benches (loop, idle, noise, startup and the block benches),
-never at the charge row.
+in one transient of 1.5 us a code. The planted circuit fault is aimed at
+the follower block bench (quiescent row), never at the charge row.

@@ -36,7 +36,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m duira.plot")
     parser.add_argument("folder", help="run folder that holds cycle.txt")
     parser.add_argument("output")
-    parser.add_argument("--title", default="Full-scale cycle, schematic, tt")
+    parser.add_argument("--title", default="Full-scale cycle, extracted core, tt")
     args = parser.parse_args(argv)
     try:
         cycle(args.folder, args.output, args.title)

@@ -1,4 +1,8 @@
-follower block bench: quiescent and full-scale currents of the output devices
+follower block bench: quiescent and full-scale currents of the output devices, output gate poles
+
+* ----------------------------------------------------------------
+* follower.sp  follower output currents and gate poles
+* ----------------------------------------------------------------
 
 * ----------------------------------------------------------------
 * Include
@@ -25,20 +29,32 @@ vrx    vrxs 0 {vrx}
 rrx    vrxs vrx {rsrc}
 ve     ves  0 {ve}
 
+* Main loop closed at DC and open in AC: XS follows X through a very
+* large inductor and is held to AC ground by a very large capacitor.
+lopen  x    xs  1meg
+copen  xs   0   1
+
+* gate impedance probes, AC only
+igp    0    gp  dc 0 ac 0
+ign    0    gn  dc 0 ac 0
 
 * ----------------------------------------------------------------
 * DUT
 * ----------------------------------------------------------------
 xbias  vdd 0 vbn vbp vcn vcp duira_bias
-xfol   vdd 0 y x x gp gn vcpo vcno vbn vbp vcn vcp duira_follower
+xfol   vdd 0 y x xs gp gn vcpo vcno vbn vbp vcn vcp duira_follower
 xzm    vdd 0 z gp gn vcpo vcno duira_zmirror
 xrx    x vrx 0 sky130_fd_pr__res_high_po w=2.85 l=20.3
 re     z ves 1k
 
-* sense copies of the output devices
-xsp    vsp  gp vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=1.5 ad=43.5 as=43.5 pd=300.6 ps=300.6
+* sense copies of the output devices, exactly as xpox and xnox
+* Their gates are driven through unity buffers, so the copies add no
+* load to the output gates and leave the gate poles where they are.
+egp    gps  0 gp 0 1
+egn    gns  0 gn 0 1
+xsp    vsp  gps vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=2.5 ad=87 as=87 pd=600.6 ps=600.6
 vsp    vsp  0 {vdd-0.35}
-xsn    vsn  gn 0   0   sky130_fd_pr__nfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xsn    vsn  gns 0   0   sky130_fd_pr__nfet_01v8 w=150 l=3 ad=43.5 as=43.5 pd=300.6 ps=300.6
 vsn    vsn  0 0.35
 
 .control
@@ -61,6 +77,29 @@ foreach code 64 127 1
   if $code = 1
     echo "imin_ua = $&ipo"
   end
+
+  * gate poles: -3 dB of each gate's impedance against 1 kHz
+  foreach gate gp gn
+    alter igp acmag = 0
+    alter ign acmag = 0
+    alter i$gate acmag = 1
+    ac dec 20 1k 1g
+    let zgate = vdb($gate)
+    let z1k_db = -1e3
+    let pole_hz = -1
+    meas ac z1k_db find zgate at=1k
+    let ztarget = z1k_db - 3
+    meas ac pole_hz when zgate=ztarget fall=1
+    if z1k_db < -900 or pole_hz < 0
+      echo "code $code: no pole found at $gate"
+      quit 1
+    end
+    let pole = pole_hz/1e6
+    echo "code $code gate $gate:"
+    echo "gate_pole_mhz = $&pole"
+  end
+  alter igp acmag = 0
+  alter ign acmag = 0
 end
 .endc
 

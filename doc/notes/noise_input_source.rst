@@ -1,5 +1,5 @@
 .noise aborted with "too many iterations"
-========================================
+=========================================
 
 The first noise deck named the VREFH source, which had no AC value, as the
 noise input. ngspice printed a warning about the missing AC value and then

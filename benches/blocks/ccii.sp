@@ -1,0 +1,55 @@
+duira_ccii block bench
+* ----------------------------------------------------------------
+* ccii.sp  Z-to-X current copy error of the CCII core
+* ----------------------------------------------------------------
+
+* ----------------------------------------------------------------
+* Include
+* ----------------------------------------------------------------
+.include cells/duira_bias.sp
+
+* ----------------------------------------------------------------
+* Parameters
+* ----------------------------------------------------------------
+.param ilsb = {(vrefh-vrefl)/128}
+.param code = 1
+.param vy   = {vrefl + code*ilsb}
+
+* ----------------------------------------------------------------
+* Force
+* ----------------------------------------------------------------
+vdd    vdd  0 {vdd}
+vy     ys   0 {vy}
+* middle DAC tap resistance
+rdac   ys   y 10k
+vrx    vrxs 0 {vrx}
+rrx    vrxs vrx {rsrc}
+vz     zs   0 {vdd/2}
+
+* ----------------------------------------------------------------
+* DUT
+* ----------------------------------------------------------------
+xbias  vdd 0 vbn vbp vcn vcp duira_bias
+xdut   vdd 0 y x xs z vbn vbp vcn vcp duira_ccii
+
+* X current sensed ahead of the resistor, XS at its terminal
+vix    x    xs   0
+xrx    xs   vrx  0 sky130_fd_pr__res_high_po w=2.85 l=20.3
+viz    z    zr   0
+rz     zr   zs   1k
+
+.control
+set num_threads=1
+foreach code 1 127
+  alterparam code = $code
+  reset
+  op
+  let ix  = i(vix)*1e6
+  let iz  = i(viz)*1e6
+  let err = (iz/ix - 1)*100
+  echo "code $code: ix_ua = $&ix iz_ua = $&iz"
+  echo "copy_err_pct = $&err"
+end
+.endc
+
+.end
