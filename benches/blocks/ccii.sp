@@ -46,6 +46,12 @@ foreach code 1 127
   op
   let ix  = i(vix)*1e6
   let iz  = i(viz)*1e6
+  * A dead or saturated core must stop the run, not divide by zero:
+  * both codes draw about 95 uA through RX at tt.
+  if abs(ix) < 40
+    echo "code $code: X current of $&ix uA, the core is not working"
+    quit 1
+  end
   let err = (iz/ix - 1)*100
   echo "code $code: ix_ua = $&ix iz_ua = $&iz"
   echo "copy_err_pct = $&err"
