@@ -7,7 +7,8 @@
 * ----------------------------------------------------------------
 * Input pair and tail
 * ----------------------------------------------------------------
-* 700 um2 each for 0.2 mV of offset sigma, lvt for headroom at Y = 0.8 V
+* 700 um2 each, the error budget's area for 0.2 mV of offset sigma; lvt
+* for headroom at Y = 0.8 V
 xm1    d1   Y    tail VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=7 ad=29 as=29 pd=200.6 ps=200.6
 xm2    d2   XS   tail VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=7 ad=29 as=29 pd=200.6 ps=200.6
 * 6 uA, six bias units
@@ -22,6 +23,7 @@ xfbp   vbf  vbf  VDD  VDD sky130_fd_pr__pfet_01v8     w=7.5 l=6.5 ad=2.18 as=2.1
 * 6 uA each: 3 uA to the pair, 3 uA down each output branch
 xp1    d1   vbf  VDD  VDD sky130_fd_pr__pfet_01v8     w=45  l=6.5 ad=13.1 as=13.1 pd=90.6  ps=90.6
 xp2    d2   vbf  VDD  VDD sky130_fd_pr__pfet_01v8     w=45  l=6.5 ad=13.1 as=13.1 pd=90.6  ps=90.6
+* fold cascodes, short for a high pole at d1 and d2
 xpc1   pull VCP  d1   VDD sky130_fd_pr__pfet_01v8     w=24  l=1   ad=6.96 as=6.96 pd=48.6  ps=48.6
 xpc2   push VCP  d2   VDD sky130_fd_pr__pfet_01v8     w=24  l=1   ad=6.96 as=6.96 pd=48.6  ps=48.6
 * branch sinks, set by the class-AB control
@@ -33,7 +35,7 @@ xns2   push cm   VSS  VSS sky130_fd_pr__nfet_01v8     w=16  l=8   ad=4.64 as=4.6
 * return to VSS, not to X; the Miller arrangements that the plan allows
 * gave less phase margin (see the design review). 7.2 pF each, as the
 * class-AB control doubles the loop's gain at full scale. The series
-* resistors (about 3.8 kOhm) put a zero near 6 MHz, above the 1 to 2 MHz
+* resistors (about 4.0 kOhm at tt) put a zero near 6 MHz, above the 1 to 2 MHz
 * crossover, which lifts the phase margin from 53 to 69 degrees at fast.
 xcpu   cpu  VSS  sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 xrzu   push cpu  VSS sky130_fd_pr__res_high_po w=1 l=11
@@ -43,7 +45,7 @@ xrzl   pull cpl  VSS sky130_fd_pr__res_high_po w=1 l=11
 * ----------------------------------------------------------------
 * Class-AB control
 * ----------------------------------------------------------------
-* quiescent reference: a one-fifth replica of the push device at 1.5 uA
+* quiescent reference: a one-fifth replica of the push driver xmpu at 1.5 uA
 xpq    vq   VBP  VDD  VDD sky130_fd_pr__pfet_01v8     w=6  l=2 ad=1.74 as=1.74 pd=12.6 ps=12.6
 xmq    vq   vq   VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=4.8 l=2 ad=1.39 as=1.39 pd=10.2 ps=10.2
 
@@ -57,9 +59,10 @@ xsb    VSS  pull sm   VDD sky130_fd_pr__pfet_01v8     w=4  l=0.5 ad=1.16 as=1.16
 xsr1   cm   vq   sm   VDD sky130_fd_pr__pfet_01v8     w=4  l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6
 xsr2   cm   vq   sm   VDD sky130_fd_pr__pfet_01v8     w=4  l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6
 * A fixed one and a half units are taken from the selector's current
-* before the diode, which sets the sinks at four thirds of it. A mirror error in the tail or
-* the fold sources then moves the selector's split, and so the
-* quiescent current, far less than with the whole reference in the diode.
+* before the diode, which sets the sinks at four thirds of it. A mirror
+* error in the tail or the fold sources then moves the selector's split,
+* and so the quiescent current, far less than with the whole reference in
+* the diode.
 xfix   cm   VBN  VSS  VSS sky130_fd_pr__nfet_01v8     w=3  l=2 ad=0.87 as=0.87 pd=6.6  ps=6.6
 * three times the first cut's diode, to carry the selector's current
 xdcm   cm   cm   VSS  VSS sky130_fd_pr__nfet_01v8     w=12 l=8 ad=3.48 as=3.48 pd=24.6 ps=24.6
@@ -67,7 +70,8 @@ xdcm   cm   cm   VSS  VSS sky130_fd_pr__nfet_01v8     w=12 l=8 ad=3.48 as=3.48 p
 * ----------------------------------------------------------------
 * Push path
 * ----------------------------------------------------------------
-* wide, so push moves little between quiescent and full-scale current
+* 24/2, 48 um2 of gate against the first cut's 120, so the push and pull nodes
+* keep their second pole above the crossover at full scale
 xmpu   GP   push VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
 * diode as large as the output device, so the gate pole stays high
 xdp    GP   GP   VDD  VDD sky130_fd_pr__pfet_01v8     w=300 l=2.5 ad=87 as=87 pd=600.6 ps=600.6
@@ -83,8 +87,8 @@ xdn    GN   GN   VSS  VSS sky130_fd_pr__nfet_01v8     w=150 l=3 ad=43.5 as=43.5 
 * ----------------------------------------------------------------
 * Output cascode gates
 * ----------------------------------------------------------------
-* replicas at one fifth of the output current, diodes at five times
-* its density, so each main device keeps about 1.5 overdrives of Vds
+* replicas at one fifth of the output current, diodes at five (VCPO) and
+* 7.5 (VCNO) times its density, so each main device keeps a margin of Vds
 xrpu   VCPO push VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=4.8 l=2 ad=1.39 as=1.39 pd=10.2 ps=10.2
 xbp    VCPO VCPO VDD  VDD sky130_fd_pr__pfet_01v8     w=12 l=2.5 ad=3.48 as=3.48 pd=24.6 ps=24.6
 xrpl   VCNO pd   VDD  VDD sky130_fd_pr__pfet_01v8     w=4  l=1 ad=1.16 as=1.16 pd=8.6  ps=8.6
@@ -93,10 +97,12 @@ xbn    VCNO VCNO VSS  VSS sky130_fd_pr__nfet_01v8     w=4  l=3 ad=1.16 as=1.16 p
 * ----------------------------------------------------------------
 * X-side output devices
 * ----------------------------------------------------------------
-* 750 um2 for 0.3 % copy sigma, 0.2 V overdrive at 110 uA
+* 750 um2, the error budget's area for 0.3 % copy sigma; 30 samples at tt
+* spread the anodic current by 0.55 % (see the error budget's status)
 xpox   pox  GP   VDD  VDD sky130_fd_pr__pfet_01v8     w=300 l=2.5 ad=87 as=87 pd=600.6 ps=600.6
 xpcx   X    VCPO pox  VDD sky130_fd_pr__pfet_01v8     w=300 l=0.5 ad=87 as=87 pd=600.6 ps=600.6
-* 450 um2 for 0.3 % copy sigma
+* 450 um2, the error budget's area for 0.3 % copy sigma; 30 samples at tt
+* spread the cathodic current by 0.45 %
 xncx   X    VCNO nox  VSS sky130_fd_pr__nfet_01v8     w=150 l=0.5 ad=43.5 as=43.5 pd=300.6 ps=300.6
 xnox   nox  GN   VSS  VSS sky130_fd_pr__nfet_01v8     w=150 l=3 ad=43.5 as=43.5 pd=300.6 ps=300.6
 

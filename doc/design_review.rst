@@ -180,9 +180,10 @@ capacitance-only extraction of the drawn core (duira_ccii) in
      - serious
      - With the larger devices of R3-3 the class-AB control rang at full
        scale (1.16 LSB at slow). Its node cm is three times faster, the
-       compensation is 7.2 pF with a series 3.8 kOhm zero near 6 MHz. The
-       cycle at slow settles to 0.032 LSB (schematic) and the loop has
-       68.6 degrees or more at every corner (schematic); see the note
+       compensation is 7.2 pF with a series 4.0 kOhm zero near 6 MHz. The
+       cycle at slow settles to 0.033 LSB and the loop has
+       68.6 degrees or more at every corner (`signoff sim --schematic`
+       of the committed cell, loop at three corners, cycle at slow); see the note
        'Class-AB control rang at full scale'. Each phase onset at tt still
        overshoots, by 9 % for about 0.37 us after a slewed rise of
        0.65 us (cycle bench, schematic), alike in both phases; the net
@@ -198,7 +199,8 @@ capacitance-only extraction of the drawn core (duira_ccii) in
        diode, output devices pfet_01v8 300/2.5 (750 um2) and nfet_01v8
        150/3 (450 um2), each Z copy the same, all drawn in common centroid.
        The gate drivers shrank to 24/2 so that the output-gate poles stay
-       at 4.1 to 9.4 MHz at code 64, four times the crossover or more.
+       at 4.1 to 9.4 MHz at code 64 (follower block bench, schematic),
+       four times the loop's crossover of 0.86 to 1.3 MHz or more.
      - charge row (ten samples at every corner, extracted); `make spread`,
        30 samples at tt on the schematic: sigma 0.68 % (first cut about 1.05 %) against the budget's 0.55 %, worst sample -2.12 %; the budget is missed, see the error budget's status section
    * - R3-4
@@ -326,7 +328,8 @@ the plan. Its findings and what became of them:
      - Edge charge is not judged on its own.
      - minor
      - The charge figure without mismatch is printed at every corner by
-       the cycle bench (-0.17 % at slow, schematic) and sits inside the
+       the cycle bench (-0.12 % at slow, extracted, whole run of the
+       README's results) and sits inside the
        edge allowance.
      - cycle bench charge_pct
    * - F9

@@ -111,7 +111,8 @@ samples at every corner on the extracted core, is in the results table of
 the README. Larger output devices would close the gap at the cost of the
 output-gate poles; they are not drawn yet.
 
-The loop gain is about 53 dB at code 64 and 61 to 65 dB at full scale
-(loop bench, schematic, tt, slow and fast), under the 70 dB that the
+The loop gain is 52.4 to 53.7 dB at code 64 and 60.3 to 63.6 dB at full
+scale (loop bench, extracted core, whole run of the README's results, tt,
+slow and fast), under the 70 dB that the
 follower share assumes. Its effect on INL is small because the gain error
 multiplies the current, so the INL row, not this rule, is the judge.

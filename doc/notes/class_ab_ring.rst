@@ -22,10 +22,13 @@ threefold at the same sink current. Once the control is faster than the
 main loop, it doubles the main loop's gain at full scale (it holds the idle
 node, so both sinks move and the active node takes the whole differential
 current), so the compensation grows to 7.2 pF with series resistors of
-about 3.8 kOhm. The class-AB bench then gives at most 1 % overshoot and
+about 4.0 kOhm. The class-AB block bench (schematic, whole run of the README's results)
+then gives at most 1 % overshoot and
 settles within 1.65 us at every corner, and the cycle at slow settles to
-0.032 LSB (schematic). The quiescent current rises to about 15, 12 and
-22 uA at tt, slow and fast, inside its 3 to 30 uA row.
+0.033 LSB (`signoff sim --schematic` of the committed cell). The
+quiescent current rises to about 15, 12 and 22 uA at tt, slow and fast,
+inside its 3 to 30 uA row (follower block bench, schematic, in the whole
+run of the README's results).
 
 A capacitor of 1.9 pF from cm to VSS was also tried: it raised the main
 loop's margin by a few degrees but slowed the control into a 0.65 MHz ring

@@ -10,11 +10,13 @@ with the present scheme, a MIM capacitor from each first-stage node to VSS.
 
 The final comparison uses the final follower (input pair 100/7, class-AB
 selector at three units, 7.2 pF MIM capacitors of 60 x 60 um, series
-res_high_po of w = 1, l = 11, about 3.8 kOhm). Phase margin is the worst
+res_high_po of w = 1, l = 11, about 4.0 kOhm). Phase margin is the worst
 over all 0 dB crossings of the loop bench, gain margin the worst over its
 -180 degree crossings, and settling the cycle bench's settle figure at slow
 (no mismatch). All runs are `signoff sim` on the schematic, on variant
-copies of the follower outside the tree.
+copies of the follower outside the tree. The shunt scheme's row was
+repeated on the committed cell with `signoff sim --schematic` (loop at tt
+and fast, cycle at slow) and gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +29,7 @@ copies of the follower outside the tree.
    * - Shunt: each node to VSS through its RC (the design)
      - 70.8 / 10.4
      - 68.6 / 11.6
-     - 0.032
+     - 0.033
      - -0.17
    * - A1: Miller RC from X to pull, push node RC to VSS
      - 70.4 / 9.8
