@@ -15,7 +15,7 @@ inl bench: output current at every code, electrode held at three levels
 * ----------------------------------------------------------------
 * Options
 * ----------------------------------------------------------------
-.options method=gear
+.options method=gear klu
 
 * ----------------------------------------------------------------
 * Force
@@ -30,8 +30,9 @@ vrxs   rxs    0 {vrx}
 rrx    rxs    vrx {rsrc}
 
 * code bits count from 0 to 127, one code every tstep
-* Operating points of the channel need gmin stepping at every code (see
-* the notes), so the codes are walked in one transient instead.
+* Every DC operating point restarts from nothing under the simulator's
+* HSPICE mode and needs gmin stepping, so the codes are walked in one
+* transient that carries each solution to the next.
 vc0    c0     0 pulse(0 {vdd} {1*tstep}  {tedge} {tedge} {1*tstep-tedge}  {2*tstep})
 vc1    c1     0 pulse(0 {vdd} {2*tstep}  {tedge} {tedge} {2*tstep-tedge}  {4*tstep})
 vc2    c2     0 pulse(0 {vdd} {4*tstep}  {tedge} {tedge} {4*tstep-tedge}  {8*tstep})
@@ -67,7 +68,7 @@ foreach level 0 1 2
   alter vtarget dc = $targettext
   echo "level $level: ELEC at $targettext V"
 
-  tran 10n 192u
+  tran 10n 192u 0 100n
   wrdata inl_$level i(vam) i(vrxs) v(elec) v(code)
 end
 rusage time

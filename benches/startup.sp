@@ -1,4 +1,4 @@
-startup bench: bias start-up after 1 us and 1 ms supply ramps
+startup bench: bias and drive start-up after 1 us and 1 ms supply ramps
 
 * ----------------------------------------------------------------
 * Include
@@ -31,21 +31,24 @@ rrefl  refls  vrefl {rsrc}
 vrxs   rxs    0 {vrx}
 rrx    rxs    vrx {rsrc}
 
-* code 64 and SHORT asserted, rising with the supply as the sequencer's reset gives
+* code 127 with SHORT low, rising with the supply
+* A non-zero code shows that the follower and its Z copies start as well
+* as the bias, so a follower that stays off fails the drive figure.
 rc6    vdd    c6 {rsrc}
-rshort vdd    short {rsrc}
+rc5    vdd    c5 {rsrc}
+rc4    vdd    c4 {rsrc}
+rc3    vdd    c3 {rsrc}
+rc2    vdd    c2 {rsrc}
+rc1    vdd    c1 {rsrc}
+rc0    vdd    c0 {rsrc}
 vlow   low    0 0
-rc5    low    c5 {rsrc}
-rc4    low    c4 {rsrc}
-rc3    low    c3 {rsrc}
-rc2    low    c2 {rsrc}
-rc1    low    c1 {rsrc}
-rc0    low    c0 {rsrc}
+rshort low    short {rsrc}
 
-* electrode model
-rel    elec   eint 1k
-cel    eint   mid 100n
-rleak  eint   mid 1meg
+* electrode returned through 1 kOhm to mid-supply
+* The 100 nF of the electrode model would integrate a millisecond of
+* full-scale current out of the compliance window during the slow ramp.
+velec  elec   eload 0
+rel    eload  mid 1k
 
 * ----------------------------------------------------------------
 * DUT
@@ -53,7 +56,7 @@ rleak  eint   mid 1meg
 * The channel's own wiring, with the bias on its own supply.
 xcore  vdd vddb 0 vrefh vrefl vrx mid elec c6 c5 c4 c3 c2 c1 c0 short x x duira_core
 
-.save i(vddb) v(vdd)
+.save i(vddb) v(vdd) i(velec)
 
 .control
 set num_threads=1
@@ -61,20 +64,23 @@ set num_threads=1
 op
 let irun = -i(vddb)
 let irunua = irun*1e6
+let idrive = i(velec)
+let idriveua = idrive*1e6
 echo "irun_ua = $&irunua"
-echo "irun" > startup_run.txt
-echo "$&irun" >> startup_run.txt
+echo "idrive_ua = $&idriveua"
+echo "irun $&irun" > startup_run.txt
+echo "idrive $&idrive" >> startup_run.txt
 
 alterparam v0 = 0
 alterparam tramp = 1u
 reset
 tran 20n 40u 0 100n
-wrdata startup_1u i(vddb) v(vdd)
+wrdata startup_1u i(vddb) v(vdd) i(velec)
 
 alterparam tramp = 1m
 reset
 tran 100n 1.04m 0 1u
-wrdata startup_1m i(vddb) v(vdd)
+wrdata startup_1m i(vddb) v(vdd) i(velec)
 rusage time
 .endc
 .end

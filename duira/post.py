@@ -20,7 +20,7 @@ def _folder():
 # Cycle
 # ----------------------------------------------------------------
 
-def cycle(folder, vdd, amp, short_span=100e-6):
+def cycle(folder, vdd, amp, short_span=30e-6):
     time, trace = read(os.path.join(folder, "cycle.txt"), ["ielec", "imid", "msb", "lsb", "short"])
     cathodic, gap, anodic, shorted = measure.phase_edges(time, trace["msb"], trace["lsb"], trace["short"], vdd)
     end = shorted + short_span
@@ -99,42 +99,74 @@ def inl(folder, vdd, tstep):
     return {"inl_lsb": [worst_high, worst_low]}
 
 
-def compliance(folder, low, high):
+def compliance(folder, low, high, tlevel=1e-6, tcode=4e-6, levels=25, settle=0.6, end_guard=0.05):
+    """Current change over the electrode window at codes 1 and 127.
+
+    The electrode level steps every tlevel after tcode for the code change,
+    first at code 1 and then at code 127; each level is the mean over its
+    settled end.
+    """
+    time, trace = read(os.path.join(folder, "compliance.txt"), ["velec", "iz", "irx"])
+    sweep = tcode + levels * tlevel
+    if time[-1] < 2 * sweep * (1 - 1e-9):
+        raise MeasurementError("the run stops before the second sweep ends")
     figures = []
-    for name in ("compliance_1.txt", "compliance_127.txt"):
-        sweep, trace = read(os.path.join(folder, name), ["velec", "iz", "irx"])
-        if trace["velec"].min() > low + 1e-3 or trace["velec"].max() < high - 1e-3:
-            raise MeasurementError(f"{name}: the sweep does not cover {low} V to {high} V")
-        middle = np.argmin(np.abs(trace["velec"] - (low + high) / 2))
-        ratio = trace["iz"][middle] / trace["irx"][middle]
+    for index, code in enumerate((1, 127)):
+        starts = index * sweep + tcode + np.arange(levels) * tlevel
+        steps = {name: np.array([measure.mean_between(time, values, start + settle * tlevel,
+                                                      start + (1 - end_guard) * tlevel)
+                                 for start in starts])
+                 for name, values in trace.items()}
+        if steps["velec"].min() > low + 1e-3 or steps["velec"].max() < high - 1e-3:
+            raise MeasurementError(f"code {code}: the levels do not cover {low} V to {high} V")
+        middle = np.argmin(np.abs(steps["velec"] - (low + high) / 2))
+        ratio = steps["iz"][middle] / steps["irx"][middle]
         if abs(ratio - 1) > 0.01:
-            raise MeasurementError(f"{name}: Z current is {ratio:.4f} of the X resistor current at mid-supply")
-        inside = (trace["velec"] >= low) & (trace["velec"] <= high)
-        figures.append(measure.change_pct(trace["iz"][inside]))
+            raise MeasurementError(f"code {code}: Z current is {ratio:.4f} of the X resistor current at mid-supply")
+        inside = (steps["velec"] >= low) & (steps["velec"] <= high)
+        figures.append(measure.change_pct(steps["iz"][inside]))
     return {"change_pct": figures}
 
 
-def startup(folder, vdd, design=5e-6):
-    """Start-up time after both ramps, against the running bias current.
-
-    The running current must lie within a factor of 1.6 of the design
-    value, so an operating point that also found the zero state fails.
-    """
+def running_point(path):
+    """Bias and drive currents of the running operating point, by name."""
+    values = {}
     try:
-        with open(os.path.join(folder, "startup_run.txt")) as handle:
-            lines = handle.read().split()
-        running = float(lines[1]) if lines[:1] == ["irun"] and len(lines) == 2 else None
+        with open(path) as handle:
+            for line in handle:
+                words = line.split()
+                if not words:
+                    continue
+                if len(words) != 2 or words[0] in values:
+                    raise MeasurementError(f"{path}: unreadable line {line.strip()!r}")
+                values[words[0]] = float(words[1])
     except (OSError, ValueError) as error:
-        raise MeasurementError(f"running current unreadable: {error}") from error
-    if running is None or not np.isfinite(running):
-        raise MeasurementError("running current unreadable")
+        raise MeasurementError(f"running point unreadable: {error}") from error
+    if set(values) != {"irun", "idrive"} or not all(np.isfinite(list(values.values()))):
+        raise MeasurementError(f"{path}: needs finite irun and idrive")
+    return values["irun"], values["idrive"]
+
+
+def startup(folder, vdd, design=5e-6, amp=63, drive_design=100e-6):
+    """Start-up times after both ramps, against the running operating point.
+
+    The bias figure waits for the bias current to stay within 5 %, the
+    drive figure for the drive current at code 64 + amp to stay within
+    one LSB of its running value. Each running value must lie near its
+    design value (a factor of 1.6 for the bias, 1.4 for the drive), so an
+    operating point that also found a dead state fails.
+    """
+    running, drive = running_point(os.path.join(folder, "startup_run.txt"))
     if not design / 1.6 <= running <= design * 1.6:
         raise MeasurementError(f"running bias current {running:.3g} A is far from its design value")
-    figures = []
+    if not drive_design / 1.4 <= drive <= drive_design * 1.4:
+        raise MeasurementError(f"running drive current {drive:.3g} A is far from its design value")
+    bias_times, drive_times = [], []
     for name in ("startup_1u", "startup_1m"):
-        time, trace = read(os.path.join(folder, name), ["idd", "vdd"])
-        figures.append(measure.start_time(time, trace["vdd"], -trace["idd"], vdd, running) * 1e6)
-    return {"start_us": figures}
+        time, trace = read(os.path.join(folder, name), ["idd", "vdd", "ielec"])
+        bias_times.append(measure.start_time(time, trace["vdd"], -trace["idd"], vdd, running) * 1e6)
+        drive_times.append(measure.start_time(time, trace["vdd"], trace["ielec"], vdd, drive, band=1 / amp) * 1e6)
+    return {"start_us": bias_times, "drive_us": drive_times}
 
 
 # ----------------------------------------------------------------
@@ -147,6 +179,7 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=None)
     parser.add_argument("--amp", type=int, default=63)
     parser.add_argument("--tstep", type=float, default=2e-6)
+    parser.add_argument("--short-span", type=float, default=30e-6)
     args = parser.parse_args(argv)
 
     vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
@@ -155,13 +188,13 @@ def main(argv=None):
         if not np.isfinite(vdd):
             raise MeasurementError("supply voltage unknown")
         if args.bench == "cycle":
-            figures = cycle(folder, vdd, args.amp)
+            figures = cycle(folder, vdd, args.amp, args.short_span)
         elif args.bench == "inl":
             figures = inl(folder, vdd, args.tstep)
         elif args.bench == "compliance":
             figures = compliance(folder, 0.5, vdd - 0.5)
         else:
-            figures = startup(folder, vdd)
+            figures = startup(folder, vdd, amp=args.amp)
     except MeasurementError as error:
         print(f"measurement failed: {error}", file=sys.stderr)
         return 1

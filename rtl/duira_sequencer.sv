@@ -25,16 +25,39 @@ module duira_sequencer (
   phase_t     phase;
   logic [8:0] count;
   logic [5:0] amp_held;
-  logic       start_q;
+  logic [1:0] reset_sync;
+  logic       core_rst_n;
+  logic [1:0] start_sync;
+  logic       start_last;
   logic       start_edge;
 
-  // start edge
-  // start_q resets high, so a start held through reset needs a new edge.
-  assign start_edge = start & ~start_q;
+  // reset synchroniser
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      reset_sync <= 2'b00;
+    else
+      reset_sync <= {reset_sync[0], 1'b1};
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      start_q  <= 1'b1;
+  assign core_rst_n = reset_sync[1];
+
+  // start synchroniser and edge
+  // The chain resets high, so a start held through reset needs a new edge.
+  always_ff @(posedge clk or negedge core_rst_n)
+    if (!core_rst_n) begin
+      start_sync <= 2'b11;
+      start_last <= 1'b1;
+    end else begin
+      start_sync <= {start_sync[0], start};
+      start_last <= start_sync[1];
+    end
+
+  assign start_edge = start_sync[1] & ~start_last;
+
+  // phases
+  // amp is sampled when the synchronised edge is taken, two cycles after
+  // start rises, so the host must hold it steady until then.
+  always_ff @(posedge clk or negedge core_rst_n) begin
+    if (!core_rst_n) begin
       phase    <= IDLE;
       count    <= '0;
       amp_held <= '0;
@@ -42,8 +65,7 @@ module duira_sequencer (
       short    <= 1'b1;
       busy     <= 1'b0;
     end else begin
-      start_q <= start;
-      count   <= count + 9'd1;
+      count <= count + 9'd1;
 
       case (phase)
         IDLE: begin

@@ -132,11 +132,22 @@ def test_inl_missing_level_fails(tmp_path):
 # Compliance and start-up
 # ----------------------------------------------------------------
 
-def compliance_files(folder, slope_1=0.0, slope_127=0.0, vdd=1.8):
-    velec = np.linspace(0.45, vdd - 0.45, 37)
-    for name, full, slope in (("compliance_1.txt", -100e-6, slope_1), ("compliance_127.txt", 100e-6, slope_127)):
-        iz = full * (1 + slope * (velec - vdd / 2))
-        write_wrdata(folder / name, velec, velec, iz, np.full_like(iz, full))
+def compliance_files(folder, slope_1=0.0, slope_127=0.0, vdd=1.8, tlevel=1e-6, tcode=4e-6):
+    levels = 0.35 + 0.05 * np.arange(25)
+    sweep = tcode + len(levels) * tlevel
+    time = np.arange(0, 2 * sweep + 1e-12, tlevel / 100)
+    velec, iz, irx = (np.zeros_like(time) for _ in range(3))
+    for index, (full, slope) in enumerate(((-100e-6, slope_1), (100e-6, slope_127))):
+        local = time - index * sweep - tcode
+        level = np.clip(np.floor(local / tlevel).astype(int), 0, len(levels) - 1)
+        inside = (local >= 0) & (local < len(levels) * tlevel)
+        velec[inside] = levels[level[inside]]
+        iz[inside] = full * (1 + slope * (velec[inside] - vdd / 2))
+        irx[inside] = full
+        # a glitch at the start of every level, which the settled window must skip
+        glitch = inside & (local - level * tlevel < 0.3 * tlevel)
+        iz[glitch] *= 1.5
+    write_wrdata(folder / "compliance.txt", time, velec, iz, irx)
 
 
 def test_compliance_in_both_orders(tmp_path):
@@ -152,13 +163,23 @@ def test_compliance_short_sweep_fails(tmp_path):
         post.compliance(str(tmp_path), 0.3, 1.3)
 
 
-def startup_files(folder, running=5e-6, stuck=False, vdd=1.8):
-    (folder / "startup_run.txt").write_text(f"irun\n{running}\n")
+def test_compliance_truncated_run_fails(tmp_path):
+    compliance_files(tmp_path)
+    lines = (tmp_path / "compliance.txt").read_text().splitlines()
+    (tmp_path / "compliance.txt").write_text("\n".join(lines[: len(lines) * 3 // 4]) + "\n")
+    with pytest.raises(MeasurementError):
+        post.compliance(str(tmp_path), 0.5, 1.3)
+
+
+def startup_files(folder, running=5e-6, drive=96e-6, stuck=False, dead_drive=False, vdd=1.8, drive_tau=1e-6):
+    (folder / "startup_run.txt").write_text(f"irun {running}\nidrive {drive}\n")
     for name, ramp in (("startup_1u", 1e-6), ("startup_1m", 1e-3)):
         time = np.linspace(0, ramp + 40e-6, 4001)
         supply = vdd * np.clip(time / ramp, 0, 1)
-        current = np.full_like(time, 1e-12) if stuck else running * (1 - np.exp(-np.maximum(time - ramp, 0) / 2e-6))
-        write_wrdata(folder / name, time, -current, supply)
+        after = np.maximum(time - ramp, 0)
+        current = np.full_like(time, 1e-12) if stuck else running * (1 - np.exp(-after / 2e-6))
+        elec = np.full_like(time, 1e-9) if dead_drive else drive * (1 - np.exp(-after / drive_tau))
+        write_wrdata(folder / name, time, -current, supply, elec)
 
 
 def test_startup_time(tmp_path):
@@ -167,6 +188,32 @@ def test_startup_time(tmp_path):
     # 90 % of a 1 us ramp is at 0.9 us, 5 % of a 2 us exponential at 6 us after the ramp
     assert first == pytest.approx(0.1 + 2 * np.log(20), abs=0.05)
     assert second == pytest.approx(100 + 2 * np.log(20), abs=0.3)
+
+
+def test_startup_drive_time(tmp_path):
+    # one LSB of 63 is reached after ln(63) time constants of the drive
+    startup_files(tmp_path, drive_tau=1e-6)
+    first, second = post.startup(str(tmp_path), 1.8)["drive_us"]
+    assert first == pytest.approx(0.1 + np.log(63), abs=0.05)
+    assert second == pytest.approx(100 + np.log(63), abs=0.3)
+    startup_files(tmp_path, drive_tau=2e-6)
+    assert post.startup(str(tmp_path), 1.8)["drive_us"][0] == pytest.approx(0.1 + 2 * np.log(63), abs=0.05)
+
+
+def test_startup_dead_drive_fails(tmp_path):
+    startup_files(tmp_path, dead_drive=True)
+    with pytest.raises(MeasurementError):
+        post.startup(str(tmp_path), 1.8)
+
+
+def test_startup_garbled_running_point_fails(tmp_path):
+    startup_files(tmp_path)
+    (tmp_path / "startup_run.txt").write_text("irun 5e-6\n")
+    with pytest.raises(MeasurementError):
+        post.startup(str(tmp_path), 1.8)
+    (tmp_path / "startup_run.txt").write_text("irun 5e-6\nidrive nine\n")
+    with pytest.raises(MeasurementError):
+        post.startup(str(tmp_path), 1.8)
 
 
 def test_startup_stuck_bias_fails(tmp_path):

@@ -5,6 +5,7 @@
 import shutil
 import subprocess
 from dataclasses import dataclass
+from itertools import takewhile
 from pathlib import Path
 
 import pytest
@@ -19,6 +20,7 @@ GAP = 20
 ANODIC = 100
 SHORT_MIN = 500
 DRIVEN = CATHODIC + GAP + ANODIC
+SYNC = 2
 
 
 @dataclass
@@ -108,12 +110,26 @@ def trace(tmp_path_factory):
 # Pulse rules
 # ----------------------------------------------------------------
 
+def active(steps, index):
+    """Whether the core is out of reset at the edge of step index.
+
+    rst_n is released through two flops, so the core acts only from the
+    third edge that samples it high.
+    """
+    return all(step.rst_n for step in steps[max(index - SYNC, 0):index + 1])
+
+
 def start_edge(steps, index):
-    """Whether the edge of step index saw start rise out of reset."""
-    if index == 0:
+    """Whether the edge of step index takes a start edge.
+
+    start passes two flops and then the edge flop, so the rise sampled at
+    step index - SYNC is taken here, if the core was active throughout.
+    """
+    if index < SYNC + 1:
         return False
-    before, now = steps[index - 1], steps[index]
-    return now.start and not before.start and now.rst_n and before.rst_n
+    before, now = steps[index - SYNC - 1], steps[index - SYNC]
+    awake = all(active(steps, cycle) for cycle in range(index - SYNC - 1, index + 1))
+    return now.start and not before.start and awake
 
 
 def expected(offset, amp):
@@ -167,10 +183,10 @@ def pulses(name, steps):
 def check_common(name, steps):
     """Rules that hold in every case: reset and idle outputs, and no start edge lost."""
     for index, step in enumerate(steps):
-        if not step.rst_n or not step.busy:
+        if not active(steps, index) or not step.busy:
             assert (step.code, step.short, step.busy) == (CODE_ZERO, 1, 0), (
                 f"case {name}, cycle {step.cycle}: code {step.code} short {step.short} busy {step.busy} "
-                f"{'in reset' if not step.rst_n else 'while idle'}")
+                f"{'in reset' if not active(steps, index) else 'while idle'}")
         if start_edge(steps, index) and not steps[index - 1].busy:
             assert step.busy, f"case {name}, cycle {step.cycle}: a start edge in idle started no pulse"
     return pulses(name, steps)
@@ -223,7 +239,7 @@ def test_reset_phases(trace):
     steps = trace[0]["reset_phases"]
     found = check_common("reset_phases", steps)
     cut = [pulse.end - pulse.first for pulse in found if pulse.aborted]
-    assert cut == [51, 111, 171, 471, DRIVEN + SHORT_MIN, 1], cut
+    assert cut == [49, 109, 169, 469, DRIVEN + SHORT_MIN - SYNC, 1], cut
     hit = set()
     for index in range(1, len(steps)):
         if not steps[index].rst_n and steps[index - 1].rst_n:
@@ -232,7 +248,9 @@ def test_reset_phases(trace):
     assert hit == {"idle", "cathodic", "gap", "anodic", "short"}
     held = [index for index in range(1, len(steps)) if steps[index].rst_n and not steps[index - 1].rst_n and steps[index].start]
     assert held, "start was never held high across a reset release"
-    assert not any(steps[index].busy for index in held)
+    spans = [list(takewhile(lambda step: step.start, steps[index:])) for index in held]
+    assert any(len(span) > SYNC + 3 for span in spans), "start fell before the synchroniser could take it"
+    assert not any(step.busy for span in spans for step in span)
     last = steps[-1]
     assert (last.code, last.short, last.busy) == (CODE_ZERO, 1, 0)
 

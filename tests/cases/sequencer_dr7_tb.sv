@@ -132,6 +132,12 @@ module sequencer_dr7_tb;
     reset(1);
     idle(10);
     rise(6'd20);
+    idle(2);
+    reset(2);
+    idle(5);
+    fall();
+    idle(5);
+    rise(6'd20);
     reset(2);
     idle(10);
 

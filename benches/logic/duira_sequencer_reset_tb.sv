@@ -1,0 +1,59 @@
+`timescale 1ns/1ps
+// ----------------------------------------------------------------
+// duira_sequencer_reset_tb.sv  sequencer reset from an unknown state
+// ----------------------------------------------------------------
+
+module duira_sequencer_reset_tb;
+
+  // Every input and every flop starts unknown.
+  logic       clk;
+  logic       rst_n;
+  logic       start;
+  logic [5:0] amp;
+  logic [6:0] code;
+  logic       short;
+  logic       busy;
+
+  int unknowns = 0;
+  int probes   = 0;
+
+  duira_sequencer dut (.*);
+
+  task automatic probe();
+    logic [8:0] outputs;
+    outputs = {code, short, busy};
+    probes++;
+    foreach (outputs[i])
+      if ($isunknown(outputs[i]))
+        unknowns++;
+  endtask
+
+  task automatic clock(input int count);
+    repeat (count) begin
+      #500 clk = 1'b1;
+      #1   probe();
+      #499 clk = 1'b0;
+    end
+  endtask
+
+  initial begin
+    // reset with the clock stopped and unknown
+    #20 rst_n = 1'b0;
+    #1  probe();
+
+    // clock and start settle while reset holds
+    #100 clk = 1'b0;
+    clock(4);
+    start = 1'b0;
+    clock(2);
+
+    // release between edges, amp still unknown
+    #250 rst_n = 1'b1;
+    clock(40);
+
+    $display("reset_probes = %0d", probes);
+    $display("reset_unknowns = %0d", unknowns);
+    $finish(0);
+  end
+
+endmodule
