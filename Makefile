@@ -8,7 +8,7 @@ SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CYCLE_TT := build/signoff/duira.sim.cycle/spec/cycle/tt
 
-.PHONY: all rtl dac pytest signoff test cycle-plot blocks spread crossing layout
+.PHONY: all rtl dac pytest signoff test cycle-plot blocks spread crossing layout logic flow margins
 
 all: rtl
 
@@ -75,4 +75,34 @@ crossing: rtl
 	    echo "$$bench $$corner: exit $$?"; \
 	    grep -h '^row ' build/crossing-$$bench-$$corner.log || echo "$$bench $$corner: no row judged"; \
 	  done; \
+	done
+
+# ----------------------------------------------------------------
+# Sequencer
+# ----------------------------------------------------------------
+
+logic:
+	bash benches/logic/run.sh
+
+# stock OpenROAD flow of the sequencer, into build/flow
+flow:
+	bash flow/run.sh
+
+# Z copy with wire resistance, outside CI: rerun after a change to the
+# core's rows or rails
+.PHONY: zcopy-rc
+zcopy-rc: layout
+	$(SIGNOFF) run benches/ccii_rc.toml -j 2 --out build/zcopy_rc
+
+# ----------------------------------------------------------------
+# Operating-point margins, outside CI
+# ----------------------------------------------------------------
+# Vds - Vdsat of the output devices and cascodes at the compliance ends.
+# Device parameters need the schematic, since the extraction renumbers
+# and splits devices.
+
+margins:
+	@for corner in tt slow fast; do \
+	  $(SIGNOFF) sim benches/blocks/blocks.toml margins --corner $$corner --schematic \
+	    --out build/margins/$$corner || exit 1; \
 	done

@@ -35,12 +35,12 @@ xns2   push cm   VSS  VSS sky130_fd_pr__nfet_01v8     w=16  l=8   ad=4.64 as=4.6
 * return to VSS, not to X; the Miller arrangements that the plan allows
 * gave less phase margin (see the design review). 7.2 pF each, as the
 * class-AB control doubles the loop's gain at full scale. The series
-* resistors (about 4.0 kOhm at tt) put a zero near 6 MHz, above the 1 to 2 MHz
+* resistors (about 3.9 kOhm at tt) put a zero near 6 MHz, above the 1 to 2 MHz
 * crossover, which lifts the phase margin from 53 to 69 degrees at fast.
 xcpu   cpu  VSS  sky130_fd_pr__cap_mim_m3_1 w=60 l=60
-xrzu   push cpu  VSS sky130_fd_pr__res_high_po w=1 l=11
+xrzu   push cpu  VSS sky130_fd_pr__res_high_po_1p41 l=15.675
 xcpl   cpl  VSS  sky130_fd_pr__cap_mim_m3_1 w=60 l=60
-xrzl   pull cpl  VSS sky130_fd_pr__res_high_po w=1 l=11
+xrzl   pull cpl  VSS sky130_fd_pr__res_high_po_1p41 l=15.675
 
 * ----------------------------------------------------------------
 * Class-AB control
@@ -51,8 +51,8 @@ xmq    vq   vq   VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=4.8 l=2 ad=1.39 as=1.39 
 
 * minimum selector: the common source follows the lower of push and
 * pull, so the loop holds the smaller output current near its set value
-* three units, so node cm sits well above the loop's crossover and the
-* control settles without ringing at full scale
+* tail of six units (6 uA), so node cm sits well above the loop's
+* crossover and the control settles without ringing at full scale
 xts    sm   VBP  VDD  VDD sky130_fd_pr__pfet_01v8     w=24 l=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
 xsa    VSS  push sm   VDD sky130_fd_pr__pfet_01v8     w=4  l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6
 xsb    VSS  pull sm   VDD sky130_fd_pr__pfet_01v8     w=4  l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6

@@ -4,6 +4,7 @@
 
 import math
 import os
+import sys
 import klayout.db as db
 
 # ----------------------------------------------------------------
@@ -60,8 +61,8 @@ CAPACITORS = {
 
 # res_high_po over the substrate (body VSS): ends, W, L
 RESISTORS = {
-    "xrzu": ("push", "cpu", 1, 11),
-    "xrzl": ("pull", "cpl", 1, 11),
+    "xrzu": ("push", "cpu", 1.41, 15.675),
+    "xrzl": ("pull", "cpl", 1.41, 15.675),
 }
 
 # rows from the bottom up, each led by its matched pair
@@ -84,6 +85,7 @@ ROWS_BESIDE = [
 ]
 
 PORTS = ["VDD", "VSS", "Y", "X", "XS", "Z", "VBN", "VBP", "VCN", "VCP"]
+ELEC = "Z"
 
 # ----------------------------------------------------------------
 # Layers and rules (um)
@@ -106,6 +108,9 @@ LEVEL = 0.7       # gate strap pitch above a row
 COLUMN = 1.0      # met3 column pitch in the channel
 RAIL = 3.0        # supply column width
 RING = 0.6        # clearance inside a guard ring
+TAP = 0.6         # guard ring width
+WELL = 0.5        # n-well beyond an n+ tap
+COLLECTOR = 1.1   # between a ring and its collecting ring
 RES_RING = 1.0    # clearance inside a resistor's ring
 RES_GAP = 0.6     # between stacked resistors
 HEAD = 2.3        # contact head beyond the resistor body
@@ -193,9 +198,11 @@ def arrange(names):
     """Finger sequence of one row.
 
     Units of two fingers (an odd finger alone) are ordered so that every
-    device with more than one finger has its centroid on the row centre.
-    The first two devices, a main device and its copy, also get equal
-    second moments, which cancels a quadratic gradient or source rail drop.
+    device with more than one finger has its centroid on the row centre,
+    scored at the drawn positions with dummies and island gaps.
+    The first two devices, a main device and its copy, then get second
+    moments as close as that allows, against a quadratic gradient or
+    source rail drop.
     Rows with too many orders are searched as mirror images of a half.
     """
     counts = {}
@@ -212,15 +219,15 @@ def arrange(names):
         counts = {token: count // 2 for token, count in counts.items()}
 
     def score(fingers):
-        pitch = [DEVICES[name][5] + STRIP for name in fingers]
-        centre = sum(pitch) / 2
-        moments, x = {name: [0, 0.0, 0.0] for name in names}, 0.0
-        for name, step in zip(fingers, pitch):
-            offset = x + step / 2 - centre
+        _, gates, _, extent = place(fingers)
+        moments = {name: [0, 0.0, 0.0] for name in names}
+        for left, length, _, name in gates:
+            if name is None:
+                continue
+            offset = left + length / 2 - extent / 2
             moments[name][0] += 1
             moments[name][1] += offset
             moments[name][2] += offset * offset
-            x += step
         spread = sum(abs(moment[1] / moment[0]) for name, moment in moments.items() if DEVICES[name][6] > 1)
         second = [moments[name][2] / moments[name][0] for name in names[:2]]
         return round(spread, 3), round(max(second) - min(second), 3)
@@ -279,24 +286,60 @@ def drop(net, y0, y1, metal):
 # Rows
 # ----------------------------------------------------------------
 
-def ring(model, ix0, iy0, ix1, iy1):
-    """Guard ring around an inner box, tied to its rail at the bottom. Returns its top and right edges."""
-    rail, tap_implant = ("VDD", "nsdm") if model == "p" else ("VSS", "psdm")
-    sides = [(ix0 - 0.6, iy0 - 0.6, ix1 + 0.6, iy0), (ix0 - 0.6, iy1, ix1 + 0.6, iy1 + 0.6),
-             (ix0 - 0.6, iy0, ix0, iy1), (ix1, iy0, ix1 + 0.6, iy1)]
+def ring(tap, ix0, iy0, ix1, iy1, well="full"):
+    """Tap ring around an inner box, with met1 on all four sides.
+
+    The bottom and top sides are strapped on met2 to the rail column.
+    An n+ ring sits in n-well, either over the whole box or, for a
+    collecting ring around an NMOS row, along the ring alone.
+    Returns the outer box.
+    """
+    rail, implant = ("VDD", "nsdm") if tap == "n" else ("VSS", "psdm")
+    ox0, oy0, ox1, oy1 = ix0 - TAP, iy0 - TAP, ix1 + TAP, iy1 + TAP
+    sides = [(ox0, oy0, ox1, iy0), (ox0, iy1, ox1, oy1), (ox0, iy0, ix0, iy1), (ix1, iy0, ox1, iy1)]
     for side in sides:
         box("tap", *side)
         box("li1", *side)
-        box(tap_implant, side[0] - 0.125, side[1] - 0.125, side[2] + 0.125, side[3] + 0.125)
+        box("met1", *side)
+        box(implant, side[0] - 0.125, side[1] - 0.125, side[2] + 0.125, side[3] + 0.125)
         cuts("licon", side[0] + 0.2, side[1] + 0.2, side[2] - 0.2, side[3] - 0.2, 0.17, 0.5)
-    bottom = sides[0]
-    cuts("mcon", bottom[0] + 0.2, bottom[1] + 0.2, bottom[2] - 0.2, bottom[3] - 0.2, 0.17, 0.5)
-    box("met1", column[rail][0] - 0.05, bottom[1], bottom[2], bottom[3])
-    drop(rail, bottom[1], bottom[3], "met1")
-    if model == "p":
-        box("nwell", ix0 - 1.1, iy0 - 1.1, ix1 + 1.1, iy1 + 1.1)
-        return iy1 + 1.1, ix1 + 1.1
-    return iy1 + 0.6, ix1 + 0.6
+        cuts("mcon", side[0] + 0.2, side[1] + 0.2, side[2] - 0.2, side[3] - 0.2, 0.17, 0.5)
+
+    # rail straps on met2, which passes over an outer ring's met1
+    for side in sides[:2]:
+        cuts("via1", side[0] + 0.2, side[1] + 0.2, side[2] - 0.2, side[3] - 0.2, 0.15, 0.5)
+        box("met2", column[rail][0] - 0.05, side[1], side[2], side[3])
+        drop(rail, side[1], side[3], "met2")
+
+    if tap == "p":
+        return ox0, oy0, ox1, oy1
+    wx0, wy0, wx1, wy1 = ox0 - WELL, oy0 - WELL, ox1 + WELL, oy1 + WELL
+    if well == "full":
+        box("nwell", wx0, wy0, wx1, wy1)
+    else:
+        hx0, hy0, hx1, hy1 = ix0 + WELL, iy0 + WELL, ix1 - WELL, iy1 - WELL
+        for part in ((wx0, wy0, wx1, hy0), (wx0, hy1, wx1, wy1), (wx0, hy0, hx0, hy1), (hx1, hy0, wx1, hy1)):
+            box("nwell", *part)
+    return wx0, wy0, wx1, wy1
+
+
+def rings(model, ix0, iy0, ix1, iy1, collect):
+    """A row's guard ring and, where its drains reach ELEC, a collecting ring. Returns the top and right edges."""
+    tap = "n" if model == "p" else "p"
+    edges = ring(tap, ix0, iy0, ix1, iy1)
+    if collect:
+        # carriers that ELEC injects past a rail go to the other rail
+        inner = [edge + COLLECTOR * sign for edge, sign in zip(edges, (-1, -1, 1, 1))]
+        edges = ring("p" if tap == "n" else "n", *inner, well="ring")
+    return edges[3], edges[2]
+
+
+def skirt(model, collect):
+    """Distance from a row's inner box to the outer edge of its rings."""
+    width = TAP + (WELL if model == "p" else 0)
+    if collect:
+        width += COLLECTOR + TAP + (WELL if model != "p" else 0)
+    return width
 
 
 def row(names, y0):
@@ -310,9 +353,12 @@ def row(names, y0):
     levels = sorted({net for _, _, net, _ in gates})
     high = max(island[2] for island in islands)
     height = max(high, len(tracks) * TRACK)
-    x0 = row_x0 + 1.6 + RING + 0.4
+    collect = any(ELEC in DEVICES[name][1:4] for name in names)
+    margin = skirt(model, collect)
+    # inner boxes line up unless a collecting ring needs the room
+    x0 = row_x0 + 0.9 + max(margin, skirt("p", False)) + RING
     x1 = x0 + x
-    base = y0 + 0.6 + RING + 0.3 + (0.5 if model == "p" else 0)
+    base = y0 + margin + RING + 0.3
 
     def level_y(net):
         return base + height + LEVEL + LEVEL * levels.index(net)
@@ -339,12 +385,15 @@ def row(names, y0):
         box("poly", x0 + left, base - 0.3, x0 + left + length, yc + 0.2)
         box("licon", centre - 0.085, yc - 0.085, centre + 0.085, yc + 0.085)
         box("mcon", centre - 0.085, yc - 0.085, centre + 0.085, yc + 0.085)
+    # straps leave on met2, over the guard rings' met1
     for net in levels:
         yc = level_y(net)
         ends = [x0 + left + span for left, length, gate, _ in gates if gate == net for span in (0, length)]
         box("li1", min(ends), yc - 0.225, max(ends), yc + 0.225)
-        box("met1", column[net][0] - 0.05, yc - 0.225, x1, yc + 0.225)
-        drop(net, yc - 0.225, yc + 0.225, "met1")
+        box("met1", x0 - 0.35, yc - 0.225, x1, yc + 0.225)
+        cuts("via1", x0 - 0.3, yc - 0.175, x0 + 0.7, yc + 0.175, 0.15, 0.32)
+        box("met2", column[net][0] - 0.05, yc - 0.225, x0 + 0.75, yc + 0.225)
+        drop(net, yc - 0.225, yc + 0.225, "met2")
     top_edge = level_y(levels[-1]) + 0.225
     box("npc", x0 - 0.2, level_y(levels[0]) - 0.4, x1 + 0.2, top_edge + 0.2)
 
@@ -364,14 +413,14 @@ def row(names, y0):
         box("met2", column[net][0] - 0.05, low, x1, high)
         drop(net, low, high, "met2")
 
-    return ring(model, x0 - RING, base - 0.3 - RING, x1 + RING, top_edge + RING)
+    return rings(model, x0 - RING, base - 0.3 - RING, x1 + RING, top_edge + RING, collect)
 
 
 # ----------------------------------------------------------------
 # Resistors
 # ----------------------------------------------------------------
 # Each res_high_po lies along x with a contact head at each end. The
-# left end leaves on met1 at the body's height, the right end on met2
+# left end leaves on met2 at the body's height, the right end on met2
 # one band higher, so the two wires pass each other on their way to
 # the channel.
 
@@ -399,8 +448,9 @@ def resistors(names, y0):
             cuts("mcon", left, yc - span / 2, left + 2.0, yc + span / 2, 0.17, 0.36)
             if net == first:
                 box("met1", left - 0.08, yc - span / 2 - 0.08, left + 2.08, yc + span / 2 + 0.08)
-                box("met1", column[net][0] - 0.05, yc - 0.225, left + 1.0, yc + 0.225)
-                drop(net, yc - 0.225, yc + 0.225, "met1")
+                cuts("via1", left, yc - 0.175, left + 2.0, yc + 0.175, 0.15, 0.32)
+                box("met2", column[net][0] - 0.05, yc - 0.225, left + 2.08, yc + 0.225)
+                drop(net, yc - 0.225, yc + 0.225, "met2")
             else:
                 box("met1", left - 0.08, yc - span / 2 - 0.08, left + 2.08, upper + 0.225)
                 cuts("via1", left, upper - 0.225, left + 2.0, upper + 0.225, 0.15, 0.32)
@@ -412,7 +462,7 @@ def resistors(names, y0):
     top_edge = y - RES_GAP
     for layer in ("rpm", "psdm", "npc"):
         box(layer, x0 - 0.2, lowest - 0.2, x1 + 0.2, top_edge + 0.2)
-    return ring("n", ix0, y0 + 0.6, x1 + RES_RING, top_edge + RES_RING)
+    return rings("n", ix0, y0 + skirt("n", False), x1 + RES_RING, top_edge + RES_RING, False)
 
 
 # ----------------------------------------------------------------
@@ -463,5 +513,6 @@ for net, heights in drops.items():
         text = db.DText(net, db.DTrans((left + right) / 2, high - 0.7))
         top.shapes(index["met3_label"]).insert(text)
 
-os.makedirs("build/layout", exist_ok=True)
-layout.write("build/layout/duira_ccii.gds")
+output = sys.argv[1] if len(sys.argv) > 1 else "build/layout/duira_ccii.gds"
+os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
+layout.write(output)

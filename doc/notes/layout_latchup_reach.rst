@@ -21,3 +21,13 @@ centroid and second moment, the search also takes the one with the fewest
 gate straps. The xpcx row's ring now has an inner height of 28.8 um. The
 limit is about 29.5 um, so a PMOS row whose fingers are wider than about
 25 um, or which needs more straps, must be drawn with more fingers.
+
+Magic counts the reach from the licon cuts of an n-tap, and only through
+n-well, so the met1, mcon and met2 that now close every ring in metal do
+not change it. The p+ collecting ring outside the xpcx and xpcz well is
+not an n-tap and does not count either. Scored at its drawn positions,
+the row's best order starts and ends with the same device, so it needs
+two gate straps, and its ring's inner height is now 28.1 um (the xpox,
+xpoz and xdp row has the same height). Magic's full rules pass on that
+layout (`signoff run signoff/duira_ccii.toml`). The limit of about
+29.5 um still holds for any later change.

@@ -54,6 +54,38 @@ capacitors with series resistors) the run with resistance gives -0.0005 to
 against -0.0001 to 0.029 %, -0.007 to 0.045 % and 0.005 to 0.020 % for the
 schematic.
 
-Sign-off still extracts capacitance only, as the kit notes ask. The run
-with resistance is a design check outside the tree and is repeated by hand
-after a change to the rows or the rails.
+Sign-off still extracts capacitance only, as the kit notes ask, so its
+z_copy row cannot see this drop. The row therefore holds the error
+budget's 0.3 % for mirror asymmetry rather than 1 %, and the run with
+resistance is kept as the make target ``make zcopy-rc``. It repeats the
+corners and the row of the drawn core's configuration on an extraction
+with wire resistance (benches/ccii_rc.toml, outside CI), and is rerun
+after every change to the rows or the rails.
+
+The guard rings were then closed in metal on all four sides, collecting
+rings were added around the two rows on ELEC, and the finger order was
+scored at the drawn positions (notes 'Guard rings tied on one side' and
+'Finger order scored without island gaps'). The table below compares
+the two extractions of that layout at codes 1 and 127.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extraction
+     - tt
+     - slow
+     - fast
+   * - Capacitance only, ``signoff run signoff/duira_ccii.toml``
+     - -0.0001 to 0.030 %
+     - -0.007 to 0.049 %
+     - 0.006 to 0.021 %
+   * - Wire resistance, ``make zcopy-rc``
+     - -0.0005 to 0.031 %
+     - -0.008 to 0.050 %
+     - 0.005 to 0.021 %
+
+The two agree within 0.001 %, so the rail drop stays cancelled with the
+new rings and finger order. The xpcx and xpcz cascodes now have second
+moments of 140.0 and 132.4 um2 instead of equal ones. Their sources are
+the drains of xpox and xpoz rather than a rail, so a drop along those
+tracks only shifts the drain voltage of the output devices.
