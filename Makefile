@@ -106,3 +106,20 @@ margins:
 	  $(SIGNOFF) sim benches/blocks/blocks.toml margins --corner $$corner --schematic \
 	    --out build/margins/$$corner || exit 1; \
 	done
+
+# model bench at tt, its histograms and electrode drift into doc/plots
+MODEL_TT := build/model-plots/spec/model/tt
+.PHONY: model-plots
+model-plots: layout
+	$(SIGNOFF) sim signoff/duira.toml model --corner tt --out build/model-plots
+	cp $(MODEL_TT)/model_inl.png $(MODEL_TT)/model_charge.png $(MODEL_TT)/model_drift.png doc/plots/
+
+# ----------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------
+# doc/datasheet.rst, its curves and the README's results table, from the
+# whole sign-off run (make test) and make margins
+
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) -m duira.datasheet --run build/signoff/duira --margins build/margins

@@ -104,6 +104,10 @@ foreach code 127 1
   echo "code $code: string $&string nA, bias resistor $&biasres nA"
   echo "noise_na = $&inoise"
   echo "rx_floor_na = $&rxfloor"
+
+  * output noise density, from the plot before the totals
+  setplot previous
+  wrdata noise_c$code onoise_spectrum
 end
 .endc
 .end

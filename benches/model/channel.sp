@@ -1,0 +1,67 @@
+model channel: full-scale current of the whole channel at codes 1 and 127
+
+* ----------------------------------------------------------------
+* channel.sp  transistor reference of the model's full scale
+* ----------------------------------------------------------------
+
+* ----------------------------------------------------------------
+* Include
+* ----------------------------------------------------------------
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/cells/duira_channel.sp
+
+* ----------------------------------------------------------------
+* Parameters
+* ----------------------------------------------------------------
+.csparam ilsb = {(vrefh-vrefl)/128/2460}
+.csparam vmid = {vdd/2}
+.csparam vhigh = {vdd}
+
+* ----------------------------------------------------------------
+* Force
+* ----------------------------------------------------------------
+vdd    vdd    0 {vdd}
+vmids  vmid   0 {vdd/2}
+vrefhs refhs  0 {vrefh}
+rrefh  refhs  vrefh {rsrc}
+vrefls refls  0 {vrefl}
+rrefl  refls  vrefl {rsrc}
+vrxs   rxs    0 {vrx}
+rrx    rxs    vrx {rsrc}
+
+* code 127 to start with; C5..C1 move together
+vc6    c6     0 {vdd}
+vclow  clow   0 {vdd}
+vc0    c0     0 {vdd}
+vshort short  0 0
+
+* electrode returned through 1 kOhm to mid-supply, offset by the
+* expected drop so that ELEC sits near mid-supply
+ve     ebs    0 {vdd/2}
+vam    ves    ebs 0
+re     elec   ves 1k
+
+* ----------------------------------------------------------------
+* DUT
+* ----------------------------------------------------------------
+xch    vdd 0 vrefh vrefl vrx vmid elec c6 clow clow clow clow clow c0 short duira_channel
+
+.control
+set num_threads=1
+foreach code 127 1
+  if $code = 1
+    alter vc6 dc = 0
+    alter vclow dc = 0
+  end
+  let vsource = vmid - ($code - 64)*ilsb*1k
+  alter ve dc = $&vsource
+  op
+  let iz_{$code} = i(vam)
+  let irx_{$code} = i(vrxs)
+  let velec_{$code} = v(elec)
+  print iz_{$code} irx_{$code} velec_{$code}
+end
+rusage time
+.endc
+.end

@@ -1,0 +1,112 @@
+model core: follower offset and gain, Z mirrors across the window
+
+* ----------------------------------------------------------------
+* core.sp  follower and Z mirror parameters of the channel model
+* ----------------------------------------------------------------
+
+* ----------------------------------------------------------------
+* Include
+* ----------------------------------------------------------------
+.include @HEADER@
+.include @NETLIST@
+
+* ----------------------------------------------------------------
+* Parameters
+* ----------------------------------------------------------------
+.csparam vlow  = {vrefl}
+.csparam vstep = {(vrefh-vrefl)/128}
+.csparam vmid  = {vdd/2}
+.csparam ilsb  = {(vrefh-vrefl)/128/2460}
+
+* ----------------------------------------------------------------
+* Force
+* ----------------------------------------------------------------
+vdd    vdd    0 {vdd}
+vrxs   rxs    0 {vrx}
+rrx    rxs    vrx {rsrc}
+
+* follower input at the ideal level of the code under test
+vy     y      0 {vrx} ac 1
+
+* Z held at the electrode level under test
+ve     zs     0 {vdd/2}
+
+* ----------------------------------------------------------------
+* DUT
+* ----------------------------------------------------------------
+xbias  vdd 0 vbn vbp vcn vcp duira_bias
+xccii  vdd 0 y x xs z vbn vbp vcn vcp duira_ccii
+* X current sensed ahead of RX, XS at its terminal
+vix    x      xs     0
+xrx    xs     vrx    0 sky130_fd_pr__res_high_po w=2.85 l=20.3
+viz    z      zr     0
+* noiseless; shorted for the operating points, 1 kOhm for .noise
+rz     zr     zs     1m noisy=0
+
+.control
+set num_threads=1
+let levels = vector(5)
+let levels[0] = 0.5
+let levels[1] = vmid - 0.3
+let levels[2] = vmid
+let levels[3] = vmid + 0.3
+let levels[4] = 2*vmid - 0.5
+
+* ----------------------------------------------------------------
+* Follower and mirrors along the codes
+* ----------------------------------------------------------------
+foreach code @CODES@
+  let vyset = vlow + $code*vstep
+  alter vy dc = $&vyset
+  op
+  let vy_{$code} = v(y)
+  let vx_{$code} = v(xs)
+  let ix_{$code} = i(vix)
+  let iz_{$code} = i(viz)
+  let vgp_{$code} = v(xccii.gp)
+  let vgn_{$code} = v(xccii.gn)
+  print vy_{$code} vx_{$code} ix_{$code} iz_{$code} vgp_{$code} vgn_{$code}
+  if @SLOPE@
+    tf v(xs) vy
+    let slope_{$code} = transfer_function
+    print slope_{$code}
+  end
+end
+
+* ----------------------------------------------------------------
+* Output conductance across the window
+* ----------------------------------------------------------------
+foreach code @WINDOW@
+  let vyset = vlow + $code*vstep
+  alter vy dc = $&vyset
+  foreach point 0 1 2 3 4
+    let level = const.levels[$point]
+    alter ve dc = $&level
+    op
+    let ve_{$code}_{$point} = v(zs)
+    let iz_{$code}_{$point} = i(viz)
+    let ix_{$code}_{$point} = i(vix)
+    print ve_{$code}_{$point} iz_{$code}_{$point} ix_{$code}_{$point}
+  end
+  let level = const.levels[2]
+  alter ve dc = $&level
+end
+* ----------------------------------------------------------------
+* Noise
+* ----------------------------------------------------------------
+if @NOISE@
+  alter rz 1k
+  foreach code 127 1
+    let vyset = vlow + $code*vstep
+    alter vy dc = $&vyset
+    let vsource = vmid - ($code - 64)*ilsb*1k
+    alter ve dc = $&vsource
+    noise v(z,zs) vy dec 10 100 100k 1
+    let core_{$code} = onoise_total/1k
+    let rx_{$code} = sqrt(onoise_total_r.xrx.rbody_thermal^2 + onoise_total_r.xrx.rhead_thermal^2 + onoise_total_rrx_thermal^2)/1k
+    print core_{$code} rx_{$code}
+  end
+end
+rusage time
+.endc
+.end

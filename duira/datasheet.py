@@ -1,0 +1,536 @@
+# ----------------------------------------------------------------
+# datasheet.py  writes the datasheet and its curves from a run
+# ----------------------------------------------------------------
+
+import argparse
+import csv
+import os
+import re
+import shutil
+import sys
+import tomllib
+
+import numpy as np
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+from duira import measure, plot, post
+from duira.wrdata import MeasurementError, read
+
+CORNERS = ["tt", "slow", "fast"]
+CORNER_TEXT = {
+    "tt": "tt, 1.8 V, 27 °C",
+    "slow": "ss, 1.7 V, 0 °C, high R and C",
+    "fast": "ff, 1.9 V, 85 °C, low R and C",
+}
+FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)$", re.IGNORECASE)
+
+
+# ----------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------
+
+def load_rows(root):
+    """Every [[spec]] row of the channel configuration and its locked limits."""
+    rows = []
+    for name in ("signoff/duira.limits.toml", "signoff/duira.toml"):
+        with open(os.path.join(root, name), "rb") as handle:
+            rows += tomllib.load(handle).get("spec", [])
+    return rows
+
+
+def load_values(run):
+    """Values of each row from the run's values.csv: {row: [(corner, value, netlist, where)]}."""
+    path = os.path.join(run, "spec", "values.csv")
+    try:
+        with open(path, newline="") as handle:
+            table = list(csv.DictReader(handle))
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if not table or set(table[0]) != {"row", "where", "value", "unit", "netlist"}:
+        raise MeasurementError(f"{path}: not a values table")
+    values = {}
+    for line in table:
+        corner = line["where"].split(",")[0].split()[0]
+        values.setdefault(line["row"], []).append((corner, float(line["value"]), line["netlist"], line["where"]))
+    return values
+
+
+def bench_figures(folder):
+    """Figures printed as 'name = number' in the logs of one bench run."""
+    figures = {}
+    for log in ("run.log", "post.log", "command.log"):
+        path = os.path.join(folder, log)
+        if not os.path.exists(path):
+            continue
+        with open(path) as handle:
+            for line in handle:
+                match = FIGURE_LINE.match(line.strip())
+                if match:
+                    figures.setdefault(match[1], []).append(float(match[2]))
+    return figures
+
+
+def run_folder(run, bench, corner):
+    folder = os.path.join(run, "spec", bench, corner)
+    if not os.path.isdir(folder):
+        raise MeasurementError(f"no run of bench {bench} at {corner} in {run}")
+    return folder
+
+
+def read_pending(root):
+    rows = []
+    with open(os.path.join(root, "signoff", "pending")) as handle:
+        for line in handle:
+            if line.strip():
+                key, _, reason = line.strip().partition(" ")
+                rows.append((key, reason.strip()))
+    return rows
+
+
+# ----------------------------------------------------------------
+# Curves
+# ----------------------------------------------------------------
+
+def plot_inl(run, output, tstep):
+    figure, axis = plt.subplots(figsize=(6.5, 3.6))
+    codes = np.arange(1, 128)
+    for corner in CORNERS:
+        folder = run_folder(run, "inl", corner)
+        for level, style in zip(range(3), (":", "-", "--")):
+            time, trace = read(os.path.join(folder, f"inl_{level}"), ["iz", "irx", "velec", "code"])
+            steps = post.staircase(time, trace, tstep, codes)
+            error = measure.inl_endpoint(codes, steps["iz"])
+            label = f"{corner}, ELEC {('0.5 V', 'VDD/2', 'VDD - 0.5 V')[level]}"
+            axis.plot(codes, error, style, linewidth=0.9, label=label)
+    axis.set_xlabel("code")
+    axis.set_ylabel("INL (LSB)")
+    axis.set_title("INL, endpoint fit, extracted core")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=6, ncol=3, loc="lower center")
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    plt.close(figure)
+
+
+def plot_compliance(run, output, tlevel=1e-6, tcode=4e-6, levels=25):
+    figure, axis = plt.subplots(figsize=(6.5, 3.4))
+    sweep = tcode + levels * tlevel
+    for corner in CORNERS:
+        time, trace = read(os.path.join(run_folder(run, "compliance", corner), "compliance.txt"), ["velec", "iz", "irx"])
+        for index, code in enumerate((1, 127)):
+            starts = index * sweep + tcode + np.arange(levels) * tlevel
+            velec = [measure.mean_between(time, trace["velec"], start + 0.6 * tlevel, start + 0.95 * tlevel) for start in starts]
+            iz = np.array([measure.mean_between(time, trace["iz"], start + 0.6 * tlevel, start + 0.95 * tlevel) for start in starts])
+            middle = iz[len(iz) // 2]
+            axis.plot(velec, 100 * (iz / middle - 1), "-" if code == 127 else "--", label=f"{corner}, code {code}")
+    axis.set_xlabel("ELEC (V)")
+    axis.set_ylabel("current change (%)")
+    axis.set_ylim(-1.0, 0.5)
+    axis.set_title("Full-scale current against electrode voltage, extracted core")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7, ncol=3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    plt.close(figure)
+
+
+def plot_noise(run, output):
+    figure, axis = plt.subplots(figsize=(6.5, 3.4))
+    folder = run_folder(run, "noise", "tt")
+    for code in (127, 1):
+        frequency, trace = read(os.path.join(folder, f"noise_c{code}"), ["density"])
+        axis.loglog(frequency, trace["density"] / 1e3 * 1e12, label=f"code {code}")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("output noise (pA/rtHz)")
+    axis.set_title("Output current noise at tt, estimated from .noise, extracted core")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    plt.close(figure)
+
+
+# ----------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def list_table(header, rows, widths=None):
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        lines.append("   :widths: " + " ".join(map(str, widths)))
+    lines.append("")
+    for row in [header] + rows:
+        for index, cell in enumerate(row):
+            lines.append(("   * - " if index == 0 else "     - ") + (str(cell) if str(cell) else " "))
+    return lines + [""]
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g} {unit}".strip()
+    if "max" in row:
+        return f"at most {row['max']:g} {unit}".strip()
+    return f"at least {row['min']:g} {unit}".strip()
+
+
+def source_text(row, netlists):
+    name = row["name"]
+    if row["figure"].startswith("model."):
+        return "model, parameters from block runs (extracted core)"
+    if row["figure"].startswith("logic."):
+        return "RTL in Icarus"
+    if row["figure"].startswith("flow."):
+        return "routed sequencer (OpenROAD)"
+    text = ", ".join(sorted(netlists)) or "not run"
+    text = text.replace("extracted", "extracted layout (core)")
+    if name == "noise":
+        text += ", estimated from .noise"
+    return text
+
+
+def characteristics(rows, values, allowances):
+    table = []
+    for row in rows:
+        found = values.get(row["name"], [])
+        numbers = [value for _, value, _, _ in found]
+        typical = [value for corner, value, _, _ in found if corner == "tt"]
+        corners = sorted({corner for corner, _, _, _ in found}, key=lambda name: CORNERS.index(name) if name in CORNERS else 9)
+        samples = "worst of samples, " if row.get("samples") else ""
+        table.append([
+            row.get("about", row["name"]) + (" (stretch)" if row.get("stretch") else ""),
+            samples + (", ".join(corners) if corners else "not run"),
+            number(min(numbers)) if numbers else "",
+            " / ".join(number(value) for value in typical) if typical else "",
+            number(max(numbers)) if numbers else "",
+            limit_text(row),
+            allowances.get(row["name"], ""),
+            row["figure"].split(".")[0],
+            source_text(row, {netlist for _, _, netlist, _ in found}),
+        ])
+    return table
+
+
+MARGIN_DEVICES = [
+    ("xpox", "X-side pfet_01v8 output"), ("xpcx", "X-side pfet cascode"),
+    ("xnox", "X-side nfet_01v8 output"), ("xncx", "X-side nfet cascode"),
+    ("xpoz", "Z-side pfet_01v8 copy"), ("xpcz", "Z-side pfet cascode"),
+    ("xnoz", "Z-side nfet_01v8 copy"), ("xncz", "Z-side nfet cascode"),
+]
+
+
+def margin_table(margins):
+    table = []
+    for device, text in MARGIN_DEVICES:
+        cells = [f"{device} ({text})"]
+        for code in (127, 1):
+            for level in (0, 1):
+                name = f"margin_{device}_c{code}_{level}_mv"
+                found = [margins[corner][name][0] for corner in CORNERS if name in margins.get(corner, {})]
+                if len(found) != len(CORNERS):
+                    raise MeasurementError(f"margins: {name} missing at some corner")
+                cells.append(f"{min(found):.0f}")
+        table.append(cells)
+    return table
+
+
+# ----------------------------------------------------------------
+# Document
+# ----------------------------------------------------------------
+
+INL_BUDGET = [
+    ("Follower gain change with output current", 0.3, "inl_gain_lsb"),
+    ("Source and sink mirror asymmetry", 0.1, "inl_asym_lsb"),
+    ("Gain change of each half across the window", 0.3, "inl_window_lsb"),
+    ("Class-AB crossover around code 64", 0.2, "inl_crossover_lsb"),
+    ("String and the rest", 0.1, "inl_dac_lsb"),
+]
+CHARGE_BUDGET = [
+    ("Random: follower offset and mirror mismatch", 1.4, "charge_random_pct"),
+    ("Systematic: mirror asymmetry and follower offset", 0.5, "charge_sys_pct"),
+    ("Output resistance", 0.1, "charge_rout_pct"),
+]
+ALLOWANCES = {
+    "inl": "1 LSB, split in section 6",
+    "charge": "2.5 %, split in section 6",
+    "compliance": "0.3 % a half (INL share)",
+    "settle": "0.5 % of charge for edges",
+    "z_copy": "0.3 %",
+}
+CHECKS_LEFT_OUT = [
+    ("LVS of the routed sequencer", "the stock flow's make lvs fails as installed, so the routed netlist is not compared with its layout"),
+    ("Layout of the bias, the DAC and the shorting switch", "these blocks are simulated as schematics with estimated wire loads; only the CCII core is drawn"),
+    ("Wire resistance of the drawn core", "sign-off extracts capacitance only; make zcopy-rc runs the Z copy row with wire resistance outside CI"),
+    ("Drain-source margins on the layout", "the extraction renumbers and splits devices, so make margins reads them from the schematic"),
+    ("Periodic noise of the clocked channel", "ngspice has no periodic noise analysis and its devices are silent in transient; the noise row is an estimate from .noise"),
+    ("Crossings of the ranges", "make crossing runs outside CI; it was not rerun for this datasheet"),
+    ("Charge spread over 30 samples", "make spread runs outside CI; it was not rerun for this datasheet"),
+]
+
+
+def model_values(model, name):
+    """One figure of the model bench at each corner, in corner order."""
+    found = []
+    for corner in CORNERS:
+        if name not in model[corner]:
+            raise MeasurementError(f"model bench printed no {name} at {corner}")
+        found.append(model[corner][name])
+    return found
+
+
+def span(values):
+    flat = [value for group in values for value in group]
+    low, high = min(flat), max(flat)
+    return number(low) if np.isclose(low, high) else f"{number(low)} to {number(high)}"
+
+
+def document(root, run, margins_run, out):
+    rows = load_rows(root)
+    values = load_values(run)
+    margins = {corner: bench_figures(os.path.join(margins_run, corner, "spec", "margins", corner)) for corner in CORNERS}
+    model = {corner: bench_figures(run_folder(run, "model", corner)) for corner in CORNERS}
+    noise = bench_figures(run_folder(run, "noise", "tt"))
+    if "noise_na" not in noise:
+        raise MeasurementError("noise bench printed no noise_na")
+
+    # curves
+    plots = os.path.join(out, "plots")
+    os.makedirs(plots, exist_ok=True)
+    plot_inl(run, os.path.join(plots, "inl_corners.png"), 1.5e-6)
+    plot_compliance(run, os.path.join(plots, "compliance.png"))
+    plot_noise(run, os.path.join(plots, "noise_tt.png"))
+    plot.cycle(run_folder(run, "cycle", "tt"), os.path.join(plots, "cycle_tt.png"), "Full-scale cycle, extracted core, tt")
+    for name in ("model_inl.png", "model_charge.png", "model_drift.png"):
+        shutil.copyfile(os.path.join(run_folder(run, "model", "tt"), name), os.path.join(plots, name))
+
+    rule = "=" * 15
+    lines = [
+        "Duira datasheet", rule, "",
+        ".. This file is generated by duira/datasheet.py (make datasheet) from the",
+        "   whole sign-off run and make margins. Do not edit it by hand.", "",
+    ]
+
+    # 1 Description
+    lines += [
+        "1 Description", "-" * 13, "",
+        "Duira is one channel of a biphasic current stimulator for a wearable",
+        "neuromuscular stimulation chip, in SKY130 at 1.8 V. A 7-bit offset-binary",
+        "code selects a tap of a 128-segment res_high_po string between 0.8 V and",
+        "1.3 V. A CCII+ forces the tap voltage onto node X, where a 2.46 kOhm",
+        "res_high_po resistor to 1.05 V turns it into a current. The follower's",
+        "class-AB output devices carry that current, and cascoded copies on the",
+        "same gates and cascode gates deliver it to the electrode pin ELEC. Codes",
+        "1 to 127 give -63 to +63 LSB of 1.588 uA, code 64 gives zero, and",
+        "positive current leaves ELEC. A SystemVerilog sequencer steps the code",
+        "through a 100 us cathodic phase, a 20 us gap and a 100 us anodic phase,",
+        "then closes the shorting switch from ELEC to VMID for at least 500 us.", "",
+        "::", "",
+        "    VREFH --+",
+        "            | 128 x Ru                   +------------ CCII+ ------------+",
+        "    VREFL --+-- two-level decoder --VDAC-+-> Y   follower   push/pull     |",
+        "                    ^                    |   X  XS ----> PO, NO ----+---- Z copies ---+--> ELEC",
+        "         C6..C0     |                    +---|---|------------------+                 |",
+        "      sequencer ----+                        +---+-- RX 2.46k -- VRX         short ---+--> VMID",
+        "      (d_cosim)  --------------------------------------------------------------- SHORT",
+        "                          bias: beta multiplier, VBN VBP VCN VCP", "",
+    ]
+
+    # 2 Pins
+    lines += ["2 Pins", "-" * 6, "", "The pins of the channel are listed below.", ""]
+    lines += list_table(["Pin", "Type", "Direction", "Allowed voltage", "Description"], [
+        ["VDD", "supply", "input", "1.7 to 1.9 V", "Supply"],
+        ["VSS", "supply", "input", "0 V", "Ground"],
+        ["VREFH", "analog", "input", "1.3 V", "Top of the string, from a 100 Ohm source"],
+        ["VREFL", "analog", "input", "0.8 V", "Bottom of the string, from a 100 Ohm source"],
+        ["VRX", "analog", "input", "1.05 V", "Return of the X resistor, from a 100 Ohm source"],
+        ["VMID", "analog", "input", "VDD / 2", "Return of the shorting switch"],
+        ["C6 .. C0", "digital", "input", "0 or VDD", "DAC code, offset binary, code 0 unused"],
+        ["SHORT", "digital", "input", "0 or VDD", "Shorting switch, active high"],
+        ["ELEC", "analog", "output", "0.5 V to VDD - 0.5 V", "Electrode current"],
+    ], [10, 8, 8, 18, 40])
+
+    # 3 Default conditions
+    lines += ["3 Default conditions", "-" * 20, "",
+              "Every figure below is taken at the three corners of the table unless its",
+              "row names fewer. The references and the clock reach the channel through",
+              "100 Ohm, and transient benches load ELEC with 1 kOhm in series with",
+              "100 nF shunted by 1 MOhm, returned to mid-supply. DC, AC and noise",
+              "benches return ELEC through the 1 kOhm to a DC source at the electrode",
+              "voltage under test.", ""]
+    lines += list_table(["Corner", "Process", "Supply", "Temperature", "Resistors and capacitors"], [
+        ["tt", "tt", "1.8 V", "27 °C", "typical"],
+        ["slow", "ss", "1.7 V", "0 °C", "high"],
+        ["fast", "ff", "1.9 V", "85 °C", "low"],
+    ])
+
+    # 4 Electrical characteristics
+    binding = [row for row in rows if not row.get("stretch")]
+    stretch = [row for row in rows if row.get("stretch")]
+    header = ["Parameter", "Conditions", "Min", "Typ (tt)", "Max", "Limit", "Budget", "Run", "Source"]
+    lines += ["4 Electrical characteristics", "-" * 28, "",
+              "The table gives each row of the sign-off configuration with the least,",
+              "typical and greatest value over its corners from the whole run",
+              f"(signoff run signoff/duira.toml, folder {run}). Run names the bench.",
+              "The CCII core is simulated from its capacitance-only extraction in every",
+              "channel bench, and the bias, DAC and switch as schematics.", ""]
+    lines += list_table(header, characteristics(binding, values, ALLOWANCES), [22, 10, 7, 9, 7, 10, 9, 7, 12])
+    lines += ["Stretch rows are printed and gate nothing.", ""]
+    lines += list_table(header, characteristics(stretch, values, ALLOWANCES), [22, 10, 7, 9, 7, 10, 9, 7, 12])
+
+    # 5 Model
+    fs_error = model_values(model, "fs_error_pct")
+    fs_model = model_values(model, "fs_model_ua")
+    fs_channel = model_values(model, "fs_channel_ua")
+    lines += ["5 Model", "-" * 7, "",
+              "The model I = a (Vtap + Vos - VRX) / (RX + Rsrc) (1 - 1/A) + Gout (VE - VE0)",
+              "takes its parameters from block runs of the model bench at each corner,",
+              "with the CCII core extracted. Its full-scale current is compared with",
+              "an operating point of the whole channel at codes 1 and 127.", ""]
+    lines += list_table(["Corner", "Model, codes 1 and 127 (uA)", "Channel, codes 1 and 127 (uA)", "Error (%)"], [
+        [corner, " / ".join(number(value) for value in fs_model[index]), " / ".join(number(value) for value in fs_channel[index]),
+         number(fs_error[index][0])] for index, corner in enumerate(CORNERS)])
+    mismatch = [
+        ("Charge, three sigma about the mean (%)", "charge_3sigma_pct"),
+        ("Charge, mean (%)", "charge_mean_pct"),
+        ("Charge, sigma (%)", "charge_sigma_pct"),
+        ("INL under mismatch, 50th percentile (LSB)", "inl_p50_lsb"),
+        ("INL under mismatch, 99th percentile (LSB)", "inl_p99_lsb"),
+        ("Follower offset sigma (mV)", "vos_sigma_mv"),
+        ("Source mirror sigma (%)", "source_sigma_pct"),
+        ("Sink mirror sigma (%)", "sink_sigma_pct"),
+        ("Residual electrode voltage, 1,000 pulses at 50 Hz (mV)", "drift_50hz_mv"),
+        ("Residual electrode voltage, 1,000 pulses at the highest rate (mV)", "drift_fast_mv"),
+        ("Same, three-sigma channel, 50 Hz (mV)", "drift_50hz_3s_mv"),
+        ("Same, three-sigma channel, highest rate (mV)", "drift_fast_3s_mv"),
+        ("DC error current, 50 Hz (nA)", "error_current_50hz_na"),
+        ("DC error current, highest rate (nA)", "error_current_fast_na"),
+        ("Output noise, codes 127 and 1 (nA)", "noise_model_na"),
+    ]
+    lines += ["The model's figures under mismatch come from its own Monte Carlo, fed by",
+              "mismatch draws of the blocks with fixed seeds. The drift rows run the",
+              "systematic channel and a channel with the three-sigma charge over",
+              "1,000 pulses into the electrode model and the shorting switch.", ""]
+    lines += list_table(["Figure (model)"] + CORNERS, [
+        [text] + [" / ".join(number(value) for value in found) for found in model_values(model, name)]
+        for text, name in mismatch])
+    lines += [f"The noise bench gives {' and '.join(number(value) for value in noise['noise_na'])} nA at codes",
+              "127 and 1 at tt (whole channel, extracted core, estimated from .noise),",
+              "beside the model's sum of its block contributions above.", ""]
+
+    # 6 Error budget
+    lines += ["6 Error budget", "-" * 14, "",
+              "Each allowance of the error budget (Duira error budget, sections 2 and 3)",
+              "is set beside the model's share of it, the greatest magnitude over the",
+              "three corners.", ""]
+    budget = []
+    for text, allowance, name in INL_BUDGET:
+        share = max(abs(value) for group in model_values(model, name) for value in group)
+        budget.append([text, f"{allowance:g} LSB", f"{share:.3f} LSB", "within" if share <= allowance else "over"])
+    for text, allowance, name in CHARGE_BUDGET:
+        share = max(abs(value) for group in model_values(model, name) for value in group)
+        budget.append([text, f"{allowance:g} %", f"{share:.3f} %", "within" if share <= allowance else "over"])
+    nominal = []
+    for corner in CORNERS:
+        found = bench_figures(run_folder(run, "cycle", corner)).get("charge_pct")
+        if not found:
+            raise MeasurementError(f"cycle bench printed no charge_pct at {corner}")
+        nominal += found
+    edges = max(abs(value) for value in nominal)
+    budget.append(["Edges: settling, decoder and switch injection", "0.5 %",
+                   f"{edges:.3f} % (transistors: the cycle's whole charge without mismatch, edges and systematic together)",
+                   "within" if edges <= 0.5 else "over"])
+    lines += list_table(["Source", "Allowance", "Model share", "Status"], budget)
+
+    # 7 Operating point
+    lines += ["7 Operating-point margins", "-" * 25, "",
+              "The table gives Vds - Vdsat in mV of each output device and cascode,",
+              "the least over the three corners, with ELEC at 0.5 V and at VDD - 0.5 V",
+              "(make margins, schematic, since the extraction renumbers and splits",
+              "devices).", ""]
+    lines += list_table(["Device", "Code 127, ELEC 0.5 V", "Code 127, ELEC VDD - 0.5 V",
+                         "Code 1, ELEC 0.5 V", "Code 1, ELEC VDD - 0.5 V"], margin_table(margins))
+
+    # 8 Open items
+    lines += ["8 Open items", "-" * 12, "",
+              "These items stand open in the pending list, which CI prints.", ""]
+    lines += list_table(["Item", "Reason"], [[key, reason] for key, reason in read_pending(root)], [20, 80])
+
+    # 9 Checks left out
+    lines += ["9 Checks left out", "-" * 17, "", "These checks were not run, for the reasons given.", ""]
+    lines += list_table(["Check", "Reason"], [list(item) for item in CHECKS_LEFT_OUT], [25, 75])
+
+    # 10 Curves
+    lines += ["10 Curves", "-" * 9, ""]
+    for name, caption in (
+        ("inl_corners.png", "INL against code at the three corners and electrode levels (inl bench, extracted core)."),
+        ("compliance.png", "Full-scale current against electrode voltage (compliance bench, extracted core)."),
+        ("cycle_tt.png", "Full-scale cycle at tt (cycle bench, extracted core, no mismatch)."),
+        ("noise_tt.png", "Output current noise density at tt (noise bench, extracted core, estimated from .noise)."),
+        ("model_inl.png", "INL histogram under mismatch at tt (model)."),
+        ("model_charge.png", "Net charge histogram under mismatch at tt (model)."),
+        ("model_drift.png", "Electrode voltage over 1,000 pulses at tt (model)."),
+        ("duira_ccii_layout.png", "Layout of the CCII core (layout/duira_ccii.py)."),
+    ):
+        lines += [f".. figure:: plots/{name}", "", f"   {caption}", ""]
+    return "\n".join(lines)
+
+
+README_START = "<!-- results: generated by duira/datasheet.py from the whole sign-off run -->"
+README_END = "<!-- end of results -->"
+
+
+def readme_table(root, run):
+    rows = [row for row in load_rows(root) if not row.get("stretch")]
+    values = load_values(run)
+    lines = ["| Row | Limit | tt | slow | fast | Netlist |", "|---|---|---|---|---|---|"]
+    for row in rows:
+        found = values.get(row["name"], [])
+        cells = []
+        for corner in CORNERS:
+            numbers = [value for where, value, _, _ in found if where == corner]
+            cells.append(span([numbers]) if numbers else "")
+        netlists = ", ".join(sorted({netlist for _, _, netlist, _ in found}))
+        lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) + f" | {netlists} |")
+    return lines
+
+
+def update_readme(root, run):
+    path = os.path.join(root, "README.md")
+    with open(path) as handle:
+        text = handle.read()
+    if README_START not in text or README_END not in text:
+        raise MeasurementError("README.md has no results block")
+    head, rest = text.split(README_START, 1)
+    _, tail = rest.split(README_END, 1)
+    block = "\n".join([README_START] + readme_table(root, run) + [README_END])
+    with open(path, "w") as handle:
+        handle.write(head + block + tail)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m duira.datasheet")
+    parser.add_argument("--run", default="build/signoff/duira", help="folder of the whole sign-off run")
+    parser.add_argument("--margins", default="build/margins", help="folder of make margins")
+    parser.add_argument("--out", default="doc")
+    args = parser.parse_args(argv)
+    try:
+        text = document(".", args.run, args.margins, args.out)
+        with open(os.path.join(args.out, "datasheet.rst"), "w") as handle:
+            handle.write(text + "\n")
+        update_readme(".", args.run)
+    except (MeasurementError, OSError, KeyError, ValueError) as error:
+        print(f"datasheet failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

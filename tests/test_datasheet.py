@@ -1,0 +1,53 @@
+# ----------------------------------------------------------------
+# test_datasheet.py  datasheet inputs read from a run
+# ----------------------------------------------------------------
+
+import pytest
+
+from duira import datasheet
+from duira.wrdata import MeasurementError
+
+
+def test_bench_figures_reads_every_printed_value(tmp_path):
+    (tmp_path / "run.log").write_text("noise_na = 6.07\ncode 1: string 0.2 nA\nnoise_na = 10.0\n")
+    (tmp_path / "post.log").write_text("drive_us = -1.5e-3\n")
+    figures = datasheet.bench_figures(str(tmp_path))
+    assert figures == {"noise_na": [6.07, 10.0], "drive_us": [-1.5e-3]}
+
+
+def test_values_table_by_row_and_corner(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\n"
+        "charge,\"slow, worst of 10 samples\",-1.7,%,extracted\n"
+        "inl,tt,0.016,LSB,extracted\n")
+    values = datasheet.load_values(str(tmp_path))
+    assert values["charge"][0][:3] == ("slow", -1.7, "extracted")
+    assert values["inl"][0][:2] == ("tt", 0.016)
+
+
+def test_garbled_values_table_fails(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text("name,value\ninl,0.1\n")
+    with pytest.raises(MeasurementError):
+        datasheet.load_values(str(tmp_path))
+    with pytest.raises(MeasurementError):
+        datasheet.load_values(str(tmp_path / "missing"))
+
+
+def test_limit_text_both_forms():
+    assert datasheet.limit_text({"min": -3.0, "max": 3.0, "unit": "%"}) == "-3 to 3 %"
+    assert datasheet.limit_text({"max": 20.0, "unit": "nA"}) == "at most 20 nA"
+    assert datasheet.limit_text({"min": 50.0, "unit": "deg"}) == "at least 50 deg"
+
+
+def test_margin_table_takes_least_and_fails_on_a_gap():
+    names = [f"margin_{device}_c{code}_{level}_mv" for device, _ in datasheet.MARGIN_DEVICES
+             for code in (127, 1) for level in (0, 1)]
+    margins = {corner: {name: [100.0 + index] for name in names} for index, corner in enumerate(datasheet.CORNERS)}
+    margins["fast"]["margin_xpcz_c127_1_mv"] = [42.0]
+    table = datasheet.margin_table(margins)
+    assert table[5][0].startswith("xpcz") and table[5][2] == "42"
+    del margins["slow"]["margin_xnox_c1_0_mv"]
+    with pytest.raises(MeasurementError):
+        datasheet.margin_table(margins)
