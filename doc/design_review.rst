@@ -345,3 +345,139 @@ the plan. Its findings and what became of them:
        through duira_core, with junction areas on every device. It runs
        with ELEC at mid-supply only; the compliance ends were not run.
      - loop bench
+
+5 Review of the corners-and-layout work
+---------------------------------------
+
+The final follower, the drawn core and the channel benches were read as a
+designer would, and a clean clone ran CI once. Each finding is given with
+what became of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or outcome
+     - Covered by
+   * - R4-1
+     - The guard rings reach their rail through metal on the bottom side
+       only, up to about 940 Ohm of li1 from the rail, and the drains on
+       ELEC sit inside one ring.
+     - serious
+     - Contacts and met1 on every side of every ring, strapped on met2 to
+       the rail columns (about 9 Ohm to the middle of the worst side, a
+       hand estimate). An N+ ring on VDD outside the xncx/xncz ring and a
+       P+ ring on VSS outside the xpcx/xpcz well collect at ELEC. The core
+       grows to 180 x 243 um.
+     - tests/test_layout.py on the built GDS; drc and lvs of the drawn
+       core's configuration; note 'Guard rings of the CCII core'
+   * - R4-2
+     - z_copy is judged on a capacitance-only extraction against 1 %,
+       3.3 times the budget's 0.3 %.
+     - serious
+     - The row holds -0.3 to 0.3 %. The run with wire resistance is
+       make zcopy-rc (benches/ccii_rc.toml, outside CI): -0.008 to 0.050 %
+       against -0.007 to 0.049 % capacitance-only, over the three corners.
+     - z_copy row; note 'Z copy error from source rail drop'
+   * - R4-3
+     - CI took 157 CPU-minutes before the model and the flow; every
+       operating point needed gmin stepping.
+     - serious
+     - The cause of the gmin stepping is the simulator's HSPICE mode,
+       which reruns the whole operating-point procedure from zero at
+       every DC sweep point; the circuit converges from the last point
+       without it. The compliance sweep is walked in one transient
+       (98 s to 15 s at tt). The cycle bench uses KLU, a 100 ns step
+       bound and 30 us of short (231 s to 62 s at tt), and the inl bench
+       KLU and the same bound (567 s to 136 s), with unchanged figures.
+     - note 'Operating points of the whole channel need gmin stepping';
+       simulation-cost document with the CI run's times
+   * - R4-4
+     - The follower is still compensated to VSS.
+     - serious
+     - No new attempt. The part stays listed with its best Miller figure.
+     - pending row duira_follower_miller
+   * - R4-5
+     - The charge spread (0.68 % sigma over 30 samples) puts three sigma
+       near 2.4 %.
+     - serious
+     - The model splits each mirror into threshold and current-factor
+       parts. Its three sigma is 2.15, 2.29 and 2.03 % at tt, slow and
+       fast, with the follower offset (0.55 mV sigma against 0.4 mV) the
+       largest share. One sizing attempt (output devices at the same area
+       and 2.25 times less W/L) gave 1.89 % against 2.12 % at tt on the
+       schematic and held the rows it was run on, but its cycle at fast
+       did not finish and the core was not redrawn, so the present design
+       is kept and the figure stays listed.
+     - charge_3sigma stretch row; note 'Charge spread from the model';
+       pending row model_charge_3sigma
+   * - R4-6
+     - No drain-source margins at the compliance ends, and a follower
+       that stays off after a supply ramp would pass the start-up row.
+     - minor
+     - make margins prints Vds - Vdsat of each output device and cascode
+       at ELEC 0.5 V and VDD - 0.5 V (schematic). The start-up bench runs
+       at code 127 and the own row startup_drive holds the drive current
+       within 1 LSB of its running value 20 us after VDD reaches 90 %.
+     - make margins (datasheet section 7); startup_drive row
+   * - R4-7
+     - The xts comment, the zero resistors' width and the centroid
+       scoring without island gaps.
+     - minor
+     - Comment corrected (six units), zero resistors on
+       res_high_po_1p41 at the same resistance, arrange() scores the
+       drawn positions (xpcx/xpcz centroids now on centre).
+     - lvs of the drawn core; notes 'Zero resistors of the follower' and
+       'Centroid scoring of the finger order'
+
+6 Review of the work order for the model, logic and datasheet
+-------------------------------------------------------------
+
+The work order was read against the specification and the sign-off
+rules before it was issued. Its findings and their outcome:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or outcome
+     - Covered by
+   * - W1
+     - The model's rows take no samples, so every draw through the
+       sign-off header would be the same.
+     - serious
+     - The mismatch decks of the model bench take their own header with
+       the kit's mismatch switch set and a seed a draw, and the bench
+       stops if the draws do not differ.
+     - model bench; tests/test_model.py
+   * - W2
+     - The cost budget could not hold the cycle bench at 117 CPU-minutes
+       and a model fault that reruns the whole model bench.
+     - serious
+     - Cycle runs cut to about a minute each; the model bench takes 81 to
+       105 s a corner.
+     - simulation-cost document
+   * - W3
+     - A pending key with no colon does not hold the verdict open.
+     - minor
+     - The Miller part and the model's three sigma stay listed under such
+       keys and are printed by CI.
+     - signoff/pending
+   * - W4
+     - The datasheet must give each figure's source and list the checks
+       left out.
+     - minor
+     - The generated datasheet has a source column and a section of
+       checks left out, the routed sequencer's LVS among them.
+     - make datasheet
+   * - W5
+     - Vds - Vdsat cannot be read on the extraction.
+     - minor
+     - The margins come from a schematic run and the datasheet says so.
+     - make margins

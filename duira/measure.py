@@ -185,8 +185,8 @@ def integrated_noise(frequency, density, low, high):
 # Start-up
 # ----------------------------------------------------------------
 
-def start_time(time, supply, current, vdd, running, band=0.05):
-    """Time from the supply at 90 % to the current staying within band of running.
+def start_time(time, supply, current, vdd, running, band=0.05, level=0.9):
+    """Time from the supply at level of vdd to the current staying within band of running.
 
     running comes from a separate operating point, so a bias stuck at
     zero current, whose own final value is only leakage, never settles.
@@ -195,9 +195,9 @@ def start_time(time, supply, current, vdd, running, band=0.05):
     supply = np.asarray(supply, dtype=float)
     if running <= 0:
         raise MeasurementError("running current must be positive")
-    up = crossings(time, supply, 0.9 * vdd, rising=True)
+    up = crossings(time, supply, level * vdd, rising=True)
     if up.size != 1:
-        raise MeasurementError("supply does not cross 90 % exactly once")
+        raise MeasurementError(f"supply does not cross {100 * level:g} % exactly once")
     outside = np.abs(current - running) > band * running
     if outside[-1]:
         raise MeasurementError("current is not within its band at the end of the run")

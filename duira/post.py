@@ -150,9 +150,11 @@ def running_point(path):
 def startup(folder, vdd, design=5e-6, amp=63, drive_design=100e-6):
     """Start-up times after both ramps, against the running operating point.
 
-    The bias figure waits for the bias current to stay within 5 %, the
-    drive figure for the drive current at code 64 + amp to stay within
-    one LSB of its running value. Each running value must lie near its
+    The bias figure runs from the supply at 90 % to the bias current
+    staying within 5 %. The drive figure runs from the supply at 99.9 %,
+    the bottom of its range at the slow corner, to the drive current at
+    code 64 + amp staying within one LSB of its running value, because
+    below the range the output stage has no headroom for full scale. Each running value must lie near its
     design value (a factor of 1.6 for the bias, 1.4 for the drive), so an
     operating point that also found a dead state fails.
     """
@@ -165,7 +167,7 @@ def startup(folder, vdd, design=5e-6, amp=63, drive_design=100e-6):
     for name in ("startup_1u", "startup_1m"):
         time, trace = read(os.path.join(folder, name), ["idd", "vdd", "ielec"])
         bias_times.append(measure.start_time(time, trace["vdd"], -trace["idd"], vdd, running) * 1e6)
-        drive_times.append(measure.start_time(time, trace["vdd"], trace["ielec"], vdd, drive, band=1 / amp) * 1e6)
+        drive_times.append(measure.start_time(time, trace["vdd"], trace["ielec"], vdd, drive, band=1 / amp, level=0.999) * 1e6)
     return {"start_us": bias_times, "drive_us": drive_times}
 
 

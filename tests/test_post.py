@@ -191,13 +191,14 @@ def test_startup_time(tmp_path):
 
 
 def test_startup_drive_time(tmp_path):
-    # one LSB of 63 is reached after ln(63) time constants of the drive
+    # one LSB of 63 is reached ln(63) time constants after the ramp ends,
+    # counted from the supply at 99.9 %
     startup_files(tmp_path, drive_tau=1e-6)
     first, second = post.startup(str(tmp_path), 1.8)["drive_us"]
-    assert first == pytest.approx(0.1 + np.log(63), abs=0.05)
-    assert second == pytest.approx(100 + np.log(63), abs=0.3)
+    assert first == pytest.approx(0.001 + np.log(63), abs=0.05)
+    assert second == pytest.approx(1 + np.log(63), abs=0.3)
     startup_files(tmp_path, drive_tau=2e-6)
-    assert post.startup(str(tmp_path), 1.8)["drive_us"][0] == pytest.approx(0.1 + 2 * np.log(63), abs=0.05)
+    assert post.startup(str(tmp_path), 1.8)["drive_us"][0] == pytest.approx(0.001 + 2 * np.log(63), abs=0.05)
 
 
 def test_startup_dead_drive_fails(tmp_path):
