@@ -108,7 +108,7 @@ alone predicts for these areas. At 2.56 sigma the random share is then
 1.75 % against its 1.4 % allowance, and the budget sums to 2.85 % against
 the 3 % row instead of 2.5 %. The charge row itself, the worst of ten
 samples at every corner on the extracted core, is in the results table of
-the README. Larger output devices would close the gap at the cost of the
+the datasheet. Larger output devices would close the gap at the cost of the
 output-gate poles; they are not drawn yet.
 
 The loop gain is 52.4 to 53.7 dB at code 64 and 60.3 to 63.6 dB at full
@@ -116,3 +116,14 @@ scale (loop bench, extracted core, whole run of the README's results, tt,
 slow and fast), under the 70 dB that the
 follower share assumes. Its effect on INL is small because the gain error
 multiplies the current, so the INL row, not this rule, is the judge.
+
+The model bench sets each allowance beside the model's own share of it at
+every corner, and the datasheet (section 6) prints that table from the
+whole sign-off run. Every INL share is under a tenth of an LSB. The model's
+random charge share is 1.9 % at its worst corner (slow) against the
+1.4 % allowance, so its three-sigma charge is 2.03 to 2.29 % against the
+stretch row's 2 %. Unlike the 30-sample cycle spread, the model puts the
+largest single share in the follower's offset (0.55 mV sigma against
+0.4 mV), with each mirror near the kit's threshold coefficient for its
+area; the note on the charge spread from the model compares the two and
+records one sizing attempt.

@@ -4,32 +4,50 @@ Duira simulation cost
 1 Measured run times
 --------------------
 
-Each ngspice run has one thread. The table lists the analysis time that
-ngspice reported for one run of each long bench at tt in the whole sign-off
-run of the README's results (2026-12-24, `signoff run signoff/duira.toml
--j 5`), where the drawn core is simulated from its extraction and five runs
-shared the machine with three other runs. The budget of the plan is 2
-CPU-minutes a bench.
+Each ngspice run has one thread. The table gives the analysis time that
+ngspice reported for each long bench in the CI run of a81358f
+(`.ci/run` on a clean clone with an empty HOME, 2026-12-24, 8 cores),
+where the drawn core is simulated from its extraction. The model bench
+gives its own CPU time and the flow its wall time. The plan's budget is
+2 CPU-minutes a bench and 3 CPU-minutes a corner for the model bench.
 
-==============  ==================  ===================================================
-Bench           Analysis time       Note
-==============  ==================  ===================================================
-cycle           194 s               212 s on average over its 33 runs in the charge row
-inl             567 s               transient staircase, three levels of 127 codes
-compliance      104 s               2 x 23 points of 50 mV, each by gmin stepping
-startup         8 s                 both ramps
-==============  ==================  ===================================================
+==============  =====================  ==============================================
+Bench           Time a run             Note
+==============  =====================  ==============================================
+cycle           54 to 84 s             33 runs, 1780 s in all (three corners, ten
+                                       mismatch samples at each)
+inl             118 to 131 s           transient staircase, three levels of 127 codes
+compliance      11 to 14 s             transient staircase, 2 x 25 levels
+model           90 to 115 s            block runs, 36 mismatch draws, Monte Carlo
+startup         8 to 13 s              both ramps
+flow            81 s (wall)            stock OpenROAD flow, NUM_CORES = 2
+==============  =====================  ==============================================
 
-The loop, idle, noise and block benches print no run time; each took a few
-minutes of wall time at most. The spec check of the whole run took 1910 s
-(32 minutes) of wall time.
+The loop, idle, noise, logic and block benches print no run time; each
+took under a minute of wall time. The whole CI run took 9 min 5 s of wall
+time and 56.4 CPU-minutes (3292 s user and 93 s system, from
+/usr/bin/time around .ci/run): pytest, the channel's sign-off run with its
+three planted faults, and the drawn core's run with its fault. On a
+machine with 2 cores that is about 28 minutes of wall time against CI's
+120.
 
-The cycle bench misses its budget by a factor of about 1.6 and the inl
-bench by a factor of about 4.7. The first cut's run gave 174 s and 441 s
-on the schematic with the smaller follower; this run differs in both the
-follower and the extraction, and the rise is not split between them. The
-inl bench's first version, an operating point at each code, took 712 s at
-tt because each point needs gmin
-stepping (see the note on operating points), so the codes are now walked
-in one transient of 1.5 us a code. The planted circuit fault is aimed at
-the follower block bench (quiescent row), never at the charge row.
+2 Changes against the last run
+------------------------------
+
+The last recorded CI took 157 CPU-minutes before the model and the flow.
+The cycle bench, 117 of them, now runs with KLU, a 100 ns bound on the time
+step and 30 us of short after the anodic phase instead of 100 us (231 s to
+62 s at tt, with fs_ua, settle_lsb and charge_pct within 0.004 LSB and
+0.004 % of the old run). The clock's breakpoints set most of the steps,
+so a larger bound gains little more: 250 ns gave 96 s with SPARSE and
+moved the charge figure by 0.02 %. The inl bench takes KLU and the same
+bound (567 s to 136 s at tt, INL within 0.002 LSB). The compliance bench
+walks its levels in one transient, since every DC sweep point needed gmin
+stepping under the simulator's HSPICE mode (98 s to 15 s at tt, figures
+within 0.0001 %; see the note on operating points).
+
+The first CI run of this change (0d9cabc) took 53 CPU-minutes and failed
+on the startup_drive row at slow, which the note on drive start-up
+explains. Each planted fault reruns its row at every corner: the model
+fault the model bench (about 5 CPU-minutes), the logic fault the logic
+bench (seconds) and the circuit fault the follower bench.

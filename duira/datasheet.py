@@ -26,6 +26,8 @@ CORNER_TEXT = {
     "slow": "ss, 1.7 V, 0 °C, high R and C",
     "fast": "ff, 1.9 V, 85 °C, low R and C",
 }
+# benches of the whole channel, which simulate the drawn core's extraction
+CHANNEL_BENCHES = {"cycle", "inl", "compliance", "loop", "idle", "noise", "startup"}
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)$", re.IGNORECASE)
 
 
@@ -190,8 +192,10 @@ def source_text(row, netlists):
         return "RTL in Icarus"
     if row["figure"].startswith("flow."):
         return "routed sequencer (OpenROAD)"
-    text = ", ".join(sorted(netlists)) or "not run"
-    text = text.replace("extracted", "extracted layout (core)")
+    if not netlists:
+        return "not run"
+    bench = row["figure"].split(".")[0]
+    text = "extracted core, other blocks schematic" if bench in CHANNEL_BENCHES else "schematic"
     if name == "noise":
         text += ", estimated from .noise"
     return text
@@ -203,8 +207,10 @@ def characteristics(rows, values, allowances):
         found = values.get(row["name"], [])
         numbers = [value for _, value, _, _ in found]
         typical = [value for corner, value, _, _ in found if corner == "tt"]
+        if row.get("samples") and typical:
+            typical = [max(typical, key=abs)]
         corners = sorted({corner for corner, _, _, _ in found}, key=lambda name: CORNERS.index(name) if name in CORNERS else 9)
-        samples = "worst of samples, " if row.get("samples") else ""
+        samples = f"worst of {row['samples']} samples, " if row.get("samples") else ""
         table.append([
             row.get("about", row["name"]) + (" (stretch)" if row.get("stretch") else ""),
             samples + (", ".join(corners) if corners else "not run"),
@@ -292,7 +298,7 @@ def span(values):
     return number(low) if np.isclose(low, high) else f"{number(low)} to {number(high)}"
 
 
-def document(root, run, margins_run, out):
+def document(root, run, margins_run, out, label):
     rows = load_rows(root)
     values = load_values(run)
     margins = {corner: bench_figures(os.path.join(margins_run, corner, "spec", "margins", corner)) for corner in CORNERS}
@@ -378,7 +384,7 @@ def document(root, run, margins_run, out):
     lines += ["4 Electrical characteristics", "-" * 28, "",
               "The table gives each row of the sign-off configuration with the least,",
               "typical and greatest value over its corners from the whole run",
-              f"(signoff run signoff/duira.toml, folder {run}). Run names the bench.",
+              f"({label}). Run names the bench.",
               "The CCII core is simulated from its capacitance-only extraction in every",
               "channel bench, and the bias, DAC and switch as schematics.", ""]
     lines += list_table(header, characteristics(binding, values, ALLOWANCES), [22, 10, 7, 9, 7, 10, 9, 7, 12])
@@ -490,15 +496,15 @@ README_END = "<!-- end of results -->"
 def readme_table(root, run):
     rows = [row for row in load_rows(root) if not row.get("stretch")]
     values = load_values(run)
-    lines = ["| Row | Limit | tt | slow | fast | Netlist |", "|---|---|---|---|---|---|"]
+    lines = ["| Row | Limit | tt | slow | fast | Source |", "|---|---|---|---|---|---|"]
     for row in rows:
         found = values.get(row["name"], [])
         cells = []
         for corner in CORNERS:
             numbers = [value for where, value, _, _ in found if where == corner]
             cells.append(span([numbers]) if numbers else "")
-        netlists = ", ".join(sorted({netlist for _, _, netlist, _ in found}))
-        lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) + f" | {netlists} |")
+        source = source_text(row, {netlist for _, _, netlist, _ in found})
+        lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) + f" | {source} |")
     return lines
 
 
@@ -520,9 +526,11 @@ def main(argv=None):
     parser.add_argument("--run", default="build/signoff/duira", help="folder of the whole sign-off run")
     parser.add_argument("--margins", default="build/margins", help="folder of make margins")
     parser.add_argument("--out", default="doc")
+    parser.add_argument("--label", default="signoff run signoff/duira.toml in make test",
+                        help="words that name the run in the datasheet")
     args = parser.parse_args(argv)
     try:
-        text = document(".", args.run, args.margins, args.out)
+        text = document(".", args.run, args.margins, args.out, args.label)
         with open(os.path.join(args.out, "datasheet.rst"), "w") as handle:
             handle.write(text + "\n")
         update_readme(".", args.run)
