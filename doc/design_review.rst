@@ -460,8 +460,8 @@ rules before it was issued. Its findings and their outcome:
      - The cost budget could not hold the cycle bench at 117 CPU-minutes
        and a model fault that reruns the whole model bench.
      - serious
-     - Cycle runs cut to about a minute each; the model bench takes 81 to
-       105 s a corner.
+     - Cycle runs cut to 54 to 84 s each and the model bench to 90 to
+       115 s a corner in the CI run of a81358f, 56.4 CPU-minutes in all.
      - simulation-cost document
    * - W3
      - A pending key with no colon does not hold the verdict open.

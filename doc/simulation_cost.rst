@@ -49,5 +49,6 @@ within 0.0001 %; see the note on operating points).
 The first CI run of this change (0d9cabc) took 53 CPU-minutes and failed
 on the startup_drive row at slow, which the note on drive start-up
 explains. Each planted fault reruns its row at every corner: the model
-fault the model bench (about 5 CPU-minutes), the logic fault the logic
-bench (seconds) and the circuit fault the follower bench.
+fault the model bench, the logic fault the logic bench and the circuit
+fault the follower bench. The faults check of the channel took 102 s of
+wall time in the CI run; its CPU time was not split out.
