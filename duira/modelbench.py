@@ -231,23 +231,18 @@ def plots(folder, corner, inl_worst, charges, trains):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axis = plt.subplots(figsize=(4, 2.6), dpi=100)
-    axis.hist(inl_worst, bins=60, color="tab:blue")
-    axis.set_xlabel("worst INL (LSB)")
-    axis.set_ylabel("draws")
-    axis.set_title(f"INL under mismatch, model, {corner}", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(os.path.join(folder, "model_inl.png"))
-    plt.close(figure)
+    def histogram(values, color, label, title, name):
+        figure, axis = plt.subplots(figsize=(4, 2.6), dpi=100)
+        axis.hist(values, bins=60, color=color)
+        axis.set_xlabel(label)
+        axis.set_ylabel("draws")
+        axis.set_title(f"{title}, model, {corner}", fontsize=9)
+        figure.tight_layout()
+        figure.savefig(os.path.join(folder, name))
+        plt.close(figure)
 
-    figure, axis = plt.subplots(figsize=(4, 2.6), dpi=100)
-    axis.hist(charges, bins=60, color="tab:green")
-    axis.set_xlabel("net charge (%)")
-    axis.set_ylabel("draws")
-    axis.set_title(f"Net charge under mismatch, model, {corner}", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(os.path.join(folder, "model_charge.png"))
-    plt.close(figure)
+    histogram(inl_worst, "tab:blue", "worst INL (LSB)", "INL under mismatch", "model_inl.png")
+    histogram(charges, "tab:green", "net charge (%)", "Net charge under mismatch", "model_charge.png")
 
     figure, axes = plt.subplots(1, 2, figsize=(6.4, 2.6), dpi=100)
     for label, (residual, _, trace) in trains.items():
