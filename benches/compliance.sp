@@ -71,10 +71,13 @@ ve     ebs    0 pwl(0 0.35 {tcode} 0.35
 vam    ves    ebs 0
 re     elec   ves 1k
 
+* enabled, through the bench impedance
+ren    vdd    en {rsrc}
+
 * ----------------------------------------------------------------
 * DUT
 * ----------------------------------------------------------------
-xch    vdd 0 vrefh vrefl vrx vmid elec c6 clow clow clow clow clow c0 short duira_channel
+xch    vdd 0 vrefh vrefl vrx vmid elec c6 clow clow clow clow clow c0 short en duira_channel
 
 .save v(elec) i(vam) i(vrxs)
 

@@ -64,11 +64,14 @@ rleak  eint   mid 1meg
 * switch return
 vmidm  vmid   mid 0
 
+* enabled, through the bench impedance
+ren    vdd    en {rsrc}
+
 * ----------------------------------------------------------------
 * DUT
 * ----------------------------------------------------------------
 xseq   vdd 0 clk rst_n start a5 a4 a3 a2 a1 a0 c6 c5 c4 c3 c2 c1 c0 short busy duira_seq
-xch    vdd 0 vrefh vrefl vrx vmid elec c6 c5 c4 c3 c2 c1 c0 short duira_channel
+xch    vdd 0 vrefh vrefl vrx vmid elec c6 c5 c4 c3 c2 c1 c0 short en duira_channel
 
 .save i(velec) i(vmidm) v(c6) v(c0) v(short)
 

@@ -40,10 +40,13 @@ cel    eint   mid 100n
 rleak  eint   mid 1meg
 .ic v(eint)={vdd/2}
 
+* enabled, through the bench impedance
+ren    vdd    en {rsrc}
+
 * ----------------------------------------------------------------
 * DUT
 * ----------------------------------------------------------------
-xch    vdd 0 vrefh vrefl vrx mid elec c6 c5 c4 c3 c2 c1 c0 short duira_channel
+xch    vdd 0 vrefh vrefl vrx mid elec c6 c5 c4 c3 c2 c1 c0 short en duira_channel
 
 .save i(vdd) v(vdd)
 

@@ -50,10 +50,13 @@ be     ebs    0 v = v(target) - (v(code)-64)*{ilsb}*1k
 vam    ves    ebs 0
 re     elec   ves 1k
 
+* enabled, through the bench impedance
+ren    vdd    en {rsrc}
+
 * ----------------------------------------------------------------
 * DUT
 * ----------------------------------------------------------------
-xch    vdd 0 vrefh vrefl vrx vmid elec c6 c5 c4 c3 c2 c1 c0 short duira_channel
+xch    vdd 0 vrefh vrefl vrx vmid elec c6 c5 c4 c3 c2 c1 c0 short en duira_channel
 
 .save i(vam) i(vrxs) v(elec) v(code) v(vdd)
 

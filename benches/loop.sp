@@ -35,11 +35,14 @@ ve     ebs    0 {vdd/2}
 vam    ves    ebs 0
 re     elec   ves 1k
 
+* enabled, through the bench impedance
+ren    vdd    en {rsrc}
+
 * ----------------------------------------------------------------
 * DUT
 * ----------------------------------------------------------------
 * The channel's own wiring, with the probe between X and XS.
-xcore  vdd vdd 0 vrefh vrefl vrx vmid elec c6 clow clow clow clow clow c0 short x xs duira_core
+xcore  vdd vdd 0 vrefh vrefl vrx vmid elec c6 clow clow clow clow clow c0 short x xs en duira_core
 
 * probe: XS returns to X through the injection source
 vinj   xs     x  dc 0 ac {vac}

@@ -35,10 +35,13 @@ vam    ves    ebs 0
 * noiseless, so that only the channel's noise reaches the output
 re     elec   ves 1k noisy=0
 
+* enabled, through the bench impedance
+ren    vdd    en {rsrc}
+
 * ----------------------------------------------------------------
 * DUT
 * ----------------------------------------------------------------
-xch    vdd 0 vrefh vrefl vrx vmid elec c6 clow clow clow clow clow c0 short duira_channel
+xch    vdd 0 vrefh vrefl vrx vmid elec c6 clow clow clow clow clow c0 short en duira_channel
 
 .control
 set num_threads=1

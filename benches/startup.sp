@@ -50,11 +50,14 @@ rshort low    short {rsrc}
 velec  elec   eload 0
 rel    eload  mid 1k
 
+* enabled, through the bench impedance
+ren    vdd    en {rsrc}
+
 * ----------------------------------------------------------------
 * DUT
 * ----------------------------------------------------------------
 * The channel's own wiring, with the bias on its own supply.
-xcore  vdd vddb 0 vrefh vrefl vrx mid elec c6 c5 c4 c3 c2 c1 c0 short x x duira_core
+xcore  vdd vddb 0 vrefh vrefl vrx mid elec c6 c5 c4 c3 c2 c1 c0 short x x en duira_core
 
 .save i(vddb) v(vdd) i(velec)
 

@@ -2,7 +2,7 @@
 * duira_bias.sp  beta multiplier with start-up and cascode bias
 * ----------------------------------------------------------------
 
-.subckt duira_bias VDD VSS VBN VBP VCN VCP
+.subckt duira_bias VDD VSS VBN VBP VCN VCP EN
 
 * beta multiplier
 xcp1   ncore VBP   VDD   VDD sky130_fd_pr__pfet_01v8 w=4    l=2  ad=1.16  as=1.16  pd=8.58  ps=8.58
@@ -31,8 +31,27 @@ xhp    VCP   VCP   VDD   VDD sky130_fd_pr__pfet_01v8 w=0.58 l=4  ad=0.17  as=0.1
 
 * start-up
 * pull-up gated by VCN, which turns it off once the core runs
-xsu    kick  VCN   VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12  as=0.12  pd=1.42  ps=1.42
+* Its supply goes through xsg, and kick is held low in standby, because
+* the kick device would otherwise join the clamped VBP and ncore.
+xsg    sus   enb   VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.12  as=0.12  pd=1.42  ps=1.42
+xsu    kick  VCN   sus   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12  as=0.12  pd=1.42  ps=1.42
 xsd    kick  ncore VSS   VSS sky130_fd_pr__nfet_01v8 w=4    l=2  ad=1.16  as=1.16  pd=8.58  ps=8.58
 xsk    VBP   kick  ncore VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+
+* ----------------------------------------------------------------
+* Standby
+* ----------------------------------------------------------------
+* EN low holds the core at its zero-current state and every bias line
+* at the rail that turns its devices off. The start-up then acts on the
+* rise of EN as on a supply ramp.
+xien   enb   EN    VSS   VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xiep   enb   EN    VDD   VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkbp   VBP   EN    VDD   VDD sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkcp   VCP   EN    VDD   VDD sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkbn   VBN   enb   VSS   VSS sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkcn   VCN   enb   VSS   VSS sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xknc   ncore enb   VSS   VSS sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkk    kick  enb   VSS   VSS sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends

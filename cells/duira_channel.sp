@@ -9,12 +9,12 @@
 * so the loop and startup benches can break or sense them on this very
 * wiring. duira_channel ties both.
 
-.subckt duira_core VDD VDDB VSS VREFH VREFL VRX VMID ELEC C6 C5 C4 C3 C2 C1 C0 SHORT X XS
+.subckt duira_core VDD VDDB VSS VREFH VREFL VRX VMID ELEC C6 C5 C4 C3 C2 C1 C0 SHORT X XS EN
 
 * blocks
-xbias  VDDB VSS vbn vbp vcn vcp duira_bias
-xdac   VDD VSS VREFH VREFL C6 C5 C4 C3 C2 C1 C0 vdac duira_dac
-xccii  VDD VSS vdac X XS ELEC vbn vbp vcn vcp duira_ccii
+xbias  VDDB VSS vbn vbp vcn vcp EN duira_bias
+xdac   VDD VSS VREFH VREFL C6 C5 C4 C3 C2 C1 C0 vdac EN duira_dac
+xccii  VDD VSS vdac X XS ELEC vbn vbp vcn vcp EN duira_ccii
 xshort VDD VSS SHORT ELEC VMID duira_short
 
 * X resistor, 2.46 kOhm with its heads
@@ -34,9 +34,9 @@ cwbp   vbp  VSS 50f
 * Top
 * ----------------------------------------------------------------
 
-.subckt duira_channel VDD VSS VREFH VREFL VRX VMID ELEC C6 C5 C4 C3 C2 C1 C0 SHORT
+.subckt duira_channel VDD VSS VREFH VREFL VRX VMID ELEC C6 C5 C4 C3 C2 C1 C0 SHORT EN
 
 * XS senses X at the resistor terminal
-xcore  VDD VDD VSS VREFH VREFL VRX VMID ELEC C6 C5 C4 C3 C2 C1 C0 SHORT x x duira_core
+xcore  VDD VDD VSS VREFH VREFL VRX VMID ELEC C6 C5 C4 C3 C2 C1 C0 SHORT x x EN duira_core
 
 .ends

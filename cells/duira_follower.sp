@@ -2,7 +2,7 @@
 * duira_follower.sp  CCII+ voltage follower, class-AB output
 * ----------------------------------------------------------------
 
-.subckt duira_follower VDD VSS Y X XS GP GN VCPO VCNO VBN VBP VCN VCP
+.subckt duira_follower VDD VSS Y X XS GP GN VCPO VCNO VBN VBP VCN VCP EN
 
 * ----------------------------------------------------------------
 * Input pair and tail
@@ -105,5 +105,26 @@ xpcx   X    VCPO pox  VDD sky130_fd_pr__pfet_01v8     w=300 l=0.5 ad=87 as=87 pd
 * spread the cathodic current by 0.45 %
 xncx   X    VCNO nox  VSS sky130_fd_pr__nfet_01v8     w=150 l=0.5 ad=43.5 as=43.5 pd=300.6 ps=300.6
 xnox   nox  GN   VSS  VSS sky130_fd_pr__nfet_01v8     w=150 l=3 ad=43.5 as=43.5 pd=300.6 ps=300.6
+
+* ----------------------------------------------------------------
+* Standby
+* ----------------------------------------------------------------
+* EN low holds every gate of the second stage, the class-AB control and
+* the fold sources at the rail that turns it off, and discharges the
+* compensation capacitors, so nothing is left floating after a pulse.
+* Long clamps, for little leakage into push and pull when active.
+xien   enb  EN   VSS  VSS sky130_fd_pr__nfet_01v8     w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xiep   enb  EN   VDD  VDD sky130_fd_pr__pfet_01v8     w=2 l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
+* matched pair on push and pull
+xkpu   push enb  VSS  VSS sky130_fd_pr__nfet_01v8     w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkpl   pull enb  VSS  VSS sky130_fd_pr__nfet_01v8     w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkgn   GN   enb  VSS  VSS sky130_fd_pr__nfet_01v8     w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkcn   VCNO enb  VSS  VSS sky130_fd_pr__nfet_01v8     w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkcm   cm   enb  VSS  VSS sky130_fd_pr__nfet_01v8     w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkvq   vq   enb  VSS  VSS sky130_fd_pr__nfet_01v8     w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkbf   vbf  EN   VDD  VDD sky130_fd_pr__pfet_01v8     w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkgp   GP   EN   VDD  VDD sky130_fd_pr__pfet_01v8     w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkpd   pd   EN   VDD  VDD sky130_fd_pr__pfet_01v8     w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkcp   VCPO EN   VDD  VDD sky130_fd_pr__pfet_01v8     w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends

@@ -27,6 +27,10 @@ SWITCH_WP = 5.0
 
 LOGIC_L = 0.15
 
+# string end switches, one transmission gate at each end
+END_WN = 40.0
+END_WP = 80.0
+
 
 def mos(name, d, g, s, b, model, w, l=LOGIC_L):
     area = 0.29 * w
@@ -36,7 +40,7 @@ def mos(name, d, g, s, b, model, w, l=LOGIC_L):
 
 
 def tap(k):
-    return "VREFL" if k == 0 else "VREFH" if k == TAPS else f"t{k}"
+    return "rbot" if k == 0 else "rtop" if k == TAPS else f"t{k}"
 
 
 def inverter(name, out, inp, wn=1.0):
@@ -86,8 +90,24 @@ def header():
         "* within 0.25 V of the source where that switch must conduct, so the",
         "* two overlap across 0.8 to 1.3 V at every corner.",
         "",
-        ".subckt duira_dac VDD VSS VREFH VREFL C6 C5 C4 C3 C2 C1 C0 VDAC",
+        "* EN low opens the string at both ends, so no current flows from",
+        "* VREFH to VREFL in standby. The two end switches are alike, so the",
+        "* middle tap stays at the middle of the references and their",
+        "* resistance is a gain error common to both phases.",
+        "",
+        ".subckt duira_dac VDD VSS VREFH VREFL C6 C5 C4 C3 C2 C1 C0 VDAC EN",
     ]
+
+
+def enable():
+    lines = ["", "* enable"]
+    lines += inverter("en", "enb", "EN")
+    lines += ["", "* string end switches"]
+    lines += [mos("xnetop", "rtop", "EN", "VREFH", "VREFL", NFET_LVT, END_WN, SWITCH_L),
+              mos("xpetop", "rtop", "enb", "VREFH", "VREFH", PFET, END_WP, SWITCH_L),
+              mos("xnebot", "rbot", "EN", "VREFL", "VREFL", NFET_LVT, END_WN, SWITCH_L),
+              mos("xpebot", "rbot", "enb", "VREFL", "VREFH", PFET, END_WP, SWITCH_L)]
+    return lines
 
 
 def buffers():
@@ -133,7 +153,7 @@ def switches():
 
 
 def netlist():
-    lines = header() + buffers() + decoders() + string() + switches() + ["", ".ends"]
+    lines = header() + enable() + buffers() + decoders() + string() + switches() + ["", ".ends"]
     return "\n".join(lines) + "\n"
 
 

@@ -51,6 +51,18 @@ DEVICES = {
     "xpcz": ("p",    "Z",    "VCPO", "poz",  300, 0.5, 12),
     "xncz": ("n",    "Z",    "VCNO", "noz",  150, 0.5, 8),
     "xnoz": ("n",    "noz",  "GN",   "VSS",  150, 3,   8),
+    "xien": ("n",    "enb",  "EN",   "VSS",  1,   0.5, 1),
+    "xiep": ("p",    "enb",  "EN",   "VDD",  2,   0.5, 1),
+    "xkpu": ("n",    "push", "enb",  "VSS",  1,   0.5, 1),
+    "xkpl": ("n",    "pull", "enb",  "VSS",  1,   0.5, 1),
+    "xkgn": ("n",    "GN",   "enb",  "VSS",  1,   0.5, 1),
+    "xkcn": ("n",    "VCNO", "enb",  "VSS",  1,   0.5, 1),
+    "xkcm": ("n",    "cm",   "enb",  "VSS",  1,   0.5, 1),
+    "xkvq": ("n",    "vq",   "enb",  "VSS",  1,   0.5, 1),
+    "xkbf": ("p",    "vbf",  "EN",   "VDD",  1,   0.5, 1),
+    "xkgp": ("p",    "GP",   "EN",   "VDD",  1,   0.5, 1),
+    "xkpd": ("p",    "pd",   "EN",   "VDD",  1,   0.5, 1),
+    "xkcp": ("p",    "VCPO", "EN",   "VDD",  1,   0.5, 1),
 }
 
 # MIM capacitors: top plate, bottom plate, W, L
@@ -82,9 +94,11 @@ ROWS_BESIDE = [
     ["xpc1", "xpc2"],
     ["xmpu", "xmpl", "xrpu", "xmq"],
     ["xncx", "xncz"],
+    ["xkpu", "xkpl", "xkgn", "xkcn", "xkcm", "xkvq", "xien"],
+    ["xkbf", "xkgp", "xkpd", "xkcp", "xiep"],
 ]
 
-PORTS = ["VDD", "VSS", "Y", "X", "XS", "Z", "VBN", "VBP", "VCN", "VCP"]
+PORTS = ["VDD", "VSS", "Y", "X", "XS", "Z", "VBN", "VBP", "VCN", "VCP", "EN"]
 ELEC = "Z"
 
 # ----------------------------------------------------------------

@@ -32,12 +32,17 @@ vdds   vdds   0 pwl(0 0 {tslow} {vdd})
 vdls   vdls   0 pwl(0 0 {tslow} {vdd})
 vmids  mids   0 pwl(0 0 {tslow} {vdd/2})
 
+* enabled with each supply, through the bench impedance
+ren    vdd    en   {rsrc}
+renf   vddf   enf  {rsrc}
+rens   vdds   ens  {rsrc}
+
 * ----------------------------------------------------------------
 * DUT
 * ----------------------------------------------------------------
-xbias  vdd    0 vbn  vbp  vcn  vcp  duira_bias
-xbiasf vddf   0 vbnf vbpf vcnf vcpf duira_bias
-xbiass vdds   0 vbns vbps vcns vcps duira_bias
+xbias  vdd    0 vbn  vbp  vcn  vcp  en   duira_bias
+xbiasf vddf   0 vbnf vbpf vcnf vcpf enf  duira_bias
+xbiass vdds   0 vbns vbps vcns vcps ens  duira_bias
 
 * ----------------------------------------------------------------
 * Unit loads

@@ -26,11 +26,14 @@ vrx    vrxs 0 {vrx}
 rrx    vrxs vrx {rsrc}
 vz     zs   0 {vdd/2}
 
+* enabled, through the bench impedance
+ren    vdd    en {rsrc}
+
 * ----------------------------------------------------------------
 * DUT
 * ----------------------------------------------------------------
-xbias  vdd 0 vbn vbp vcn vcp duira_bias
-xdut   vdd 0 y x xs z vbn vbp vcn vcp duira_ccii
+xbias  vdd 0 vbn vbp vcn vcp en duira_bias
+xdut   vdd 0 y x xs z vbn vbp vcn vcp en duira_ccii
 
 * X current sensed ahead of the resistor, XS at its terminal
 vix    x    xs   0

@@ -35,11 +35,14 @@ ve     ves  0 {vdd/2}
 
 istep  0 xfol.vq pwl(0 0 {tup} 0 {tup+tedge} {istep} {tdown} {istep} {tdown+tedge} 0)
 
+* enabled, through the bench impedance
+ren    vdd    en {rsrc}
+
 * ----------------------------------------------------------------
 * DUT
 * ----------------------------------------------------------------
-xbias  vdd 0 vbn vbp vcn vcp duira_bias
-xfol   vdd 0 y x x gp gn vcpo vcno vbn vbp vcn vcp duira_follower
+xbias  vdd 0 vbn vbp vcn vcp en duira_bias
+xfol   vdd 0 y x x gp gn vcpo vcno vbn vbp vcn vcp en duira_follower
 xzm    vdd 0 z gp gn vcpo vcno duira_zmirror
 xrx    x vrx 0 sky130_fd_pr__res_high_po w=2.85 l=20.3
 re     z ves 1k

@@ -24,10 +24,13 @@ vc0    c0    0     0
 * test current, AC only
 itest  0     vdac  dc 0 ac 1
 
+* enabled, through the bench impedance
+ren    vdd    en {rsrc}
+
 * ----------------------------------------------------------------
 * DUT
 * ----------------------------------------------------------------
-xdac   vdd 0 vrh vrl c6 c5 c4 c3 c2 c1 c0 vdac duira_dac
+xdac   vdd 0 vrh vrl c6 c5 c4 c3 c2 c1 c0 vdac en duira_dac
 
 * ----------------------------------------------------------------
 * Measure

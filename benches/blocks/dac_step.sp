@@ -37,10 +37,13 @@ vc1    c1    0     pwl(0 0 {t3} 0 {t3+edge} {vdd} {t4} {vdd} {t4+edge} 0)
 * follower input
 cload  vdac  0     1p
 
+* enabled, through the bench impedance
+ren    vdd    en {rsrc}
+
 * ----------------------------------------------------------------
 * DUT
 * ----------------------------------------------------------------
-xdac   vdd 0 vrh vrl c6 c5 c4 c3 c2 c1 c0 vdac duira_dac
+xdac   vdd 0 vrh vrl c6 c5 c4 c3 c2 c1 c0 vdac en duira_dac
 
 * ----------------------------------------------------------------
 * Measure

@@ -31,11 +31,14 @@ vy     y      0 {vrx} ac 1
 * Z held at the electrode level under test
 ve     zs     0 {vdd/2}
 
+* enabled, through the bench impedance
+ren    vdd    en {rsrc}
+
 * ----------------------------------------------------------------
 * DUT
 * ----------------------------------------------------------------
-xbias  vdd 0 vbn vbp vcn vcp duira_bias
-xccii  vdd 0 y x xs z vbn vbp vcn vcp duira_ccii
+xbias  vdd 0 vbn vbp vcn vcp en duira_bias
+xccii  vdd 0 y x xs z vbn vbp vcn vcp en duira_ccii
 * X current sensed ahead of RX, XS at its terminal
 vix    x      xs     0
 xrx    xs     vrx    0 sky130_fd_pr__res_high_po w=2.85 l=20.3

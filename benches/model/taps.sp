@@ -40,10 +40,13 @@ vmid   mid    0 {vdd/2}
 vsp    sp     0 {vdd/2 + 0.1}
 vsn    sn     0 {vdd/2 - 0.1}
 
+* enabled, through the bench impedance
+ren    vdd    en {rsrc}
+
 * ----------------------------------------------------------------
 * DUT
 * ----------------------------------------------------------------
-xdac   vdd 0 vrefh vrefl c6 clow clow clow clow clow c0 vdac duira_dac
+xdac   vdd 0 vrefh vrefl c6 clow clow clow clow clow c0 vdac en duira_dac
 
 xrxp   rxp    rxpm   0 sky130_fd_pr__res_high_po w=2.85 l=20.3
 virp   rxpm   rxs    0
