@@ -73,3 +73,24 @@ Outcome: every Miller arrangement is worse on phase margin or settling, so
 the shunt scheme stays, with series resistors that put a zero near 6 MHz.
 The follower is therefore not built as the specification describes it; the
 part stands in signoff/pending under duira_follower_miller.
+
+Current that a Miller follower would need
+-----------------------------------------
+
+A Miller capacitor from X to the pull node appears there multiplied by the
+second stage's gain A2 = gm x RX, where gm is the sum of the two output
+devices' transconductances at X. To take over the dominant pole of the
+shunt scheme (7.2 pF) with a capacitor that is small beside the pull
+node's own load, so that the crossover stays near 1.05 MHz and the second
+pole is split away from it, A2 must be about 10. That needs gm = 10 /
+2.46 kOhm = 4.1 mS at X. At code 64 both output devices conduct, and their
+gm/I cannot exceed the weak-inversion bound 1 / (n Vt), about 30 /V at
+27 °C (n = 1.3), so each must carry at least 4.1 mS / (2 x 30 /V) = 68 uA,
+where it now carries 15 uA (quiescent row). The Z copies and the two
+mirror diodes carry the same current, so the quiescent current from VDD
+rises by at least 4 x (68 - 15) uA = 212 uA, 380 uW at 1.8 V, and the
+channel would draw about 590 uW at code 64 against the 250 uW row (207 uW
+now, idle bench). Today A2 is at most 2 x 30 /V x 15 uA x 2.46 kOhm = 2.2
+by the same bound. This is a hand estimate from the weak-inversion bound,
+which gives the least current; a real device in moderate inversion needs
+more. No run was made at that current.
