@@ -21,6 +21,7 @@ from duira import measure, plot, post
 from duira.wrdata import MeasurementError, read
 
 CORNERS = ["tt", "slow", "fast"]
+ELECTRODE_SHUNT = 1e6
 CORNER_TEXT = {
     "tt": "tt, 1.8 V, 27 °C",
     "slow": "ss, 1.7 V, 0 °C, high R and C",
@@ -98,7 +99,7 @@ def read_pending(root):
 # ----------------------------------------------------------------
 
 def plot_inl(run, output, tstep):
-    figure, axis = plt.subplots(figsize=(6.5, 3.6))
+    figure, axis = plt.subplots(figsize=(7.0, 4.6))
     codes = np.arange(1, 128)
     for corner in CORNERS:
         folder = run_folder(run, "inl", corner)
@@ -112,9 +113,9 @@ def plot_inl(run, output, tstep):
     axis.set_ylabel("INL (LSB)")
     axis.set_title("INL, endpoint fit, extracted core")
     axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=6, ncol=3, loc="lower center")
+    axis.legend(fontsize=7.5, ncol=3, loc="upper center", bbox_to_anchor=(0.5, -0.16))
     figure.tight_layout()
-    figure.savefig(output, dpi=90)
+    figure.savefig(output, dpi=110)
     plt.close(figure)
 
 
@@ -134,9 +135,9 @@ def plot_compliance(run, output, tlevel=1e-6, tcode=4e-6, levels=25):
     axis.set_ylim(-1.0, 0.5)
     axis.set_title("Full-scale current against electrode voltage, extracted core")
     axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=7, ncol=3)
+    axis.legend(fontsize=7.5, ncol=3)
     figure.tight_layout()
-    figure.savefig(output, dpi=90)
+    figure.savefig(output, dpi=110)
     plt.close(figure)
 
 
@@ -152,7 +153,7 @@ def plot_noise(run, output):
     axis.grid(True, which="both", alpha=0.3)
     axis.legend()
     figure.tight_layout()
-    figure.savefig(output, dpi=90)
+    figure.savefig(output, dpi=110)
     plt.close(figure)
 
 
@@ -161,7 +162,7 @@ def plot_noise(run, output):
 # ----------------------------------------------------------------
 
 def number(value):
-    return f"{value:.4g}"
+    return f"{value:.3g}"
 
 
 def list_table(header, rows, widths=None):
@@ -201,21 +202,50 @@ def source_text(row, netlists):
     return text
 
 
-def characteristics(rows, values, allowances):
+# rows whose figure comes from no process corner
+CONDITIONS = {
+    "logic": "RTL in Icarus, no process corner",
+    "flow": "sky130_fd_sc_hd ss 1.60 V -40 °C and ff 1.95 V -40 °C libraries, 5 % derate",
+}
+
+
+def conditions_text(row, corners):
+    bench = row["figure"].split(".")[0]
+    if bench in CONDITIONS:
+        return CONDITIONS[bench]
+    samples = f"worst of {row['samples']} mismatch samples a corner, " if row.get("samples") else ""
+    return samples + (", ".join(corners) if corners else "not run")
+
+
+def characteristics(rows, values, allowances, nominal=None):
+    """One line a row: least, typical and greatest value over its corners.
+
+    The typical value is the nominal run at tt. For a row judged on its
+    worst mismatch sample, that comes from nominal ({bench: figures} of the
+    runs without mismatch at tt), and the worst sample at tt is named
+    beside it.
+    """
+    nominal = nominal or {}
     table = []
     for row in rows:
         found = values.get(row["name"], [])
         numbers = [value for _, value, _, _ in found]
         typical = [value for corner, value, _, _ in found if corner == "tt"]
+        typical_text = " / ".join(number(value) for value in typical) if typical else ""
         if row.get("samples") and typical:
-            typical = [max(typical, key=abs)]
+            bench, figure = row["figure"].split(".")
+            if figure not in nominal.get(bench, {}):
+                raise MeasurementError(f"no nominal run of {row['figure']} at tt")
+            typical_text = (" / ".join(number(value) for value in nominal[bench][figure])
+                            + f" (worst sample {number(max(typical, key=abs))})")
+        if row["figure"].split(".")[0] in CONDITIONS:
+            typical_text = " / ".join(number(value) for value in numbers)
         corners = sorted({corner for corner, _, _, _ in found}, key=lambda name: CORNERS.index(name) if name in CORNERS else 9)
-        samples = f"worst of {row['samples']} samples, " if row.get("samples") else ""
         table.append([
             row.get("about", row["name"]) + (" (stretch)" if row.get("stretch") else ""),
-            samples + (", ".join(corners) if corners else "not run"),
+            conditions_text(row, corners),
             number(min(numbers)) if numbers else "",
-            " / ".join(number(value) for value in typical) if typical else "",
+            typical_text,
             number(max(numbers)) if numbers else "",
             limit_text(row),
             allowances.get(row["name"], ""),
@@ -317,6 +347,12 @@ def document(root, run, margins_run, out, label):
     for name in ("model_inl.png", "model_charge.png", "model_drift.png"):
         shutil.copyfile(os.path.join(run_folder(run, "model", "tt"), name), os.path.join(plots, name))
 
+    lsb = [bench_figures(run_folder(run, "cycle", corner)).get("lsb_ua") for corner in CORNERS]
+    if not all(lsb):
+        raise MeasurementError("cycle bench printed no lsb_ua at some corner")
+    lsb = [value for found in lsb for value in found]
+    lsb_text = f"{number(min(lsb))}, {number(lsb[0])} and {number(max(lsb))} uA"
+
     rule = "=" * 15
     lines = [
         "Duira datasheet", rule, "",
@@ -334,8 +370,10 @@ def document(root, run, margins_run, out, label):
         "res_high_po resistor to 1.05 V turns it into a current. The follower's",
         "class-AB output devices carry that current, and cascoded copies on the",
         "same gates and cascode gates deliver it to the electrode pin ELEC. Codes",
-        "1 to 127 give -63 to +63 LSB of 1.588 uA, code 64 gives zero, and",
-        "positive current leaves ELEC. A SystemVerilog sequencer steps the code",
+        "1 to 127 give -63 to +63 LSB, code 64 gives zero, and positive current",
+        f"leaves ELEC. The LSB is 1.588 uA by design and {lsb_text} in the cycle",
+        "bench's runs without mismatch (min, typical, max over the three corners).",
+        "A SystemVerilog sequencer steps the code",
         "through a 100 us cathodic phase, a 20 us gap and a 100 us anodic phase,",
         "then closes the shorting switch from ELEC to VMID for at least 500 us.", "",
         "::", "",
@@ -380,16 +418,21 @@ def document(root, run, margins_run, out, label):
     # 4 Electrical characteristics
     binding = [row for row in rows if not row.get("stretch")]
     stretch = [row for row in rows if row.get("stretch")]
-    header = ["Parameter", "Conditions", "Min", "Typ (tt)", "Max", "Limit", "Budget", "Run", "Source"]
+    header = ["Parameter", "Conditions", "Min", "Typ", "Max", "Limit", "Budget", "Run", "Source"]
+    nominal = {row["figure"].split(".")[0]: bench_figures(run_folder(run, row["figure"].split(".")[0], "tt"))
+               for row in rows if row.get("samples")}
     lines += ["4 Electrical characteristics", "-" * 28, "",
               "The table gives each row of the sign-off configuration with the least,",
               "typical and greatest value over its corners from the whole run",
-              f"({label}). Run names the bench.",
+              f"({label}). Run names the bench. The typical value is the run at tt",
+              "without mismatch; where a row is judged on its worst mismatch sample,",
+              "that sample at tt is named beside it. The logic and flow rows have no",
+              "process corner, and their conditions say what was run.",
               "The CCII core is simulated from its capacitance-only extraction in every",
               "channel bench, and the bias, DAC and switch as schematics.", ""]
-    lines += list_table(header, characteristics(binding, values, ALLOWANCES), [22, 10, 7, 9, 7, 10, 9, 7, 12])
+    lines += list_table(header, characteristics(binding, values, ALLOWANCES, nominal), [22, 10, 7, 9, 7, 10, 9, 7, 12])
     lines += ["Stretch rows are printed and gate nothing.", ""]
-    lines += list_table(header, characteristics(stretch, values, ALLOWANCES), [22, 10, 7, 9, 7, 10, 9, 7, 12])
+    lines += list_table(header, characteristics(stretch, values, ALLOWANCES, nominal), [22, 10, 7, 9, 7, 10, 9, 7, 12])
 
     # 5 Model
     fs_error = model_values(model, "fs_error_pct")
@@ -416,17 +459,26 @@ def document(root, run, margins_run, out, label):
         ("Residual electrode voltage, 1,000 pulses at the highest rate (mV)", "drift_fast_mv"),
         ("Same, three-sigma channel, 50 Hz (mV)", "drift_50hz_3s_mv"),
         ("Same, three-sigma channel, highest rate (mV)", "drift_fast_3s_mv"),
-        ("DC error current, 50 Hz (nA)", "error_current_50hz_na"),
-        ("DC error current, highest rate (nA)", "error_current_fast_na"),
+        ("Channel's mean output current over a period, 50 Hz (nA)", "error_current_50hz_na"),
+        ("Channel's mean output current over a period, highest rate (nA)", "error_current_fast_na"),
         ("Output noise, codes 127 and 1 (nA)", "noise_model_na"),
     ]
     lines += ["The model's figures under mismatch come from its own Monte Carlo, fed by",
               "mismatch draws of the blocks with fixed seeds. The drift rows run the",
               "systematic channel and a channel with the three-sigma charge over",
               "1,000 pulses into the electrode model and the shorting switch.", ""]
-    lines += list_table(["Figure (model)"] + CORNERS, [
-        [text] + [" / ".join(number(value) for value in found) for found in model_values(model, name)]
-        for text, name in mismatch])
+    table = [[text] + [" / ".join(number(value) for value in found) for found in model_values(model, name)]
+             for text, name in mismatch]
+    # the electrode's own DC current flows through its 1 MOhm shunt
+    for rate, text in (("50hz", "50 Hz"), ("fast", "highest rate")):
+        table.append([f"Electrode's DC current through its 1 MOhm shunt, {text} (pA)"] +
+                     [" / ".join(number(value / ELECTRODE_SHUNT * 1e9) for value in found)
+                      for found in model_values(model, f"drift_{rate}_mv")])
+    lines += list_table(["Figure (model)"] + CORNERS, table)
+    lines += ["The channel's mean output current is the whole current leaving ELEC over",
+              "a period, into the electrode and through the closed switch into VMID.",
+              "The electrode's DC current is the residual electrode voltage over its",
+              "1 MOhm shunt, the part that a tissue would carry as a DC current.", ""]
     lines += [f"The noise bench gives {' and '.join(number(value) for value in noise['noise_na'])} nA at codes",
               "127 and 1 at tt (whole channel, extracted core, estimated from .noise),",
               "beside the model's sum of its block contributions above.", ""]

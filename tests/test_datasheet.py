@@ -51,3 +51,21 @@ def test_margin_table_takes_least_and_fails_on_a_gap():
     del margins["slow"]["margin_xnox_c1_0_mv"]
     with pytest.raises(MeasurementError):
         datasheet.margin_table(margins)
+
+
+def test_typical_is_the_nominal_run_with_the_worst_sample_named():
+    row = {"name": "charge", "figure": "cycle.charge_pct", "min": -3.0, "max": 3.0, "unit": "%", "samples": 10}
+    values = {"charge": [("tt", -1.24, "extracted", "tt sample 3"), ("tt", 0.9, "extracted", "tt sample 1"),
+                         ("slow", -1.3, "extracted", "slow sample 2")]}
+    table = datasheet.characteristics([row], values, {}, {"cycle": {"charge_pct": [-0.1]}})
+    assert table[0][3] == "-0.1 (worst sample -1.24)"
+    assert table[0][2] == "-1.3" and table[0][4] == "0.9"
+    with pytest.raises(MeasurementError):
+        datasheet.characteristics([row], values, {}, {"cycle": {}})
+
+
+def test_logic_rows_name_no_corner():
+    row = {"name": "logic_slack", "figure": "flow.slack_ns", "min": 0.0, "unit": "ns"}
+    table = datasheet.characteristics([row], {"logic_slack": [("tt", 0.2523, "", "tt")]}, {})
+    assert "tt" not in table[0][1] and "libraries" in table[0][1]
+    assert table[0][3] == "0.252"
