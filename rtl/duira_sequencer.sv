@@ -10,9 +10,15 @@ module duira_sequencer (
   input  logic [5:0] amp,
   output logic [6:0] code,
   output logic       short,
-  output logic       busy
+  output logic       busy,
+  output logic       en
 );
 
+  // The channel's wake-time row allows at most 15 us, so the wake phase
+  // holds 20 cycles (20 us at 1 MHz) to leave margin above it.
+  localparam int WAKE = 20;
+
+  localparam logic [8:0] WAKE_LAST     = 9'(WAKE - 1);
   localparam logic [8:0] CATHODIC_LAST = 9'd99;
   localparam logic [8:0] GAP_LAST      = 9'd19;
   localparam logic [8:0] ANODIC_LAST   = 9'd99;
@@ -20,7 +26,7 @@ module duira_sequencer (
 
   localparam logic [6:0] CODE_ZERO = 7'd64;
 
-  typedef enum logic [2:0] {IDLE, CATHODIC, GAP, ANODIC, SHORTING} phase_t;
+  typedef enum logic [2:0] {IDLE, WAKE_UP, CATHODIC, GAP, ANODIC, SHORTING} phase_t;
 
   phase_t     phase;
   logic [8:0] count;
@@ -64,6 +70,7 @@ module duira_sequencer (
       code     <= CODE_ZERO;
       short    <= 1'b1;
       busy     <= 1'b0;
+      en       <= 1'b0;
     end else begin
       count <= count + 9'd1;
 
@@ -71,13 +78,20 @@ module duira_sequencer (
         IDLE: begin
           count <= '0;
           if (start_edge) begin
-            phase    <= CATHODIC;
+            phase    <= WAKE_UP;
             amp_held <= amp;
-            code     <= CODE_ZERO - {1'b0, amp};
-            short    <= 1'b0;
             busy     <= 1'b1;
+            en       <= 1'b1;
           end
         end
+
+        WAKE_UP:
+          if (count == WAKE_LAST) begin
+            phase <= CATHODIC;
+            count <= '0;
+            code  <= CODE_ZERO - {1'b0, amp_held};
+            short <= 1'b0;
+          end
 
         CATHODIC:
           if (count == CATHODIC_LAST) begin
@@ -101,12 +115,16 @@ module duira_sequencer (
             short <= 1'b1;
           end
 
-        SHORTING:
+        // The channel goes to standby one edge after SHORT closes, so the
+        // short runs with the channel asleep.
+        SHORTING: begin
+          en <= 1'b0;
           if (count == SHORT_LAST) begin
             phase <= IDLE;
             count <= '0;
             busy  <= 1'b0;
           end
+        end
 
         default: begin
           phase <= IDLE;
@@ -114,6 +132,7 @@ module duira_sequencer (
           code  <= CODE_ZERO;
           short <= 1'b1;
           busy  <= 1'b0;
+          en    <= 1'b0;
         end
       endcase
     end

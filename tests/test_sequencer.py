@@ -15,11 +15,13 @@ SOURCES = [ROOT / "rtl" / "duira_sequencer.sv", ROOT / "tests" / "cases" / "sequ
 CASES = ["start_held", "start_during_pulse", "amp_change", "reset_phases"]
 
 CODE_ZERO = 64
+WAKE = 20
 CATHODIC = 100
 GAP = 20
 ANODIC = 100
 SHORT_MIN = 500
 DRIVEN = CATHODIC + GAP + ANODIC
+PULSE = WAKE + DRIVEN + SHORT_MIN
 SYNC = 2
 
 
@@ -32,6 +34,7 @@ class Step:
     code: int
     short: int
     busy: int
+    en: int
 
 
 @dataclass
@@ -69,13 +72,14 @@ def parse(text):
             if words[:1] == ["case"] and len(words) == 2:
                 case = words[1]
                 cases[case] = []
-            elif words[:1] == ["step"] and len(words) == 8:
-                cycle, rst_n, start, amp, code, short, busy = words[1:]
-                step = Step(number(cycle), bit(rst_n), bit(start), number(amp), number(code), bit(short), bit(busy))
+            elif words[:1] == ["step"] and len(words) == 9:
+                cycle, rst_n, start, amp, code, short, busy, en = words[1:]
+                step = Step(number(cycle), bit(rst_n), bit(start), number(amp), number(code), bit(short), bit(busy),
+                            bit(en))
                 if case is not None:
                     cases[case].append(step)
-            elif words[:1] == ["probe"] and len(words) == 4:
-                probes.append((number(words[1]), bit(words[2]), bit(words[3])))
+            elif words[:1] == ["probe"] and len(words) == 5:
+                probes.append((number(words[1]), bit(words[2]), bit(words[3]), bit(words[4])))
             elif words == ["done"]:
                 finished = True
             else:
@@ -133,22 +137,32 @@ def start_edge(steps, index):
 
 
 def expected(offset, amp):
-    """Code and short at a given cycle of a pulse."""
-    if offset < CATHODIC:
-        return CODE_ZERO - amp, 0
-    if offset < CATHODIC + GAP:
-        return CODE_ZERO, 0
-    if offset < DRIVEN:
-        return CODE_ZERO + amp, 0
-    return CODE_ZERO, 1
+    """Code, short and en at a given cycle of a pulse.
+
+    en rises with busy and falls one cycle after the short closes.
+    """
+    en = int(offset <= WAKE + DRIVEN)
+    driven = offset - WAKE
+    if driven < 0:
+        return CODE_ZERO, 1, en
+    if driven < CATHODIC:
+        return CODE_ZERO - amp, 0, en
+    if driven < CATHODIC + GAP:
+        return CODE_ZERO, 0, en
+    if driven < DRIVEN:
+        return CODE_ZERO + amp, 0, en
+    return CODE_ZERO, 1, en
 
 
 def phase(offset):
-    if offset < CATHODIC:
+    driven = offset - WAKE
+    if driven < 0:
+        return "wake"
+    if driven < CATHODIC:
         return "cathodic"
-    if offset < CATHODIC + GAP:
+    if driven < CATHODIC + GAP:
         return "gap"
-    if offset < DRIVEN:
+    if driven < DRIVEN:
         return "anodic"
     return "short"
 
@@ -170,12 +184,13 @@ def pulses(name, steps):
         aborted = index < len(steps) and not steps[index].rst_n
         assert index < len(steps), f"{where}: the case ends inside a pulse"
         for offset, step in enumerate(steps[first:index]):
-            code, short = expected(offset, amp)
-            assert (step.code, step.short) == (code, short), (
-                f"case {name}, cycle {step.cycle}: code {step.code} short {step.short} in the {phase(offset)} "
-                f"phase of a pulse with amp {amp}, expected code {code} short {short}")
+            code, short, en = expected(offset, amp)
+            assert (step.code, step.short, step.en) == (code, short, en), (
+                f"case {name}, cycle {step.cycle}: code {step.code} short {step.short} en {step.en} in the "
+                f"{phase(offset)} phase of a pulse with amp {amp}, expected code {code} short {short} en {en}")
         if not aborted:
-            assert index - first - DRIVEN >= SHORT_MIN, f"{where}: busy fell after {index - first - DRIVEN} short cycles"
+            shorted = index - first - WAKE - DRIVEN
+            assert shorted >= SHORT_MIN, f"{where}: busy fell after {shorted} short cycles"
         found.append(Pulse(first, index, amp, aborted))
     return found
 
@@ -184,8 +199,8 @@ def check_common(name, steps):
     """Rules that hold in every case: reset and idle outputs, and no start edge lost."""
     for index, step in enumerate(steps):
         if not active(steps, index) or not step.busy:
-            assert (step.code, step.short, step.busy) == (CODE_ZERO, 1, 0), (
-                f"case {name}, cycle {step.cycle}: code {step.code} short {step.short} busy {step.busy} "
+            assert (step.code, step.short, step.busy, step.en) == (CODE_ZERO, 1, 0, 0), (
+                f"case {name}, cycle {step.cycle}: code {step.code} short {step.short} busy {step.busy} en {step.en} "
                 f"{'in reset' if not active(steps, index) else 'while idle'}")
         if start_edge(steps, index) and not steps[index - 1].busy:
             assert step.busy, f"case {name}, cycle {step.cycle}: a start edge in idle started no pulse"
@@ -204,7 +219,7 @@ def edges_inside(steps, found):
 def test_trace_length(trace):
     cases, _ = trace
     lengths = {name: len(steps) for name, steps in cases.items()}
-    assert all(length > DRIVEN + SHORT_MIN for length in lengths.values()), lengths
+    assert all(length > PULSE for length in lengths.values()), lengths
 
 
 def test_start_held(trace):
@@ -220,7 +235,7 @@ def test_start_during_pulse(trace):
     found = check_common("start_during_pulse", steps)
     assert [(pulse.amp, pulse.aborted) for pulse in found] == [(25, False), (25, False)]
     ignored = edges_inside(steps, found)
-    assert {phase(offset) for offset in ignored} == {"cathodic", "gap", "anodic", "short"}, ignored
+    assert {phase(offset) for offset in ignored} == {"wake", "cathodic", "gap", "anodic", "short"}, ignored
     assert found[0].end - found[0].first - 1 in ignored, "no start edge on the last busy cycle"
 
 
@@ -230,32 +245,34 @@ def test_amp_change(trace):
     assert [(pulse.amp, pulse.aborted) for pulse in found] == [(63, False), (5, False)]
     for pulse in found:
         changed = {phase(offset) for offset, step in enumerate(steps[pulse.first:pulse.end]) if step.amp != pulse.amp}
-        assert {"cathodic", "anodic"} <= changed, f"amp did not change inside the pulse at cycle {steps[pulse.first].cycle}"
+        assert {"wake", "cathodic", "anodic"} <= changed, (
+            f"amp did not change in every phase of the pulse at cycle {steps[pulse.first].cycle}")
     first = steps[found[0].first:found[0].end]
-    assert first[CATHODIC // 2].code == 1 and first[CATHODIC + GAP + ANODIC // 2].code == 127
+    assert first[WAKE + CATHODIC // 2].code == 1 and first[WAKE + CATHODIC + GAP + ANODIC // 2].code == 127
 
 
 def test_reset_phases(trace):
     steps = trace[0]["reset_phases"]
     found = check_common("reset_phases", steps)
     cut = [pulse.end - pulse.first for pulse in found if pulse.aborted]
-    assert cut == [49, 109, 169, 469, DRIVEN + SHORT_MIN - SYNC, 1], cut
+    assert cut == [10, 69, 129, 189, 469, PULSE - SYNC, 1], cut
     hit = set()
     for index in range(1, len(steps)):
         if not steps[index].rst_n and steps[index - 1].rst_n:
             owner = [pulse for pulse in found if pulse.first <= index - 1 < pulse.end]
             hit.add(phase(index - 1 - owner[0].first) if owner else "idle")
-    assert hit == {"idle", "cathodic", "gap", "anodic", "short"}
+    assert hit == {"idle", "wake", "cathodic", "gap", "anodic", "short"}
     held = [index for index in range(1, len(steps)) if steps[index].rst_n and not steps[index - 1].rst_n and steps[index].start]
     assert held, "start was never held high across a reset release"
     spans = [list(takewhile(lambda step: step.start, steps[index:])) for index in held]
     assert any(len(span) > SYNC + 3 for span in spans), "start fell before the synchroniser could take it"
     assert not any(step.busy for span in spans for step in span)
     last = steps[-1]
-    assert (last.code, last.short, last.busy) == (CODE_ZERO, 1, 0)
+    assert (last.code, last.short, last.busy, last.en) == (CODE_ZERO, 1, 0, 0)
 
 
 def test_reset_probes(trace):
     _, probes = trace
     assert len(probes) >= 7
-    assert all(probe == (CODE_ZERO, 1, 0) for probe in probes), probes
+    assert all(probe == (CODE_ZERO, 1, 0, 0) for probe in probes), probes
+

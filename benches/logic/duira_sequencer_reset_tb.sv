@@ -13,6 +13,7 @@ module duira_sequencer_reset_tb;
   logic [6:0] code;
   logic       short;
   logic       busy;
+  logic       en;
 
   int unknowns = 0;
   int probes   = 0;
@@ -20,8 +21,8 @@ module duira_sequencer_reset_tb;
   duira_sequencer dut (.*);
 
   task automatic probe();
-    logic [8:0] outputs;
-    outputs = {code, short, busy};
+    logic [9:0] outputs;
+    outputs = {code, short, busy, en};
     probes++;
     foreach (outputs[i])
       if ($isunknown(outputs[i]))

@@ -5,12 +5,14 @@
 
 module duira_sequencer_tb;
 
+  localparam int WAKE      = 20;
   localparam int CATHODIC  = 100;
   localparam int GAP       = 20;
   localparam int ANODIC    = 100;
   localparam int SHORT_MIN = 500;
   localparam int DRIVEN    = CATHODIC + GAP + ANODIC;
-  localparam int PULSE     = DRIVEN + SHORT_MIN;
+  localparam int AWAKE     = WAKE + DRIVEN + 1;
+  localparam int PULSE     = WAKE + DRIVEN + SHORT_MIN;
   localparam int CODE_ZERO = 64;
   localparam int RANDOM_OPERATIONS = 120;
   localparam int REPORT_LIMIT      = 20;
@@ -22,6 +24,7 @@ module duira_sequencer_tb;
   logic [6:0] code;
   logic       short;
   logic       busy;
+  logic       en;
 
   integer seed     = 32'h0d01_7a11;
   int     failures = 0;
@@ -49,7 +52,8 @@ module duira_sequencer_tb;
   // The core acts from the third edge that samples rst_n high. A rise
   // of start sampled at one edge is taken two edges later, if the core
   // was active at the edge before the rise too. Offset counts the cycles
-  // of a running pulse, and is -1 in idle and reset.
+  // of a running pulse from the wake phase, and is -1 in idle and reset.
+  // en stays high for one cycle of the short.
 
   int         awake       = 0;
   int         steady      = 0;
@@ -59,16 +63,20 @@ module duira_sequencer_tb;
   int         model_code  = CODE_ZERO;
   logic       model_short = 1'b1;
   logic       model_busy  = 1'b0;
+  logic       model_en    = 1'b0;
 
   function automatic void model_outputs();
+    int driven;
+    driven      = offset - WAKE;
     model_code  = CODE_ZERO;
     model_short = 1'b1;
     model_busy  = offset >= 0;
-    if (offset >= 0 && offset < DRIVEN) begin
+    model_en    = offset >= 0 && offset < AWAKE;
+    if (driven >= 0 && driven < DRIVEN) begin
       model_short = 1'b0;
-      if (offset < CATHODIC)
+      if (driven < CATHODIC)
         model_code = CODE_ZERO - model_amp;
-      else if (offset >= CATHODIC + GAP)
+      else if (driven >= CATHODIC + GAP)
         model_code = CODE_ZERO + model_amp;
     end
   endfunction
@@ -111,9 +119,9 @@ module duira_sequencer_tb;
   // ----------------------------------------------------------------
 
   task automatic compare(input string when);
-    if (code !== 7'(model_code) || short !== model_short || busy !== model_busy)
-      fail($sformatf("%s: code %0d short %b busy %b, expected code %0d short %b busy %b",
-                     when, code, short, busy, model_code, model_short, model_busy));
+    if (code !== 7'(model_code) || short !== model_short || busy !== model_busy || en !== model_en)
+      fail($sformatf("%s: code %0d short %b busy %b en %b, expected code %0d short %b busy %b en %b",
+                     when, code, short, busy, en, model_code, model_short, model_busy, model_en));
   endtask
 
   always @(posedge clk) #100 compare("after the edge");
@@ -122,24 +130,32 @@ module duira_sequencer_tb;
   // ----------------------------------------------------------------
   // Phase monitor
   // ----------------------------------------------------------------
-  // Each whole pulse is measured from the outputs alone: the run of each
-  // code, the cycles to the short and the short held under busy.
+  // Each whole pulse is measured from the outputs alone: the wake before
+  // the short opens, the run of each code, the cycles to the short, the
+  // short held under busy and the cycles with en high.
 
   int         pulses_started = 0;
   int         run_code   [$];
   int         run_length [$];
   logic       in_pulse      = 1'b0;
   logic       pulse_cut     = 1'b0;
+  int         wake_cycles   = 0;
   int         driven_cycles = 0;
   int         short_cycles  = 0;
+  int         en_cycles     = 0;
+  logic       en_fell       = 1'b0;
   int         pulses_whole  = 0;
-  logic [4:0] reset_hits    = '0;
+  logic [5:0] reset_hits    = '0;
 
   task automatic judge_pulse();
     int first, last;
     pulses_whole++;
+    if (wake_cycles != WAKE)
+      fail($sformatf("short opened %0d cycles after busy rose, expected %0d", wake_cycles, WAKE));
     if (driven_cycles != DRIVEN)
-      fail($sformatf("short closed %0d cycles after busy rose, expected %0d", driven_cycles, DRIVEN));
+      fail($sformatf("short open for %0d cycles, expected %0d", driven_cycles, DRIVEN));
+    if (en_cycles != AWAKE)
+      fail($sformatf("en high for %0d cycles of a pulse, expected %0d", en_cycles, AWAKE));
     if (short_cycles != SHORT_MIN)
       fail($sformatf("busy held %0d cycles of short, expected %0d", short_cycles, SHORT_MIN));
     first = run_code[0];
@@ -167,24 +183,42 @@ module duira_sequencer_tb;
     if (busy === 1'b1 && !in_pulse) begin
       in_pulse      = 1'b1;
       pulse_cut     = 1'b0;
+      wake_cycles   = 0;
       driven_cycles = 0;
       short_cycles  = 0;
+      en_cycles     = 0;
+      en_fell       = 1'b0;
       run_code.delete();
       run_length.delete();
     end
     if (in_pulse && busy === 1'b1) begin
+      if (en === 1'b1) begin
+        en_cycles++;
+        if (en_fell)
+          fail("en rose again inside a pulse");
+      end else begin
+        en_fell = 1'b1;
+      end
+
       if (short === 1'b0) begin
         driven_cycles++;
         if (short_cycles != 0)
           fail("short opened again inside a pulse");
+      end else if (driven_cycles == 0) begin
+        wake_cycles++;
+        if (code !== 7'(CODE_ZERO) || en !== 1'b1)
+          fail($sformatf("code %0d en %b in the wake phase", code, en));
       end else begin
         short_cycles++;
       end
-      if (run_code.size() != 0 && run_code[run_code.size() - 1] == code) begin
-        run_length[run_length.size() - 1]++;
-      end else begin
-        run_code.push_back(code);
-        run_length.push_back(1);
+
+      if (driven_cycles != 0) begin
+        if (run_code.size() != 0 && run_code[run_code.size() - 1] == code) begin
+          run_length[run_length.size() - 1]++;
+        end else begin
+          run_code.push_back(code);
+          run_length.push_back(1);
+        end
       end
     end else if (in_pulse) begin
       in_pulse = 1'b0;
@@ -198,13 +232,15 @@ module duira_sequencer_tb;
     if (!in_pulse)
       reset_hits[0] = 1'b1;
     else if (short_cycles != 0)
-      reset_hits[4] = 1'b1;
-    else if (driven_cycles < CATHODIC)
+      reset_hits[5] = 1'b1;
+    else if (driven_cycles == 0)
       reset_hits[1] = 1'b1;
-    else if (driven_cycles < CATHODIC + GAP)
+    else if (driven_cycles < CATHODIC)
       reset_hits[2] = 1'b1;
-    else
+    else if (driven_cycles < CATHODIC + GAP)
       reset_hits[3] = 1'b1;
+    else
+      reset_hits[4] = 1'b1;
     pulse_cut = in_pulse;
   end
 
@@ -245,8 +281,8 @@ module duira_sequencer_tb;
   endtask
 
   task automatic expect_rest(input string name);
-    if (code !== 7'(CODE_ZERO) || short !== 1'b1 || busy !== 1'b0)
-      fail($sformatf("%s ended at code %0d short %b busy %b", name, code, short, busy));
+    if (code !== 7'(CODE_ZERO) || short !== 1'b1 || busy !== 1'b0 || en !== 1'b0)
+      fail($sformatf("%s ended at code %0d short %b busy %b en %b", name, code, short, busy, en));
   endtask
 
   task automatic expect_pulses(input string name, input int earlier, input int count);
@@ -293,11 +329,12 @@ module duira_sequencer_tb;
   endtask
 
   // start during a pulse
-  // A rise in the cycle at offset 717 reaches the edge detector on the last
-  // busy cycle and is ignored, and one a cycle later starts the next pulse.
+  // A rise in the cycle at offset PULSE - 3 reaches the edge detector on
+  // the last busy cycle and is ignored, and one a cycle later starts the
+  // next pulse.
   task automatic case_start_during_pulse();
     int earlier = pulses_started;
-    int marks[7] = '{40, 110, 170, 400, 711, 714, 717};
+    int marks[8] = '{10, 60, 130, 190, 420, PULSE - 9, PULSE - 6, PULSE - 3};
     pulse(25, 3);
     foreach (marks[i]) begin
       reach(marks[i]);
@@ -320,10 +357,12 @@ module duira_sequencer_tb;
   task automatic case_amp_change();
     int earlier = pulses_started;
     pulse(63, 3);
-    cycles(50);
+    cycles(10);
     amp = 6'd0;
-    cycles(60);
+    cycles(50);
     amp = 6'd10;
+    cycles(70);
+    amp = 6'd20;
     cycles(60);
     amp = 6'd33;
     wait_idle();
@@ -333,7 +372,7 @@ module duira_sequencer_tb;
 
   // reset in every phase
   task automatic case_reset_phases();
-    int marks[6] = '{-1, 50, 110, 170, 470, 718};
+    int marks[7] = '{-1, 10, 70, 130, 190, 490, PULSE - 2};
     foreach (marks[i]) begin
       int mark;
       mark = marks[i];
@@ -402,8 +441,8 @@ module duira_sequencer_tb;
     case_reset_phases();
     case_random();
 
-    if (reset_hits != 5'b11111)
-      fail($sformatf("resets hit the phases %b (short, anodic, gap, cathodic, idle)", reset_hits));
+    if (reset_hits != 6'b111111)
+      fail($sformatf("resets hit the phases %b (short, anodic, gap, cathodic, wake, idle)", reset_hits));
     if (pulses_whole < 40)
       fail($sformatf("only %0d whole pulses were measured", pulses_whole));
 

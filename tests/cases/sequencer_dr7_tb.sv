@@ -12,6 +12,7 @@ module sequencer_dr7_tb;
   logic [6:0] code;
   logic       short;
   logic       busy;
+  logic       en;
   int         cycle = 0;
 
   duira_sequencer dut (.*);
@@ -23,7 +24,7 @@ module sequencer_dr7_tb;
   // Each rising edge prints one line 1 ns after it, with the inputs that
   // the edge sampled and the outputs that it registered.
   always @(posedge clk) begin
-    #1 $display("step %0d %b %b %0d %0d %b %b", cycle, rst_n, start, amp, code, short, busy);
+    #1 $display("step %0d %b %b %0d %0d %b %b %b", cycle, rst_n, start, amp, code, short, busy, en);
     cycle++;
   end
 
@@ -53,14 +54,14 @@ module sequencer_dr7_tb;
   task automatic reset(input int cycles);
     @(negedge clk);
     #200 rst_n = 1'b0;
-    #1 $display("probe %0d %b %b", code, short, busy);
+    #1 $display("probe %0d %b %b %b", code, short, busy, en);
     idle(cycles);
     rst_n = 1'b1;
   endtask
 
   initial begin
     #10 rst_n = 1'b0;
-    #10 $display("probe %0d %b %b", code, short, busy);
+    #10 $display("probe %0d %b %b %b", code, short, busy, en);
     idle(3);
     rst_n = 1'b1;
     idle(3);
@@ -75,51 +76,59 @@ module sequencer_dr7_tb;
     // start during a pulse
     $display("case start_during_pulse");
     tap(6'd25);
-    idle(47);
+    idle(7);
     tap(6'd25);
-    idle(57);
+    idle(56);
     tap(6'd25);
-    idle(57);
+    idle(56);
     tap(6'd25);
-    idle(227);
+    idle(56);
     tap(6'd25);
-    idle(311);
+    idle(226);
+    tap(6'd25);
+    idle(314);
     tap(6'd25);
     idle(7);
     tap(6'd25);
-    idle(730);
+    idle(760);
 
     // amp changed mid-pulse
     $display("case amp_change");
     rise(6'd63);
-    idle(50);
+    idle(10);
     amp = 6'd0;
-    idle(60);
+    idle(50);
     amp = 6'd10;
+    idle(70);
+    amp = 6'd20;
     idle(60);
     amp = 6'd33;
-    idle(200);
+    idle(150);
     amp = 6'd5;
     fall();
-    idle(420);
+    idle(450);
     tap(6'd5);
     amp = 6'd60;
-    idle(730);
+    idle(760);
 
     // reset in every phase
     $display("case reset_phases");
     reset(2);
     idle(5);
     tap(6'd20);
-    idle(47);
+    idle(8);
     reset(3);
     idle(5);
     tap(6'd20);
-    idle(107);
+    idle(67);
     reset(3);
     idle(5);
     tap(6'd20);
-    idle(167);
+    idle(127);
+    reset(3);
+    idle(5);
+    tap(6'd20);
+    idle(187);
     reset(3);
     idle(5);
     rise(6'd20);
@@ -128,7 +137,7 @@ module sequencer_dr7_tb;
     idle(5);
     fall();
     tap(6'd20);
-    idle(716);
+    idle(736);
     reset(1);
     idle(10);
     rise(6'd20);
