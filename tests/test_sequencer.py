@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------
-# test_sequencer.py  sequencer checks of DR-7 in Icarus
+# test_sequencer.py  sequencer DR-7 checks and reset test fault in Icarus
 # ----------------------------------------------------------------
 
+import re
 import shutil
 import subprocess
 from dataclasses import dataclass
@@ -12,6 +13,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "rtl" / "duira_sequencer.sv", ROOT / "tests" / "cases" / "sequencer_dr7_tb.sv"]
+RESET_BENCH = ROOT / "benches" / "logic" / "duira_sequencer_reset_tb.sv"
+PHASE_RESET_PATCH = ROOT / "tests" / "cases" / "sequencer_phase_reset.patch"
 CASES = ["start_held", "start_during_pulse", "amp_change", "reset_phases"]
 
 CODE_ZERO = 64
@@ -276,3 +279,34 @@ def test_reset_probes(trace):
     assert len(probes) >= 7
     assert all(probe == (CODE_ZERO, 1, 0, 0) for probe in probes), probes
 
+
+# ----------------------------------------------------------------
+# Reset test against a removed reset
+# ----------------------------------------------------------------
+
+def test_reset_test_sees_state(tmp_path):
+    for tool in ("patch", "iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed")
+    rtl = tmp_path / "rtl" / "duira_sequencer.sv"
+    rtl.parent.mkdir()
+    shutil.copy(SOURCES[0], rtl)
+    patched = subprocess.run(["patch", "-p1", "--forward", "--batch", "-i", str(PHASE_RESET_PATCH)],
+                             capture_output=True, text=True, timeout=60, cwd=tmp_path)
+    if patched.returncode != 0:
+        pytest.fail(f"the patch does not apply:\n{patched.stdout}{patched.stderr}")
+    assert rtl.read_text() != SOURCES[0].read_text()
+
+    image = tmp_path / "reset.vvp"
+    built = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), str(rtl), str(RESET_BENCH)],
+                           capture_output=True, text=True, timeout=60)
+    if built.returncode != 0:
+        pytest.fail(f"iverilog failed:\n{built.stdout}{built.stderr}")
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=60, cwd=tmp_path)
+    if run.returncode != 0 or run.stderr.strip():
+        pytest.fail(f"vvp failed ({run.returncode}):\n{run.stderr}")
+
+    figures = {name: int(value) for name, value in re.findall(r"^(\w+) = (\d+)$", run.stdout, re.MULTILINE)}
+    assert "reset_unknowns" in figures and "reset_state_unknowns" in figures, run.stdout
+    assert figures["reset_state_unknowns"] > 0, run.stdout
+    assert figures["reset_unknowns"] > 0, run.stdout

@@ -15,18 +15,27 @@ module duira_sequencer_reset_tb;
   logic       busy;
   logic       en;
 
-  int unknowns = 0;
-  int probes   = 0;
+  int output_unknowns = 0;
+  int state_unknowns  = 0;
+  int probes          = 0;
 
   duira_sequencer dut (.*);
 
+  // Each probe counts the unknown bits of the outputs and of every state
+  // register. An unknown phase reads as idle through the case default, so
+  // the outputs alone can look clean while the state is not.
   task automatic probe();
-    logic [9:0] outputs;
+    logic [9:0]  outputs;
+    logic [22:0] state;
     outputs = {code, short, busy, en};
+    state   = {3'(dut.phase), dut.count, dut.reset_sync, dut.start_sync, dut.start_last, dut.amp_held};
     probes++;
     foreach (outputs[i])
       if ($isunknown(outputs[i]))
-        unknowns++;
+        output_unknowns++;
+    foreach (state[i])
+      if ($isunknown(state[i]))
+        state_unknowns++;
   endtask
 
   task automatic clock(input int count);
@@ -53,7 +62,9 @@ module duira_sequencer_reset_tb;
     clock(40);
 
     $display("reset_probes = %0d", probes);
-    $display("reset_unknowns = %0d", unknowns);
+    $display("reset_output_unknowns = %0d", output_unknowns);
+    $display("reset_state_unknowns = %0d", state_unknowns);
+    $display("reset_unknowns = %0d", output_unknowns + state_unknowns);
     $finish(0);
   end
 
