@@ -2,7 +2,7 @@
 * sequencer.sp  sequencer cosimulation with sc_hd output drivers
 * ----------------------------------------------------------------
 
-.subckt duira_seq VDD VSS CLK RST_N START A5 A4 A3 A2 A1 A0 C6 C5 C4 C3 C2 C1 C0 SHORT BUSY
+.subckt duira_seq VDD VSS CLK RST_N START A5 A4 A3 A2 A1 A0 C6 C5 C4 C3 C2 C1 C0 SHORT BUSY EN
 
 * input bridges
 * in_low equals in_high (half supply), so an input never reads as x,
@@ -17,7 +17,7 @@ ain   [%vd(CLK VSS) %vd(RST_N VSS) %vd(START VSS)
 * $ROOT is replaced by the sign-off tool, and ivlng.vpi and libvvp
 * are taken from ngspice's own library folder.
 acosim [dclk drst_n dstart da5 da4 da3 da2 da1 da0]
-+      [dc6 dc5 dc4 dc3 dc2 dc1 dc0 dshort dbusy] seq_logic
++      [dc6 dc5 dc4 dc3 dc2 dc1 dc0 dshort dbusy den] seq_logic
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/duira_sequencer.vvp"] delay=1n
 
 * output bridges
@@ -26,6 +26,8 @@ aout  [dc6 dc5 dc4 dc3 dc2 dc1 dc0 dshort dbusy]
 +     [%vd(bc6 VSS) %vd(bc5 VSS) %vd(bc4 VSS) %vd(bc3 VSS) %vd(bc2 VSS)
 +      %vd(bc1 VSS) %vd(bc0 VSS) %vd(bshort VSS) %vd(bbusy VSS)] seq_out
 .model seq_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
+aen   [den] [%vd(ben VSS)] seq_en
+.model seq_en  dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
 
 * output drivers
 xbc6    bc6    VSS VSS VDD VDD C6    sky130_fd_sc_hd__buf_2
@@ -37,5 +39,6 @@ xbc1    bc1    VSS VSS VDD VDD C1    sky130_fd_sc_hd__buf_2
 xbc0    bc0    VSS VSS VDD VDD C0    sky130_fd_sc_hd__buf_2
 xbshort bshort VSS VSS VDD VDD SHORT sky130_fd_sc_hd__buf_2
 xbbusy  bbusy  VSS VSS VDD VDD BUSY  sky130_fd_sc_hd__buf_2
+xben    ben    VSS VSS VDD VDD EN    sky130_fd_sc_hd__buf_2
 
 .ends

@@ -31,6 +31,13 @@ export CORE_MARGIN      = 2
 export PLACE_DENSITY    = 0.55
 
 # ----------------------------------------------------------------
+# Clock tree
+# ----------------------------------------------------------------
+# Sink clusters stay within the fanout limit of constraint.sdc.
+
+export CTS_CLUSTER_SIZE = 16
+
+# ----------------------------------------------------------------
 # Timing repair
 # ----------------------------------------------------------------
 # Repair after the tree is skipped and done in POST_CTS_TCL instead, with

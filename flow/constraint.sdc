@@ -25,6 +25,11 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
 set_input_delay -max $io_delay                -clock clk $inputs
 set_input_delay -min [expr {$io_delay / 2.0}] -clock clk $inputs
 
+# fanout
+# The library sets no fanout limit, so one is set here for repair and for
+# the report's fanout check.
+set_max_fanout 16 [current_design]
+
 # outputs
 set_load 0.005 [all_outputs]
 set_output_delay -max $io_delay -clock clk [all_outputs]

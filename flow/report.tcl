@@ -21,6 +21,21 @@ proc count_lines {path pattern} {
   return $count
 }
 
+# Every pin that a check covers gets one row, so a check with no rows has
+# no limit to judge and must stop the report.
+proc count_violators {check corner path} {
+  set most 100000
+  report_check_types -$check -corner $corner -max_count $most > $path
+  set rows [expr {[count_lines $path "*(MET)"] + [count_lines $path "*(VIOLATED)"]}]
+  if {$rows == 0} {
+    error "the $check check covers no pin at the $corner corner"
+  }
+  if {$rows >= $most} {
+    error "the $check check at the $corner corner filled its report"
+  }
+  return [count_lines $path "*(VIOLATED)"]
+}
+
 # design
 read_db $results/6_final.odb
 define_corners slow fast
@@ -55,5 +70,15 @@ puts "route_drc = $route_drc"
 puts "final_drc = $final_drc"
 puts "antenna_nets = $antennas"
 
+# electrical rules
+set electrical 0
+foreach check {max_slew max_capacitance max_fanout} {
+  foreach corner {slow fast} {
+    set count [count_violators $check $corner $work/${check}_${corner}.rpt]
+    puts "${check}_${corner} = $count"
+    incr electrical $count
+  }
+}
+
 puts [format "slack_ns = %.4f" $worst]
-puts "violations = [expr {$route_drc + $final_drc + $antennas}]"
+puts "violations = [expr {$route_drc + $final_drc + $antennas + $electrical}]"

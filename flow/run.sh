@@ -47,6 +47,10 @@ openroad -exit -no_init -threads 1 "$design/report.tcl" > report.log 2>&1 || {
   exit 1
 }
 grep -E '^[a-z_]+ = ' report.log
-for figure in setup_slack_slow_ns hold_slack_slow_ns setup_slack_fast_ns hold_slack_fast_ns slack_ns violations; do
+figures="setup_slack_slow_ns hold_slack_slow_ns setup_slack_fast_ns hold_slack_fast_ns slack_ns violations"
+for check in max_slew max_capacitance max_fanout; do
+  figures="$figures ${check}_slow ${check}_fast"
+done
+for figure in $figures; do
   grep -Eq "^$figure = -?[0-9.]+$" report.log || { echo "the report gave no $figure" >&2; exit 1; }
 done
