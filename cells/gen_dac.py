@@ -27,9 +27,22 @@ SWITCH_WP = 5.0
 
 LOGIC_L = 0.15
 
-# string end switches, one transmission gate at each end
-END_WN = 40.0
-END_WP = 80.0
+# Buffers and decoders run from vlogic, behind a header that EN opens.
+# Minimum-length pfet_01v8 leaks about 50 nA/um at ff and 85 C, 2.7 uA
+# for the decoder at code 64; at l = 0.5 the header leaks fA.
+LOGIC_SUPPLY = "vlogic"
+HEADER_W = 40.0
+HEADER_L = 0.5
+
+# String end switches, one transmission gate at each end, in fingers
+# within the models' width bins. The top gate conducts mostly through
+# its pfet and the bottom one through its nfet, so their resistances
+# track over the corners only in ratio. At these widths the middle tap
+# stays within 12 uV of the references' middle at every corner.
+END_WN = 200.0
+END_WP = 640.0
+END_FINGERS_N = 2
+END_FINGERS_P = 4
 
 
 def mos(name, d, g, s, b, model, w, l=LOGIC_L):
@@ -43,12 +56,12 @@ def tap(k):
     return "rbot" if k == 0 else "rtop" if k == TAPS else f"t{k}"
 
 
-def inverter(name, out, inp, wn=1.0):
+def inverter(name, out, inp, wn=1.0, supply="VDD"):
     return [mos(f"xn{name}", out, inp, "VSS", "VSS", NFET, wn),
-            mos(f"xp{name}", out, inp, "VDD", "VDD", PFET, 2 * wn)]
+            mos(f"xp{name}", out, inp, supply, "VDD", PFET, 2 * wn)]
 
 
-def nand(name, out, inputs, wn, wp):
+def nand(name, out, inputs, wn, wp, supply=LOGIC_SUPPLY):
     lines = []
     below = "VSS"
     for index, inp in enumerate(inputs):
@@ -56,7 +69,7 @@ def nand(name, out, inputs, wn, wp):
         lines.append(mos(f"xn{name}_{index}", above, inp, below, "VSS", NFET, wn))
         below = above
     for index, inp in enumerate(inputs):
-        lines.append(mos(f"xp{name}_{index}", out, inp, "VDD", "VDD", PFET, wp))
+        lines.append(mos(f"xp{name}_{index}", out, inp, supply, "VDD", PFET, wp))
     return lines
 
 
@@ -93,7 +106,9 @@ def header():
         "* EN low opens the string at both ends, so no current flows from",
         "* VREFH to VREFL in standby. The two end switches are alike, so the",
         "* middle tap stays at the middle of the references and their",
-        "* resistance is a gain error common to both phases.",
+        "* resistance is a gain error common to both phases. EN low also",
+        "* opens the header of the buffers and decoders, whose minimum-length",
+        "* pfets would otherwise leak microamperes at the fast corner.",
         "",
         ".subckt duira_dac VDD VSS VREFH VREFL C6 C5 C4 C3 C2 C1 C0 VDAC EN",
     ]
@@ -101,20 +116,25 @@ def header():
 
 def enable():
     lines = ["", "* enable"]
-    lines += inverter("en", "enb", "EN")
+    lines += inverter("en", "enb", "EN", wn=2.0)
+    lines += ["", "* logic header"]
+    lines += [mos("xhdr", LOGIC_SUPPLY, "enb", "VDD", "VDD", PFET, HEADER_W, HEADER_L)]
     lines += ["", "* string end switches"]
-    lines += [mos("xnetop", "rtop", "EN", "VREFH", "VREFL", NFET_LVT, END_WN, SWITCH_L),
-              mos("xpetop", "rtop", "enb", "VREFH", "VREFH", PFET, END_WP, SWITCH_L),
-              mos("xnebot", "rbot", "EN", "VREFL", "VREFL", NFET_LVT, END_WN, SWITCH_L),
-              mos("xpebot", "rbot", "enb", "VREFL", "VREFH", PFET, END_WP, SWITCH_L)]
+    for end, node, reference in (("top", "rtop", "VREFH"), ("bot", "rbot", "VREFL")):
+        for finger in range(END_FINGERS_N):
+            lines.append(mos(f"xne{end}{finger}", node, "EN", reference, "VREFL",
+                             NFET_LVT, END_WN / END_FINGERS_N, SWITCH_L))
+        for finger in range(END_FINGERS_P):
+            lines.append(mos(f"xpe{end}{finger}", node, "enb", reference, "VREFH",
+                             PFET, END_WP / END_FINGERS_P, SWITCH_L))
     return lines
 
 
 def buffers():
     lines = ["", "* bit buffers"]
     for bit in range(BITS - 1, -1, -1):
-        lines += inverter(f"bb{bit}", f"bit{bit}b", f"C{bit}")
-        lines += inverter(f"bt{bit}", f"bit{bit}", f"bit{bit}b")
+        lines += inverter(f"bb{bit}", f"bit{bit}b", f"C{bit}", supply=LOGIC_SUPPLY)
+        lines += inverter(f"bt{bit}", f"bit{bit}", f"bit{bit}b", supply=LOGIC_SUPPLY)
     return lines
 
 
@@ -123,13 +143,13 @@ def decoders():
     low = list(range(LOW_BITS))
     for position in range(GROUP):
         lines += nand(f"dc{position}", f"column{position}b", literals(position, low), 1.5, 1.0)
-        lines += inverter(f"sc{position}", f"column{position}", f"column{position}b")
+        lines += inverter(f"sc{position}", f"column{position}", f"column{position}b", supply=LOGIC_SUPPLY)
 
     lines += ["", "* group select"]
     high = list(range(LOW_BITS, BITS))
     for group in range(GROUPS):
         lines += nand(f"dg{group}", f"group{group}b", literals(group, high), 2.0, 1.0)
-        lines += inverter(f"sg{group}", f"group{group}", f"group{group}b")
+        lines += inverter(f"sg{group}", f"group{group}", f"group{group}b", supply=LOGIC_SUPPLY)
     return lines
 
 
