@@ -28,8 +28,8 @@ SWITCH_WP = 5.0
 LOGIC_L = 0.15
 
 # Buffers and decoders run from vlogic, behind a header that EN opens.
-# Minimum-length pfet_01v8 leaks about 50 nA/um at ff and 85 C, 2.7 uA
-# for the decoder at code 64; at l = 0.5 the header leaks fA.
+# Straight from VDD their minimum-length devices leak 2.7 uA at code 64
+# at the fast corner; behind the long header the DAC draws 0.7 nA there.
 LOGIC_SUPPLY = "vlogic"
 HEADER_W = 40.0
 HEADER_L = 0.5

@@ -207,3 +207,24 @@ def start_time(time, supply, current, vdd, running, band=0.05, level=0.9):
     # interpolate the entry into the band after the last sample outside it
     settled = time[last + 1]
     return max(0.0, settled - up[0])
+
+
+def wake_time(time, current, rise, end, running, band):
+    """Time from rise until current stays within band of running up to end.
+
+    A current outside the band at end never woke, and its figure is the
+    whole window, end - rise.
+    """
+    time, current = _check_trace(time, current)
+    if band <= 0:
+        raise MeasurementError("band must be positive")
+    inside = (time >= rise) & (time <= end)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError("wake window holds too few samples")
+    outside = inside & (np.abs(current - running) > band)
+    if outside[np.nonzero(inside)[0][-1]]:
+        return end - rise
+    if not np.any(outside):
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    return time[last + 1] - rise

@@ -128,8 +128,8 @@ def compliance(folder, low, high, tlevel=1e-6, tcode=4e-6, levels=25, settle=0.6
     return {"change_pct": figures}
 
 
-def running_point(path):
-    """Bias and drive currents of the running operating point, by name."""
+def running_point(path, names=("irun", "idrive")):
+    """Currents of the running operating point, by name, in the order of names."""
     values = {}
     try:
         with open(path) as handle:
@@ -142,9 +142,9 @@ def running_point(path):
                 values[words[0]] = float(words[1])
     except (OSError, ValueError) as error:
         raise MeasurementError(f"running point unreadable: {error}") from error
-    if set(values) != {"irun", "idrive"} or not all(np.isfinite(list(values.values()))):
-        raise MeasurementError(f"{path}: needs finite irun and idrive")
-    return values["irun"], values["idrive"]
+    if set(values) != set(names) or not all(np.isfinite(list(values.values()))):
+        raise MeasurementError(f"{path}: needs finite {' and '.join(names)}")
+    return tuple(values[name] for name in names)
 
 
 def startup(folder, vdd, design=5e-6, amp=63, drive_design=100e-6):
@@ -172,12 +172,82 @@ def startup(folder, vdd, design=5e-6, amp=63, drive_design=100e-6):
 
 
 # ----------------------------------------------------------------
+# Standby and wake
+# ----------------------------------------------------------------
+
+STANDBY_SOURCES = ("vdd", "vrefh", "vrefl", "vrx")
+
+
+def standby(folder, vdd, window=20e-6, running=10e-6):
+    """Largest mean current in standby, after a pulse and from power-up.
+
+    Each of the four sources of both channels is averaged over the last
+    window of the run, which must start after EN has fallen. The channel
+    after the pulse must have drawn more than running from VDD just
+    before EN fell, so a pulse that never ran is not taken for standby.
+    """
+    columns = ["en", "vddup"] + [f"{source}_pulse" for source in STANDBY_SOURCES] \
+        + [f"{source}_up" for source in STANDBY_SOURCES]
+    time, trace = read(os.path.join(folder, "standby.txt"), columns)
+    falls = measure.crossings(time, trace["en"], vdd / 2, rising=False)
+    rises = measure.crossings(time, trace["en"], vdd / 2, rising=True)
+    if falls.size != 1 or rises.size != 0:
+        raise MeasurementError(f"expected EN to fall once after the pulse, found {falls.size} falls and {rises.size} rises")
+    start, stop = time[-1] - window, time[-1]
+    if start <= falls[0]:
+        raise MeasurementError("the window starts before EN falls")
+    if np.min(trace["vddup"][time >= start]) < 0.99 * vdd:
+        raise MeasurementError("the powered-up supply is below 99 % in the window")
+    before = -measure.mean_between(time, trace["vdd_pulse"], falls[0] - 1e-6, falls[0])
+    if before < running:
+        raise MeasurementError(f"the channel drew only {before:.3g} A before EN fell")
+
+    def worst(way):
+        return max(abs(measure.mean_between(time, trace[f"{source}_{way}"], start, stop))
+                   for source in STANDBY_SOURCES)
+
+    pulse, up = worst("pulse"), worst("up")
+    return {"standby_ua": [max(pulse, up) * 1e6], "after_pulse_ua": [pulse * 1e6], "power_up_ua": [up * 1e6]}
+
+
+def wake(folder, vdd, amp=63, drive_design=100e-6, shortest=20e-6, guard=0.1e-6):
+    """Wake time at codes 64 - amp and 64 + amp after each rise of EN.
+
+    The reference is the running operating point, and the band one LSB
+    from the two running currents. Each window runs from a rise of EN to
+    guard before the next fall or to the end of the run, and must last at
+    least shortest, so that a drive that never wakes is given a figure
+    above any limit under it.
+    """
+    low, high = running_point(os.path.join(folder, "wake_run.txt"), ("idrive1", "idrive127"))
+    for name, value in (("code 1", -low), ("code 127", high)):
+        if not drive_design / 1.4 <= value <= drive_design * 1.4:
+            raise MeasurementError(f"running drive current at {name} is {value:.3g} A, far from its design value")
+    lsb = (high - low) / (2 * amp)
+
+    time, trace = read(os.path.join(folder, "wake.txt"), ["en", "ilow", "ihigh"])
+    rises = measure.crossings(time, trace["en"], vdd / 2, rising=True)
+    falls = measure.crossings(time, trace["en"], vdd / 2, rising=False)
+    if rises.size == 0:
+        raise MeasurementError("EN never rises")
+    times = []
+    for rise in rises:
+        later = falls[falls > rise]
+        end = later[0] - guard if later.size else time[-1]
+        if end - rise < shortest:
+            raise MeasurementError(f"the wake window at {rise:.3g} s lasts less than {shortest:.3g} s")
+        for current, running in ((trace["ilow"], low), (trace["ihigh"], high)):
+            times.append(measure.wake_time(time, current, rise, end, running, lsb))
+    return {"wake_us": [max(times) * 1e6]}
+
+
+# ----------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m duira.post")
-    parser.add_argument("bench", choices=["cycle", "inl", "compliance", "startup"])
+    parser.add_argument("bench", choices=["cycle", "inl", "compliance", "startup", "standby", "wake"])
     parser.add_argument("--vdd", type=float, default=None)
     parser.add_argument("--amp", type=int, default=63)
     parser.add_argument("--tstep", type=float, default=2e-6)
@@ -195,6 +265,10 @@ def main(argv=None):
             figures = inl(folder, vdd, args.tstep)
         elif args.bench == "compliance":
             figures = compliance(folder, 0.5, vdd - 0.5)
+        elif args.bench == "standby":
+            figures = standby(folder, vdd)
+        elif args.bench == "wake":
+            figures = wake(folder, vdd, amp=args.amp)
         else:
             figures = startup(folder, vdd, amp=args.amp)
     except MeasurementError as error:

@@ -227,3 +227,145 @@ def test_startup_running_point_far_from_design_fails(tmp_path):
     startup_files(tmp_path, running=1e-9)
     with pytest.raises(MeasurementError):
         post.startup(str(tmp_path), 1.8)
+
+
+# ----------------------------------------------------------------
+# Standby
+# ----------------------------------------------------------------
+
+def standby_files(folder, pulse_tails=(0.0, 0.0, 0.0, 0.0), up_tails=(0.0, 0.0, 0.0, 0.0),
+                  running=300e-6, fall=11e-6, stop=51e-6, vdd=1.8):
+    time = np.linspace(0, stop, 5101)
+    en = np.where(time < fall, vdd, 0.0)
+    supply = vdd * np.clip(time / 1e-6, 0, 1)
+    decay = np.exp(-np.maximum(time - fall, 0) / 2e-6)
+    pulse = []
+    for index, tail in enumerate(pulse_tails):
+        active = -running if index == 0 else 20e-6
+        pulse.append(np.where(time < fall, active, tail + (active - tail) * decay))
+    up = [np.full_like(time, tail) for tail in up_tails]
+    write_wrdata(folder / "standby.txt", time, en, supply, *pulse, *up)
+
+
+def test_standby_known_currents(tmp_path):
+    standby_files(tmp_path, pulse_tails=(-0.4e-6, 0.1e-6, -0.2e-6, 0.0), up_tails=(-0.3e-6, 0.0, 0.0, 0.05e-6))
+    figures = post.standby(str(tmp_path), 1.8)
+    assert figures["after_pulse_ua"][0] == pytest.approx(0.4, rel=1e-2)
+    assert figures["power_up_ua"][0] == pytest.approx(0.3, rel=1e-3)
+    assert figures["standby_ua"][0] == pytest.approx(0.4, rel=1e-2)
+
+
+def test_standby_worst_in_both_orders(tmp_path):
+    # a reference source drawing more than VDD, first after the pulse and then from power-up
+    standby_files(tmp_path, pulse_tails=(-0.2e-6, 0.0, 0.0, 0.0), up_tails=(0.0, 0.0, 0.0, -0.7e-6))
+    assert post.standby(str(tmp_path), 1.8)["standby_ua"][0] == pytest.approx(0.7, rel=1e-3)
+    standby_files(tmp_path, pulse_tails=(0.0, 0.0, 0.7e-6, 0.0), up_tails=(-0.2e-6, 0.0, 0.0, 0.0))
+    assert post.standby(str(tmp_path), 1.8)["standby_ua"][0] == pytest.approx(0.7, rel=1e-3)
+
+
+def test_standby_held_node_shows(tmp_path):
+    # a current that has not decayed by the window is averaged, not skipped
+    standby_files(tmp_path, pulse_tails=(-5e-6, 0.0, 0.0, 0.0))
+    assert post.standby(str(tmp_path), 1.8)["standby_ua"][0] == pytest.approx(5.0, rel=1e-3)
+
+
+def test_standby_without_pulse_fails(tmp_path):
+    standby_files(tmp_path, running=1e-6)
+    with pytest.raises(MeasurementError):
+        post.standby(str(tmp_path), 1.8)
+
+
+def test_standby_window_before_sleep_fails(tmp_path):
+    standby_files(tmp_path, fall=40e-6)
+    with pytest.raises(MeasurementError):
+        post.standby(str(tmp_path), 1.8)
+
+
+def test_standby_en_never_falls_fails(tmp_path):
+    standby_files(tmp_path, fall=60e-6)
+    with pytest.raises(MeasurementError):
+        post.standby(str(tmp_path), 1.8)
+
+
+def test_standby_missing_or_garbled_file_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        post.standby(str(tmp_path), 1.8)
+    standby_files(tmp_path)
+    text = (tmp_path / "standby.txt").read_text().splitlines()
+    text[100] = text[100].replace("e", "x", 1)
+    (tmp_path / "standby.txt").write_text("\n".join(text) + "\n")
+    with pytest.raises(MeasurementError):
+        post.standby(str(tmp_path), 1.8)
+
+
+# ----------------------------------------------------------------
+# Wake
+# ----------------------------------------------------------------
+
+WAKE_EDGES = (5e-6, 30e-6, 40e-6)
+
+
+def wake_files(folder, taus=((1e-6, 1e-6), (1e-6, 1e-6)), running=(-95e-6, 95e-6), finals=None,
+               edges=WAKE_EDGES, stop=65e-6, vdd=1.8):
+    (folder / "wake_run.txt").write_text(f"idrive1 {running[0]}\nidrive127 {running[1]}\n")
+    finals = running if finals is None else finals
+    time = np.linspace(0, stop, 6501)
+    rise, fall, rewake = edges
+    en = np.where((time >= rise) & (time < fall) | (time >= rewake), vdd, 0.0)
+    traces = []
+    for code in range(2):
+        current = np.zeros_like(time)
+        for start, end, tau in ((rise, fall, taus[0][code]), (rewake, stop + 1, taus[1][code])):
+            awake = (time >= start) & (time < end)
+            current[awake] = finals[code] * (1 - np.exp(-(time[awake] - start) / tau))
+        traces.append(current)
+    write_wrdata(folder / "wake.txt", time, en, *traces)
+
+
+def test_wake_known_time(tmp_path):
+    # one LSB of 63 is reached ln(63) time constants after EN rises
+    wake_files(tmp_path, taus=((1e-6, 2e-6), (1e-6, 1e-6)))
+    assert post.wake(str(tmp_path), 1.8)["wake_us"][0] == pytest.approx(2 * np.log(63), abs=0.02)
+
+
+def test_wake_worst_in_both_orders(tmp_path):
+    wake_files(tmp_path, taus=((3e-6, 1e-6), (1e-6, 1e-6)))
+    assert post.wake(str(tmp_path), 1.8)["wake_us"][0] == pytest.approx(3 * np.log(63), abs=0.02)
+    # the slower wake is the second one, after a sleep
+    wake_files(tmp_path, taus=((1e-6, 1e-6), (1e-6, 3e-6)))
+    assert post.wake(str(tmp_path), 1.8)["wake_us"][0] == pytest.approx(3 * np.log(63), abs=0.02)
+
+
+def test_wake_stuck_drive_is_above_any_limit(tmp_path):
+    # a bias that stays off after the second rise of EN
+    wake_files(tmp_path, taus=((1e-6, 1e-6), (1e3, 1e3)))
+    assert post.wake(str(tmp_path), 1.8)["wake_us"][0] == pytest.approx(25.0, abs=0.01)
+
+
+def test_wake_wrong_level_is_above_any_limit(tmp_path):
+    # settles, but 2 LSB away from the running value
+    wake_files(tmp_path, finals=(-95e-6, 95e-6 - 2 * 190e-6 / 126))
+    assert post.wake(str(tmp_path), 1.8)["wake_us"][0] > 24.8
+
+
+def test_wake_short_window_fails(tmp_path):
+    wake_files(tmp_path, edges=(5e-6, 15e-6, 40e-6))
+    with pytest.raises(MeasurementError):
+        post.wake(str(tmp_path), 1.8)
+
+
+def test_wake_swapped_or_garbled_running_point_fails(tmp_path):
+    wake_files(tmp_path, running=(95e-6, -95e-6))
+    with pytest.raises(MeasurementError):
+        post.wake(str(tmp_path), 1.8)
+    wake_files(tmp_path)
+    (tmp_path / "wake_run.txt").write_text("idrive1 -95e-6\n")
+    with pytest.raises(MeasurementError):
+        post.wake(str(tmp_path), 1.8)
+
+
+def test_wake_missing_file_fails(tmp_path):
+    wake_files(tmp_path)
+    (tmp_path / "wake.txt").unlink()
+    with pytest.raises(MeasurementError):
+        post.wake(str(tmp_path), 1.8)

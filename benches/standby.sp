@@ -1,0 +1,100 @@
+standby bench: supply and reference currents in standby after a pulse and from power-up
+
+* ----------------------------------------------------------------
+* Include
+* ----------------------------------------------------------------
+.include cells/duira_channel.sp
+
+* ----------------------------------------------------------------
+* Options
+* ----------------------------------------------------------------
+.options method=gear
+
+* ----------------------------------------------------------------
+* Parameters
+* ----------------------------------------------------------------
+* EN falls one clock after SHORT closes, as the sequencer lowers it
+.param tpulse = 10u
+.param tsleep = 11u
+.param tedge  = 5n
+.param tramp  = 1u
+
+* ----------------------------------------------------------------
+* After a pulse
+* ----------------------------------------------------------------
+* code 127 with SHORT low from the running operating point, then code
+* 64 with SHORT high, then EN low, so every node of the follower starts
+* standby from its full-scale anodic level
+vdda   vdda   0 {vdd}
+vrefha refha  0 {vrefh}
+rrefha refha  vrefha {rsrc}
+vrefla refla  0 {vrefl}
+rrefla refla  vrefla {rsrc}
+vrxa   rxa    0 {vrx}
+rrxa   rxa    vrxa {rsrc}
+
+vhigha higha  0 {vdd}
+rc6a   higha  c6a {rsrc}
+vcodea codea  0 pwl(0 {vdd} {tpulse} {vdd} {tpulse+tedge} 0)
+rc5a   codea  c5a {rsrc}
+rc4a   codea  c4a {rsrc}
+rc3a   codea  c3a {rsrc}
+rc2a   codea  c2a {rsrc}
+rc1a   codea  c1a {rsrc}
+rc0a   codea  c0a {rsrc}
+vshrta shrta  0 pwl(0 0 {tpulse} 0 {tpulse+tedge} {vdd})
+rshrta shrta  shorta {rsrc}
+vena   ensa   0 pwl(0 {vdd} {tsleep} {vdd} {tsleep+tedge} 0)
+rena   ensa   ena {rsrc}
+
+rela   eleca  einta 1k
+cela   einta  mid   100n
+rleaka einta  mid   1meg
+.ic v(einta)={vdd/2}
+
+xa     vdda 0 vrefha vrefla vrxa mid eleca c6a c5a c4a c3a c2a c1a c0a shorta ena duira_channel
+
+* ----------------------------------------------------------------
+* From power-up
+* ----------------------------------------------------------------
+* supply ramp with EN low, code 64 and SHORT high
+vddc   vddc   0 pwl(0 0 {tramp} {vdd})
+vrefhc refhc  0 {vrefh}
+rrefhc refhc  vrefhc {rsrc}
+vreflc reflc  0 {vrefl}
+rreflc reflc  vreflc {rsrc}
+vrxc   rxc    0 {vrx}
+rrxc   rxc    vrxc {rsrc}
+
+rc6c   vddc   c6c {rsrc}
+rshrtc vddc   shortc {rsrc}
+vlowc  lowc   0 0
+rc5c   lowc   c5c {rsrc}
+rc4c   lowc   c4c {rsrc}
+rc3c   lowc   c3c {rsrc}
+rc2c   lowc   c2c {rsrc}
+rc1c   lowc   c1c {rsrc}
+rc0c   lowc   c0c {rsrc}
+renc   lowc   enc {rsrc}
+
+relc   elecc  eintc 1k
+celc   eintc  mid   100n
+rleakc eintc  mid   1meg
+.ic v(eintc)={vdd/2}
+
+xc     vddc 0 vrefhc vreflc vrxc mid elecc c6c c5c c4c c3c c2c c1c c0c shortc enc duira_channel
+
+* ----------------------------------------------------------------
+* Shared
+* ----------------------------------------------------------------
+vmids  mid    0 {vdd/2}
+
+.save v(ena) v(vddc) i(vdda) i(vrefha) i(vrefla) i(vrxa) i(vddc) i(vrefhc) i(vreflc) i(vrxc)
+
+.control
+set num_threads=1
+tran 20n 51u 0 200n
+wrdata standby.txt v(ena) v(vddc) i(vdda) i(vrefha) i(vrefla) i(vrxa) i(vddc) i(vrefhc) i(vreflc) i(vrxc)
+rusage time
+.endc
+.end
