@@ -52,7 +52,7 @@ cycle-plot: rtl layout
 	$(PYTHON) -m duira.plot $(CYCLE_TT) doc/plots/cycle_tt.png
 
 blocks: rtl
-	@for bench in bias dac_step sequencer_drive; do \
+	@for bench in bias dac_step dac_mid sequencer_drive; do \
 	  for corner in tt slow fast; do \
 	    $(SIGNOFF) sim benches/blocks/blocks.toml $$bench --corner $$corner || exit 1; \
 	  done; \

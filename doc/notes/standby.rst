@@ -1,0 +1,134 @@
+Standby between pulses
+======================
+
+1 Design
+--------
+
+EN high runs the channel as before. EN low puts it in standby, where
+every current of the channel is off except leakage, from VDD and from the
+references alike.
+
+- The bias holds its core at the zero-current state and every bias line
+  at the rail that turns its devices off. Its start-up is gated by EN, so
+  it acts on every rise of EN as on a supply ramp.
+- The follower clamps every gate of its second stage, its class-AB
+  control and its fold sources, and discharges both compensation
+  capacitors through the push and pull clamps. The output devices and
+  their Z copies are held off through GP, GN, VCPO and VCNO. X is left
+  unclamped, since RX holds it at VRX with no current.
+- The DAC opens its string at both ends and cuts the supply of its bit
+  buffers and decoders with a long pfet header, so neither VREFH nor VDD
+  feeds it.
+- The shorting switch needs no bias, so SHORT still ties ELEC to VMID in
+  standby.
+
+2 DAC end switches
+------------------
+
+Each end of the string has a transmission gate. The top one conducts
+mostly through its pfet, at 1.3 V of source-gate voltage, and the bottom
+one mostly through its nfet_01v8_lvt, at VDD - 0.8 V. Both carry the
+string current of about 17 uA, so the middle tap moves by half their
+difference in resistance times that current. The resistance common to
+both is a gain error of both phases alike.
+
+The first sizes (nfet 40 um, pfet 80 um) gave 71 Ohm at the top and
+40 Ohm at the bottom at tt, and the middle tap sat 262 uV below the
+references' middle, which moved the nominal cycle's charge from about
+-0.1 % to -0.34 %. A sweep of both widths at the three corners showed
+that the ratio of the two resistances moves with the corner, mostly with
+the supply that drives the bottom nfet, so no ratio cancels the offset
+everywhere and only width shrinks what is left. The gates are now
+200 um (nfet, two fingers) and 640 um (pfet, four fingers) at
+l = 0.15 um, with the ratio set between the slow corner and the other
+two.
+
+The block bench dac_mid (benches/blocks/blocks.toml) holds codes 64, 1
+and 127 with the references at 1.3 V and 0.8 V through 100 Ohm. The
+figures below are from ``signoff sim benches/blocks/blocks.toml dac_mid
+--corner C``, schematic DAC.
+
+========================  =========  =========  =========
+Figure                    tt         slow       fast
+========================  =========  =========  =========
+Middle tap offset, uV     -8         +12        -7
+Top switch, Ohm           8.85       10.7       6.93
+Bottom switch, Ohm        7.95       12.2       6.18
+Anodic gain error, %      -0.745     -0.687     -0.829
+Cathodic gain error, %    -0.745     -0.683     -0.830
+========================  =========  =========  =========
+
+Most of the gain error comes from the benches' 100 Ohm reference
+sources. The two phases differ by at most 0.0035 %.
+
+3 Benches and rows
+------------------
+
+The three rows are the project's own and hold at every corner on the
+extracted CCII core.
+
+- standby (standby_ua, at most 1 uA). Two channels run in one deck. One
+  starts at code 127 with SHORT low from its running operating point,
+  moves to code 64 with SHORT high at 10 us and has EN lowered 1 us
+  later, one clock after SHORT, as the sequencer does it. The other
+  powers up in 1 us with EN low, code 64 and SHORT high. Both carry the
+  electrode model. Each current from VDD, VREFH, VREFL and VRX is
+  averaged over the last 20 us of the 51 us run, and the figure is the
+  largest of the eight. A node left unclamped that holds its level on a
+  compensation capacitor keeps its current through that window.
+- wake (wake_us, at most 15 us). Codes 1 and 127 each drive 1 kOhm to
+  mid-supply. The reference currents come from an operating point with
+  EN high. The transient powers up with EN low, raises EN at 5 us,
+  lowers it at 30 us and raises it again at 40 us. The figure is the
+  latest time, over both codes and both rises, at which the current
+  enters its 1 LSB band for good. A current that is not in its band when
+  the window ends is given the whole window (about 25 us), so a bias that
+  never starts fails. The second rise shows the start-up acting after a
+  sleep.
+- leak (standby_leak_na, at most 1 nA). EN and SHORT are low at code 64,
+  and ELEC is held at 0.5 V and at VDD - 0.5 V through 1 kOhm. The
+  current is averaged over the last 20 us of a 40 us run.
+
+4 Failures met
+--------------
+
+DAC decoder leakage. With its bit buffers and decoders on VDD, the DAC
+drew 2.7 uA from VDD in standby at the fast corner and code 64, through
+the minimum-length devices of the logic. The logic now runs from a node
+behind a pfet header (40 um by 0.5 um) that EN opens. A DAC-only deck at
+the fast corner (EN low, code 64, run by hand) read 2.67 uA without the
+header and 0.70 nA with it.
+
+Middle tap offset. Section 2 gives the cause and the fix.
+
+5 Results
+---------
+
+The table gives each row's figure at the three corners. Each comes from
+``signoff sim signoff/duira.toml BENCH --corner C`` on the tree of commit
+b7c5d54, with the capacitance-only extraction of the drawn CCII core and
+the bias, DAC and shorting switch as schematics.
+
+=====================  =======  =====  =======  =======  =======
+Row                    Bench    Limit  tt       slow     fast
+=====================  =======  =====  =======  =======  =======
+standby_ua (uA)        standby  1      0.00166  0.00108  0.0840
+wake_us (us)           wake     15     8.37     11.8     5.67
+standby_leak_na (nA)   leak     1      0.0175   0.0110   0.232
+=====================  =======  =====  =======  =======  =======
+
+At the fast corner the standby current is leakage from VDD, 84 nA in both
+ways. The two wakes differ by less than 0.1 us at every corner (slow:
+10.8 and 11.8 us for codes 1 and 127 after power-up, 10.8 and 11.8 us
+after the sleep).
+
+6 Planted fault
+---------------
+
+The patch tests/faults/follower_push_clamp_missing.patch leaves the push
+clamp xkpu out of the follower and of the drawn core. After the pulse,
+push keeps its level on its compensation capacitor, the push driver and
+its replica stay on against the clamps on GP and VCPO, and the standby
+bench read 19.5 uA from VDD at tt against 1.0 nA from power-up, so
+standby_ua fails. The patch was applied to a copy of the tree and the
+bench run there at one corner at a time, not through the faults check.
