@@ -21,6 +21,7 @@ leak bench: electrode current in standby with SHORT open
 * supply ramp with EN low, code 64 and SHORT low
 vdd    vdd    0 pwl(0 0 {tramp} {vdd})
 vmids  mid    0 {vdd/2}
+* the supply's set value, to check that the window lies after the ramp
 vnom   nom    0 {vdd}
 vrefhs refhs  0 {vrefh}
 rrefh  refhs  vrefh {rsrc}

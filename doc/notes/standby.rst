@@ -61,6 +61,10 @@ Cathodic gain error, %    -0.745     -0.683     -0.830
 Most of the gain error comes from the benches' 100 Ohm reference
 sources. The two phases differ by at most 0.0035 %.
 
+With these switches the nominal cycle's charge is back at -0.112 %
+(``signoff sim signoff/duira.toml cycle --corner tt --samples 0``,
+extracted CCII core, EN held high as the cycle bench of this tree does).
+
 3 Benches and rows
 ------------------
 
