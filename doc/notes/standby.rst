@@ -134,5 +134,8 @@ clamp xkpu out of the follower and of the drawn core. After the pulse,
 push keeps its level on its compensation capacitor, the push driver and
 its replica stay on against the clamps on GP and VCPO, and the standby
 bench read 19.5 uA from VDD at tt against 1.0 nA from power-up, so
-standby_ua fails. The patch was applied to a copy of the tree and the
-bench run there at one corner at a time, not through the faults check.
+standby_ua fails. It read 21.7 uA at slow and 25.1 uA at fast. The patch
+was applied to a copy of the tree, the core redrawn there with
+``make layout``, and the bench run at one corner at a time. The faults
+check of ``signoff run`` was not run to its end here, because it first
+reruns the whole specification on a clean copy.
