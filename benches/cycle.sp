@@ -11,7 +11,10 @@ cycle bench: one full-scale biphasic cycle driven by the sequencer
 * ----------------------------------------------------------------
 * KLU is a fifth faster than the default solver on this deck, and the
 * clock's breakpoints set the step, so tmax only bounds the flat spans.
-.options method=gear klu
+* abstol is 10 pA because in standby the nodes between off devices carry
+* femtoamperes, and at 1 pA each step took about eight Newton iterations.
+* The figures moved by under 0.001 LSB and 0.001 % at tt.
+.options method=gear klu abstol=1e-11
 
 * ----------------------------------------------------------------
 * Parameters
@@ -19,14 +22,18 @@ cycle bench: one full-scale biphasic cycle driven by the sequencer
 .param tclk   = 1u
 .param tedge  = 5n
 .param trst   = 2.2u
-.param tstart = 10.2u
-.param tstop  = 270u
+.param tstart = 6.2u
+.param tstop  = 263u
 
 * ----------------------------------------------------------------
 * Force
 * ----------------------------------------------------------------
 vdd    vdd    0 {vdd}
 vmids  mid    0 {vdd/2}
+
+* the channel's own supply, so that its power is read apart from the
+* sequencer's drivers
+vddch  vddch  0 {vdd}
 
 * references through the bench impedance
 vrefhs refhs  0 {vrefh}
@@ -64,21 +71,25 @@ rleak  eint   mid 1meg
 * switch return
 vmidm  vmid   mid 0
 
-* enabled, through the bench impedance
-ren    vdd    en {rsrc}
-
 * ----------------------------------------------------------------
 * DUT
 * ----------------------------------------------------------------
-xseq   vdd 0 clk rst_n start a5 a4 a3 a2 a1 a0 c6 c5 c4 c3 c2 c1 c0 short busy duira_seq
-xch    vdd 0 vrefh vrefl vrx vmid elec c6 c5 c4 c3 c2 c1 c0 short en duira_channel
+xseq   vdd 0 clk rst_n start a5 a4 a3 a2 a1 a0 c6 c5 c4 c3 c2 c1 c0 short busy en duira_seq
+xch    vddch 0 vrefh vrefl vrx vmid elec c6 c5 c4 c3 c2 c1 c0 short en duira_channel
 
-.save i(velec) i(vmidm) v(c6) v(c0) v(short)
+.save i(velec) i(vmidm) v(c6) v(c0) v(short) v(en)
+.save i(vddch) i(vrefhs) i(vrefls) v(vddch) v(refhs) v(refls)
 
 .control
 set num_threads=1
-tran 20n 270u 0 100n
-wrdata cycle.txt i(velec) i(vmidm) v(c6) v(c0) v(short)
+* The run stops 12 us after SHORT closes. The channel sleeps from the
+* next clock, and a standby step costs several active ones, because the
+* nodes between off devices are held by leakage alone.
+tran 20n 263u 0 100n
+
+* power drawn from VDD and by the string between the references
+let power = -(v(vddch)*i(vddch) + v(refhs)*i(vrefhs) + v(refls)*i(vrefls))
+wrdata cycle.txt i(velec) i(vmidm) v(c6) v(c0) v(short) v(en) power
 rusage time
 .endc
 .end

@@ -295,8 +295,8 @@ CHARGE_BUDGET = [
     ("Output resistance", 0.1, "charge_rout_pct"),
 ]
 ALLOWANCES = {
-    "inl": "1 LSB, split in section 6",
-    "charge": "2.5 %, split in section 6",
+    "inl": "1 LSB, split in section 7",
+    "charge": "2.5 %, split in section 7",
     "compliance": "0.3 % a half (INL share)",
     "settle": "0.5 % of charge for edges",
     "z_copy": "0.3 %",
@@ -326,6 +326,56 @@ def span(values):
     flat = [value for group in values for value in group]
     low, high = min(flat), max(flat)
     return number(low) if np.isclose(low, high) else f"{number(low)} to {number(high)}"
+
+
+PULSE_RATES = (1, 10, 20, 50, 100, 200)
+
+
+def modes(run):
+    figures = {bench: [bench_figures(run_folder(run, bench, corner)) for corner in CORNERS]
+               for bench in ("standby", "wake", "leak")}
+    cycle = bench_figures(run_folder(run, "cycle", "tt"))
+    idle = bench_figures(run_folder(run, "idle", "tt"))
+    for name in ("pulse_nj", "standby_uw", "pulse_power_uw"):
+        if name not in cycle:
+            raise MeasurementError(f"cycle bench printed no {name} at tt")
+    if "power_uw" not in idle:
+        raise MeasurementError("idle bench printed no power_uw at tt")
+    energy, standby = cycle["pulse_nj"][0], cycle["standby_uw"][0]
+
+    lines = ["3 Modes", "-" * 7, "",
+             "EN selects the mode. The sequencer raises EN at the synchronised start",
+             "edge, 20 clock cycles before the cathodic phase, and lowers it one cycle",
+             "after SHORT closes, so the short runs in standby.", ""]
+    lines += list_table(["Mode", "EN", "What runs"], [
+        ["Active", "high", "bias, DAC string and decoder, follower, class-AB control and Z mirrors"],
+        ["Standby", "low", "leakage only; the string is open at both ends, the output devices are held off, SHORT still ties ELEC to VMID"],
+        ["Wake", "rising", "the bias's start-up acts on every rise of EN as on a supply ramp"],
+    ], [10, 8, 70])
+    lines += ["The figures below come from the standby, wake and leak benches at each",
+              "corner and the idle and cycle benches at tt, with the CCII core extracted.", ""]
+    table = []
+    for text, bench, name in (
+        ("Standby current, largest of VDD, VREFH, VREFL and VRX (uA)", "standby", "standby_ua"),
+        ("Wake time to 1 LSB at codes 1 and 127 (us)", "wake", "wake_us"),
+        ("ELEC leakage in standby, SHORT low (nA)", "leak", "leak_na"),
+    ):
+        cells = []
+        for found in figures[bench]:
+            if name not in found:
+                raise MeasurementError(f"{bench} bench printed no {name}")
+            cells.append(" / ".join(number(value) for value in found[name]))
+        table.append([text] + cells)
+    table.append(["Active power from VDD at code 64 (uW)", number(idle["power_uw"][0]), "", ""])
+    table.append(["Standby power, 6 to 11 us after EN falls (uW)", number(standby), "", ""])
+    table.append(["Energy of one full-scale pulse above standby (nJ)", number(energy), "", ""])
+    lines += list_table(["Figure"] + CORNERS, table)
+    lines += ["The average power at full scale is the standby power plus the pulse",
+              "energy times the pulse rate, from VDD and by the string between the",
+              "references (cycle bench at tt, extracted core).", ""]
+    lines += list_table(["Pulse rate (Hz)", "Average power (uW)"],
+                        [[str(rate), number(standby + energy * 1e-3 * rate)] for rate in PULSE_RATES])
+    return lines
 
 
 def document(root, run, margins_run, out, label):
@@ -375,7 +425,8 @@ def document(root, run, margins_run, out, label):
         "bench's runs without mismatch (min, typical, max over the three corners).",
         "A SystemVerilog sequencer steps the code",
         "through a 100 us cathodic phase, a 20 us gap and a 100 us anodic phase,",
-        "then closes the shorting switch from ELEC to VMID for at least 500 us.", "",
+        "then closes the shorting switch from ELEC to VMID for at least 500 us.",
+        "Between pulses the sequencer lowers EN, and the channel sleeps on leakage.", "",
         "::", "",
         "    VREFH --+",
         "            | 128 x Ru                   +------------ CCII+ ------------+",
@@ -384,7 +435,8 @@ def document(root, run, margins_run, out, label):
         "         C6..C0     |                    +---|---|------------------+                 |",
         "      sequencer ----+                        +---+-- RX 2.46k -- VRX         short ---+--> VMID",
         "      (d_cosim)  --------------------------------------------------------------- SHORT",
-        "                          bias: beta multiplier, VBN VBP VCN VCP", "",
+        "                          bias: beta multiplier, VBN VBP VCN VCP",
+        "      EN ---------------> bias, DAC, CCII+ (standby while low)", "",
     ]
 
     # 2 Pins
@@ -398,11 +450,15 @@ def document(root, run, margins_run, out, label):
         ["VMID", "analog", "input", "VDD / 2", "Return of the shorting switch"],
         ["C6 .. C0", "digital", "input", "0 or VDD", "DAC code, offset binary, code 0 unused"],
         ["SHORT", "digital", "input", "0 or VDD", "Shorting switch, active high"],
+        ["EN", "digital", "input", "0 or VDD", "Enable, active high; low puts the channel in standby"],
         ["ELEC", "analog", "output", "0.5 V to VDD - 0.5 V", "Electrode current"],
     ], [10, 8, 8, 18, 40])
 
-    # 3 Default conditions
-    lines += ["3 Default conditions", "-" * 20, "",
+    # 3 Modes
+    lines += modes(run)
+
+    # 4 Default conditions
+    lines += ["4 Default conditions", "-" * 20, "",
               "Every figure below is taken at the three corners of the table unless its",
               "row names fewer. The references and the clock reach the channel through",
               "100 Ohm, and transient benches load ELEC with 1 kOhm in series with",
@@ -415,13 +471,13 @@ def document(root, run, margins_run, out, label):
         ["fast", "ff", "1.9 V", "85 °C", "low"],
     ])
 
-    # 4 Electrical characteristics
+    # 5 Electrical characteristics
     binding = [row for row in rows if not row.get("stretch")]
     stretch = [row for row in rows if row.get("stretch")]
     header = ["Parameter", "Conditions", "Min", "Typ", "Max", "Limit", "Budget", "Run", "Source"]
     nominal = {row["figure"].split(".")[0]: bench_figures(run_folder(run, row["figure"].split(".")[0], "tt"))
                for row in rows if row.get("samples")}
-    lines += ["4 Electrical characteristics", "-" * 28, "",
+    lines += ["5 Electrical characteristics", "-" * 28, "",
               "The table gives each row of the sign-off configuration with the least,",
               "typical and greatest value over its corners from the whole run",
               f"({label}). Run names the bench. The typical value is the run at tt",
@@ -434,11 +490,11 @@ def document(root, run, margins_run, out, label):
     lines += ["Stretch rows are printed and gate nothing.", ""]
     lines += list_table(header, characteristics(stretch, values, ALLOWANCES, nominal), [22, 10, 7, 9, 7, 10, 9, 7, 12])
 
-    # 5 Model
+    # 6 Model
     fs_error = model_values(model, "fs_error_pct")
     fs_model = model_values(model, "fs_model_ua")
     fs_channel = model_values(model, "fs_channel_ua")
-    lines += ["5 Model", "-" * 7, "",
+    lines += ["6 Model", "-" * 7, "",
               "The model I = a (Vtap + Vos - VRX) / (RX + Rsrc) (1 - 1/A) + Gout (VE - VE0)",
               "takes its parameters from block runs of the model bench at each corner,",
               "with the CCII core extracted. Its full-scale current is compared with",
@@ -483,8 +539,8 @@ def document(root, run, margins_run, out, label):
               "127 and 1 at tt (whole channel, extracted core, estimated from .noise),",
               "beside the model's sum of its block contributions above.", ""]
 
-    # 6 Error budget
-    lines += ["6 Error budget", "-" * 14, "",
+    # 7 Error budget
+    lines += ["7 Error budget", "-" * 14, "",
               "Each allowance of the error budget (Duira error budget, sections 2 and 3)",
               "is set beside the model's share of it, the greatest magnitude over the",
               "three corners.", ""]
@@ -507,8 +563,8 @@ def document(root, run, margins_run, out, label):
                    "within" if edges <= 0.5 else "over"])
     lines += list_table(["Source", "Allowance", "Model share", "Status"], budget)
 
-    # 7 Operating point
-    lines += ["7 Operating-point margins", "-" * 25, "",
+    # 8 Operating point
+    lines += ["8 Operating-point margins", "-" * 25, "",
               "The table gives Vds - Vdsat in mV of each output device and cascode,",
               "the least over the three corners, with ELEC at 0.5 V and at VDD - 0.5 V",
               "(make margins, schematic, since the extraction renumbers and splits",
@@ -516,17 +572,17 @@ def document(root, run, margins_run, out, label):
     lines += list_table(["Device", "Code 127, ELEC 0.5 V", "Code 127, ELEC VDD - 0.5 V",
                          "Code 1, ELEC 0.5 V", "Code 1, ELEC VDD - 0.5 V"], margin_table(margins))
 
-    # 8 Open items
-    lines += ["8 Open items", "-" * 12, "",
+    # 9 Open items
+    lines += ["9 Open items", "-" * 12, "",
               "These items stand open in the pending list, which CI prints.", ""]
     lines += list_table(["Item", "Reason"], [[key, reason] for key, reason in read_pending(root)], [20, 80])
 
-    # 9 Checks left out
-    lines += ["9 Checks left out", "-" * 17, "", "These checks were not run, for the reasons given.", ""]
+    # 10 Checks left out
+    lines += ["10 Checks left out", "-" * 18, "", "These checks were not run, for the reasons given.", ""]
     lines += list_table(["Check", "Reason"], [list(item) for item in CHECKS_LEFT_OUT], [25, 75])
 
-    # 10 Curves
-    lines += ["10 Curves", "-" * 9, ""]
+    # 11 Curves
+    lines += ["11 Curves", "-" * 9, ""]
     for name, caption in (
         ("inl_corners.png", "INL against code at the three corners and electrode levels (inl bench, extracted core)."),
         ("compliance.png", "Full-scale current against electrode voltage (compliance bench, extracted core)."),

@@ -15,7 +15,7 @@ from duira.wrdata import MeasurementError, read
 
 
 def cycle(folder, output, title):
-    time, trace = read(os.path.join(folder, "cycle.txt"), ["ielec", "imid", "msb", "lsb", "short"])
+    time, trace = read(os.path.join(folder, "cycle.txt"), ["ielec", "imid", "msb", "lsb", "short", "en", "power"])
     figure, (current, logic) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.5), height_ratios=[3, 1])
     current.plot(time * 1e6, trace["ielec"] * 1e6, label="ELEC")
     current.plot(time * 1e6, (trace["ielec"] + trace["imid"]) * 1e6, "--", label="drive")
@@ -25,11 +25,12 @@ def cycle(folder, output, title):
     current.grid(True, alpha=0.3)
     logic.plot(time * 1e6, trace["short"], label="SHORT")
     logic.plot(time * 1e6, trace["msb"], label="C6")
+    logic.plot(time * 1e6, trace["en"], ":", label="EN")
     logic.set_xlabel("time (us)")
     logic.set_ylabel("V")
-    logic.legend(loc="upper right", ncol=2)
+    logic.legend(loc="center right", ncol=3, fontsize="small")
     figure.tight_layout()
-    figure.savefig(output, dpi=90)
+    figure.savefig(output, dpi=110)
 
 
 def main(argv=None):

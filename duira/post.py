@@ -20,8 +20,9 @@ def _folder():
 # Cycle
 # ----------------------------------------------------------------
 
-def cycle(folder, vdd, amp, short_span=30e-6):
-    time, trace = read(os.path.join(folder, "cycle.txt"), ["ielec", "imid", "msb", "lsb", "short"])
+def cycle(folder, vdd, amp, short_span=12e-6, period=20e-3, standby_span=5e-6):
+    names = ["ielec", "imid", "msb", "lsb", "short", "en", "power"]
+    time, trace = read(os.path.join(folder, "cycle.txt"), names)
     cathodic, gap, anodic, shorted = measure.phase_edges(time, trace["msb"], trace["lsb"], trace["short"], vdd)
     end = shorted + short_span
     if end > time[-1] * (1 + 1e-9):
@@ -39,6 +40,7 @@ def cycle(folder, vdd, amp, short_span=30e-6):
         measure.settle_lsb(time, drive, [shorted], [end], lsb),
     )
     charge = measure.net_charge_pct(time, elec, cathodic, gap, shorted)
+    energy, standby, average = pulse_power(time, trace["en"], trace["power"], vdd, cathodic, shorted, period, standby_span)
     return {
         "fs_ua": [anodic_ua * 1e6, cathodic_ua * 1e6],
         "settle_lsb": [settle],
@@ -46,7 +48,32 @@ def cycle(folder, vdd, amp, short_span=30e-6):
         "lsb_ua": [lsb * 1e6],
         "cathodic_us": [(gap - cathodic) * 1e6],
         "anodic_us": [(shorted - anodic) * 1e6],
+        "pulse_nj": [energy * 1e9],
+        "standby_uw": [standby * 1e6],
+        "pulse_power_uw": [average * 1e6],
     }
+
+
+def pulse_power(time, en, power, vdd, cathodic, shorted, period, standby_span):
+    """Energy of one pulse above standby, standby power, and average power at one pulse a period.
+
+    The pulse's energy is taken from EN rising to the end of the run, less
+    the standby power over that span; the standby power is the mean over the
+    run's last standby_span.
+    """
+    rises = measure.crossings(time, en, vdd / 2, rising=True)
+    falls = measure.crossings(time, en, vdd / 2, rising=False)
+    rises = rises[rises < cathodic]
+    falls = falls[falls > shorted]
+    if rises.size != 1 or falls.size != 1:
+        raise MeasurementError("expected EN to rise once before the cathodic phase and fall once after the short")
+    start, end = rises[0], time[-1]
+    if end - falls[0] < 2 * standby_span:
+        raise MeasurementError("the run stops too soon after EN falls to read the standby power")
+    standby = measure.mean_between(time, power, end - standby_span, end)
+    energy = measure.integral_between(time, power, start, end) - standby * (end - start)
+    average = standby + energy / period
+    return energy, standby, average
 
 
 # ----------------------------------------------------------------
@@ -251,7 +278,7 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=None)
     parser.add_argument("--amp", type=int, default=63)
     parser.add_argument("--tstep", type=float, default=2e-6)
-    parser.add_argument("--short-span", type=float, default=30e-6)
+    parser.add_argument("--short-span", type=float, default=12e-6)
     args = parser.parse_args(argv)
 
     vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))

@@ -20,11 +20,24 @@ def write_wrdata(path, scale, *columns):
 # Cycle
 # ----------------------------------------------------------------
 
+EN_RISE = 7e-6
+ACTIVE_POWER = 200e-6
+STANDBY_POWER = 0.5e-6
+
+
+def enable(time, edges, vdd=1.8):
+    """EN high from before the cathodic phase to one clock after the short."""
+    en = np.where((time >= EN_RISE) & (time < edges[3] + 1e-6), vdd, 0.0)
+    power = np.where(en > 0, ACTIVE_POWER, STANDBY_POWER)
+    return en, power
+
+
 def cycle_files(folder, cathodic=-95e-6, anodic=96e-6, short_leak=0.0):
     time, current, edges = square_cycle(cathodic=cathodic, anodic=anodic)
     msb, lsb, short = logic(time, edges)
+    en, power = enable(time, edges)
     switch = np.where(time >= edges[3], short_leak, 0.0)
-    write_wrdata(folder / "cycle.txt", time, current - switch, switch, msb, lsb, short)
+    write_wrdata(folder / "cycle.txt", time, current - switch, switch, msb, lsb, short, en, power)
 
 
 def test_cycle_figures(tmp_path):
@@ -38,6 +51,27 @@ def test_cycle_figures(tmp_path):
     assert figures["settle_lsb"][0] < 0.05
 
 
+def test_cycle_pulse_power(tmp_path):
+    cycle_files(tmp_path)
+    figures = post.cycle(str(tmp_path), 1.8, 63, period=20e-3)
+    time, current, edges = square_cycle()
+    end, fall = time[-1], edges[3] + 1e-6
+    energy = (ACTIVE_POWER - STANDBY_POWER) * (fall - EN_RISE)
+    average = STANDBY_POWER + energy / 20e-3
+    assert figures["pulse_nj"][0] == pytest.approx(energy * 1e9, rel=2e-3)
+    assert figures["standby_uw"][0] == pytest.approx(STANDBY_POWER * 1e6, rel=1e-6)
+    assert figures["pulse_power_uw"][0] == pytest.approx(average * 1e6, rel=2e-3)
+
+
+def test_cycle_without_enable_edges_fails(tmp_path):
+    time, current, edges = square_cycle()
+    msb, lsb, short = logic(time, edges)
+    en, power = enable(time, edges)
+    write_wrdata(tmp_path / "cycle.txt", time, current, 0 * time, msb, lsb, short, 0 * en + 1.8, power)
+    with pytest.raises(MeasurementError):
+        post.cycle(str(tmp_path), 1.8, 63)
+
+
 def test_cycle_uses_drive_current_after_short(tmp_path):
     # current returned through VMID after the short edge is part of the drive
     cycle_files(tmp_path, short_leak=5e-6)
@@ -47,9 +81,11 @@ def test_cycle_uses_drive_current_after_short(tmp_path):
 
 def test_cycle_short_run_fails(tmp_path):
     time, current, edges = square_cycle()
-    keep = time < 260e-6
+    keep = time < 240e-6
     msb, lsb, short = logic(time, edges)
-    write_wrdata(tmp_path / "cycle.txt", time[keep], current[keep], 0 * current[keep], msb[keep], lsb[keep], short[keep])
+    en, power = enable(time, edges)
+    write_wrdata(tmp_path / "cycle.txt", time[keep], current[keep], 0 * current[keep], msb[keep], lsb[keep], short[keep],
+                 en[keep], power[keep])
     with pytest.raises(MeasurementError):
         post.cycle(str(tmp_path), 1.8, 63)
 
@@ -62,14 +98,15 @@ def test_cycle_missing_file_fails(tmp_path):
 def test_cycle_glitch_at_next_edge_is_guarded(tmp_path):
     time, current, edges = square_cycle(step=0.01e-6)
     msb, lsb, short = logic(time, edges)
+    en, power = enable(time, edges)
     # a glitch 50 ns before the short edge lies in the guard; one at 300 ns does not
     near = (time > edges[3] - 60e-9) & (time < edges[3] - 40e-9)
     glitched = current + np.where(near, 20 * LSB, 0.0)
-    write_wrdata(tmp_path / "cycle.txt", time, glitched, 0 * time, msb, lsb, short)
+    write_wrdata(tmp_path / "cycle.txt", time, glitched, 0 * time, msb, lsb, short, en, power)
     assert post.cycle(str(tmp_path), 1.8, 63)["settle_lsb"][0] < 0.05
     far = (time > edges[3] - 310e-9) & (time < edges[3] - 290e-9)
     glitched = current + np.where(far, 20 * LSB, 0.0)
-    write_wrdata(tmp_path / "cycle.txt", time, glitched, 0 * time, msb, lsb, short)
+    write_wrdata(tmp_path / "cycle.txt", time, glitched, 0 * time, msb, lsb, short, en, power)
     assert post.cycle(str(tmp_path), 1.8, 63)["settle_lsb"][0] > 5
 
 
