@@ -25,14 +25,13 @@ SWITCH_L = 0.15
 SWITCH_WN = 2.5
 SWITCH_WP = 5.0
 
+# The logic stays powered in standby and holds code 64. Its pfets are
+# 0.35 um long, since at 0.15 um they leak 70 nA/um at the fast corner
+# and 85 C (2.7 uA for the DAC), and at 0.35 um 3.4 pA/um. A header that
+# cut the logic's supply instead left the decoder's stack nodes at levels
+# that the simulator crawled through at the slow corner after each wake.
 LOGIC_L = 0.15
-
-# Buffers and decoders run from vlogic, behind a header that EN opens.
-# Straight from VDD their minimum-length devices leak 2.7 uA at code 64
-# at the fast corner; behind the long header the DAC draws 0.7 nA there.
-LOGIC_SUPPLY = "vlogic"
-HEADER_W = 40.0
-HEADER_L = 0.5
+LOGIC_PL = 0.35
 
 # String end switches, one transmission gate at each end, in fingers
 # within the models' width bins. The top gate conducts mostly through
@@ -56,12 +55,12 @@ def tap(k):
     return "rbot" if k == 0 else "rtop" if k == TAPS else f"t{k}"
 
 
-def inverter(name, out, inp, wn=1.0, supply="VDD"):
+def inverter(name, out, inp, wn=1.0):
     return [mos(f"xn{name}", out, inp, "VSS", "VSS", NFET, wn),
-            mos(f"xp{name}", out, inp, supply, "VDD", PFET, 2 * wn)]
+            mos(f"xp{name}", out, inp, "VDD", "VDD", PFET, 2 * wn, LOGIC_PL)]
 
 
-def nand(name, out, inputs, wn, wp, supply=LOGIC_SUPPLY):
+def nand(name, out, inputs, wn, wp):
     lines = []
     below = "VSS"
     for index, inp in enumerate(inputs):
@@ -69,7 +68,7 @@ def nand(name, out, inputs, wn, wp, supply=LOGIC_SUPPLY):
         lines.append(mos(f"xn{name}_{index}", above, inp, below, "VSS", NFET, wn))
         below = above
     for index, inp in enumerate(inputs):
-        lines.append(mos(f"xp{name}_{index}", out, inp, supply, "VDD", PFET, wp))
+        lines.append(mos(f"xp{name}_{index}", out, inp, "VDD", "VDD", PFET, wp, LOGIC_PL))
     return lines
 
 
@@ -106,9 +105,8 @@ def header():
         "* EN low opens the string at both ends, so no current flows from",
         "* VREFH to VREFL in standby. The two end switches are alike, so the",
         "* middle tap stays at the middle of the references and their",
-        "* resistance is a gain error common to both phases. EN low also",
-        "* opens the header of the buffers and decoders, whose minimum-length",
-        "* pfets would otherwise leak microamperes at the fast corner.",
+        "* resistance is a gain error common to both phases. The decoder",
+        "* stays powered and holds its code, on long pfets that leak little.",
         "",
         ".subckt duira_dac VDD VSS VREFH VREFL C6 C5 C4 C3 C2 C1 C0 VDAC EN",
     ]
@@ -117,8 +115,6 @@ def header():
 def enable():
     lines = ["", "* enable"]
     lines += inverter("en", "enb", "EN", wn=2.0)
-    lines += ["", "* logic header"]
-    lines += [mos("xhdr", LOGIC_SUPPLY, "enb", "VDD", "VDD", PFET, HEADER_W, HEADER_L)]
     lines += ["", "* string end switches"]
     for end, node, reference in (("top", "rtop", "VREFH"), ("bot", "rbot", "VREFL")):
         for finger in range(END_FINGERS_N):
@@ -133,8 +129,8 @@ def enable():
 def buffers():
     lines = ["", "* bit buffers"]
     for bit in range(BITS - 1, -1, -1):
-        lines += inverter(f"bb{bit}", f"bit{bit}b", f"C{bit}", supply=LOGIC_SUPPLY)
-        lines += inverter(f"bt{bit}", f"bit{bit}", f"bit{bit}b", supply=LOGIC_SUPPLY)
+        lines += inverter(f"bb{bit}", f"bit{bit}b", f"C{bit}")
+        lines += inverter(f"bt{bit}", f"bit{bit}", f"bit{bit}b")
     return lines
 
 
@@ -143,13 +139,13 @@ def decoders():
     low = list(range(LOW_BITS))
     for position in range(GROUP):
         lines += nand(f"dc{position}", f"column{position}b", literals(position, low), 1.5, 1.0)
-        lines += inverter(f"sc{position}", f"column{position}", f"column{position}b", supply=LOGIC_SUPPLY)
+        lines += inverter(f"sc{position}", f"column{position}", f"column{position}b")
 
     lines += ["", "* group select"]
     high = list(range(LOW_BITS, BITS))
     for group in range(GROUPS):
         lines += nand(f"dg{group}", f"group{group}b", literals(group, high), 2.0, 1.0)
-        lines += inverter(f"sg{group}", f"group{group}", f"group{group}b", supply=LOGIC_SUPPLY)
+        lines += inverter(f"sg{group}", f"group{group}", f"group{group}b")
     return lines
 
 

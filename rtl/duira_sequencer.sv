@@ -14,8 +14,8 @@ module duira_sequencer (
   output logic       en
 );
 
-  // The channel's wake-time row allows at most 15 us, so the wake phase
-  // holds 20 cycles (20 us at 1 MHz) to leave margin above it.
+  // The wake bench gives 11.8 us at the slow corner, against the wake
+  // row's 15 us, so the wake phase holds 20 cycles (20 us at 1 MHz).
   localparam int WAKE = 20;
 
   localparam logic [8:0] WAKE_LAST     = 9'(WAKE - 1);
