@@ -5,7 +5,7 @@
 from dataclasses import dataclass, replace
 
 import numpy as np
-from scipy import integrate
+from scipy import integrate, stats
 
 from duira.wrdata import MeasurementError
 
@@ -165,6 +165,17 @@ def three_sigma(values):
     return mean + 3 * sigma if mean >= 0 else mean - 3 * sigma
 
 
+def sigma_interval(sigma, count, level=0.9):
+    """Two-sided interval of a normal sigma estimated from count draws (chi-square, count - 1 degrees)."""
+    if count < 2 or sigma < 0 or not 0 < level < 1:
+        raise MeasurementError("an interval needs at least two draws, a sigma and a level between 0 and 1")
+    freedom = count - 1
+    tail = (1 - level) / 2
+    low = sigma * np.sqrt(freedom / stats.chi2.ppf(1 - tail, freedom))
+    high = sigma * np.sqrt(freedom / stats.chi2.ppf(tail, freedom))
+    return low, high
+
+
 # ----------------------------------------------------------------
 # Mismatch
 # ----------------------------------------------------------------
@@ -188,19 +199,42 @@ class Spread:
     """Fitted mismatch of the blocks.
 
     covariance orders its variables as offset (V), source threshold (V),
-    source current factor, sink threshold (V), sink current factor.
+    source current factor, sink threshold (V), sink current factor and
+    the Z current at code 64 (A). The efficiencies hold the output
+    devices' gm/I at each code's current, one value a code.
     """
     covariance: np.ndarray
-    efficiency_source: float
-    efficiency_sink: float
+    efficiency_source: np.ndarray
+    efficiency_sink: np.ndarray
     segment_sigma: float
+    draws: int
+
+    def __post_init__(self):
+        covariance = np.asarray(self.covariance, dtype=float)
+        if covariance.shape != (6, 6) or not np.all(np.isfinite(covariance)):
+            raise MeasurementError("the spread needs a finite 6 x 6 covariance")
+        object.__setattr__(self, "covariance", covariance)
+        for name in ("efficiency_source", "efficiency_sink"):
+            value = np.broadcast_to(np.asarray(getattr(self, name), dtype=float), CODES.shape).copy()
+            if not np.all(np.isfinite(value)) or np.any(value <= 0):
+                raise MeasurementError(f"{name} must be positive at every code")
+            object.__setattr__(self, name, value)
+        if self.draws < 2:
+            raise MeasurementError("a spread needs at least two draws")
+
+
+def mirror_error(threshold, factor, efficiency):
+    """Gain error b + g dV of a mirror at each code, for each draw (rows)."""
+    threshold = np.atleast_1d(np.asarray(threshold, dtype=float))
+    factor = np.atleast_1d(np.asarray(factor, dtype=float))
+    return factor[:, None] + np.asarray(efficiency, dtype=float)[None, :] * threshold[:, None]
 
 
 def monte_carlo(channel, spread, count, seed):
     """Currents of count mismatch draws of the channel at VE0, one row of 128 codes a draw."""
     generator = np.random.default_rng(seed)
-    draws = generator.multivariate_normal(np.zeros(5), spread.covariance, size=count)
-    offset, vt_source, beta_source, vt_sink, beta_sink = draws.T
+    draws = generator.multivariate_normal(np.zeros(6), spread.covariance, size=count)
+    offset, vt_source, beta_source, vt_sink, beta_sink, middle = draws.T
 
     # string from its segments, each drawn on its own
     segments = np.diff(channel.vtap)
@@ -211,10 +245,10 @@ def monte_carlo(channel, spread, count, seed):
     taps = channel.vtap[0] + (taps - channel.vtap[0]) * top / (taps[:, -1:] - channel.vtap[0])
 
     drive = (taps + (channel.vos + offset)[:, None] - channel.vrx) / (channel.rx + channel.rsrc) * (1 - 1 / channel.loop_gain)
-    source = channel.gain_source * (1 + beta_source + spread.efficiency_source * vt_source)
-    sink = channel.gain_sink * (1 + beta_sink + spread.efficiency_sink * vt_sink)
+    source = channel.gain_source * (1 + mirror_error(vt_source, beta_source, spread.efficiency_source))
+    sink = channel.gain_sink * (1 + mirror_error(vt_sink, beta_sink, spread.efficiency_sink))
     upper = (CODES > ZERO) | ((CODES == ZERO) & (drive >= 0))
-    return np.where(upper, source[:, None] * drive, sink[:, None] * drive)
+    return np.where(upper, source * drive, sink * drive) + middle[:, None]
 
 
 def charge_from_currents(currents, amplitude=63):
@@ -233,11 +267,15 @@ class Electrode:
     leakage: float = 1e6
 
 
-def _segment(channel, load, code, rsw, vmid):
-    """Rate and drive of du/dt = rate u + drive for the capacitor voltage u against VMID."""
-    zero = channel.current(code, channel.ve0)
+def _segment(channel, load, code, rsw, vmid, active=True):
+    """Rate and drive of du/dt = rate u + drive for the capacitor voltage u against VMID.
+
+    In standby (active false) the channel's output is off and only the
+    switch and the electrode's own leakage act.
+    """
+    zero = channel.current(code, channel.ve0) if active else 0.0
     share = abs(code - ZERO) / (ZERO - 1)
-    gout = (channel.gout_source if code >= ZERO else channel.gout_sink) * share
+    gout = (channel.gout_source if code >= ZERO else channel.gout_sink) * share if active else 0.0
     offset = vmid - channel.ve0
     if rsw is None:
         # ELEC driven by the channel alone: I = zero + gout (e + offset), e = u + Rs I
@@ -282,20 +320,26 @@ def pulse_charge_pct(channel, load, rsw, vmid, amplitude=63, phases=(100e-6, 20e
 
 
 def pulse_train(channel, load, rsw, vmid, period, count, amplitude=63,
-                phases=(100e-6, 20e-6, 100e-6), points=0):
+                phases=(100e-6, 20e-6, 100e-6), wake=0.0, linger=0.0, points=0):
     """Capacitor voltage against VMID after each period, and the mean channel current of the last.
 
-    Each period runs the cathodic phase, the gap and the anodic phase with
-    the switch open, then the switch stays closed until the period ends.
+    Each period runs the wake time at code 64 with the switch closed, the
+    cathodic phase, the gap and the anodic phase with the switch open, and
+    then linger at code 64 with the switch closed before the channel goes
+    to standby, the switch still closed, until the period ends.
     With points > 0 the last period is also sampled for plotting.
     """
-    if period <= sum(phases):
+    if wake < 0 or linger < 0:
+        raise MeasurementError("wake and linger times cannot be negative")
+    if period <= sum(phases) + wake + linger:
         raise MeasurementError("the period is shorter than the pulse")
     if rsw <= 0 or count < 1:
         raise MeasurementError("switch resistance and pulse count must be positive")
-    steps = [(ZERO - amplitude, None, phases[0]), (ZERO, None, phases[1]),
-             (ZERO + amplitude, None, phases[2]), (ZERO, rsw, period - sum(phases))]
-    segments = [(_segment(channel, load, code, switch, vmid), duration) for code, switch, duration in steps]
+    steps = [(ZERO, rsw, wake, True), (ZERO - amplitude, None, phases[0], True), (ZERO, None, phases[1], True),
+             (ZERO + amplitude, None, phases[2], True), (ZERO, rsw, linger, True),
+             (ZERO, rsw, period - sum(phases) - wake - linger, False)]
+    segments = [(_segment(channel, load, code, switch, vmid, active), duration)
+                for code, switch, duration, active in steps if duration > 0]
 
     u = 0.0
     residual = np.empty(count)

@@ -17,14 +17,17 @@ from duira.measure import change_pct, inl_endpoint
 from duira.wrdata import MeasurementError
 
 DECKS = os.path.join("benches", "model")
+CORE_SCHEMATIC = ["cells/duira_ccii.sp", "cells/duira_follower.sp", "cells/duira_zmirror.sp"]
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 CORE_CODES = [1, 9, 16, 24, 32, 40, 48, 56, 60, 64, 68, 72, 80, 88, 96, 104, 112, 119, 127]
 DRAW_CODES = [1, 40, 64, 88, 127]
-DRAWS = 32
+DRAW_DECKS = 12
+CORES_PER_DECK = 8
 STRINGS = 4
 MONTE_CARLO = 20000
 SEED = 1
+LEVEL = 0.9
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -34,9 +37,12 @@ set ngbehavior=hsa
 """
 
 # busy falls, then the host's start passes its own register, the two
-# synchroniser stages and the edge register before the cathodic edge
+# synchroniser stages and the edge register before EN rises
 START_CYCLES = 4
-FAST_PERIOD = (100 + 20 + 100 + 500 + START_CYCLES) * 1e-6
+WAKE = 20e-6
+# EN falls one clock after SHORT closes
+LINGER = 1e-6
+FAST_PERIOD = (START_CYCLES + 20 + 100 + 20 + 100 + 500) * 1e-6
 SLOW_PERIOD = 1 / 50
 PULSES = 1000
 RATES = {"50hz": "50 Hz", "fast": "fastest start"}
@@ -81,6 +87,30 @@ class Bench:
         with open(errors) as handle:
             notes = handle.read().splitlines()
         return parse(name, result.returncode, lines, notes)
+
+    def operating_netlist(self):
+        """The netlist with the core's schematic in place of an extraction, for operating points alone.
+
+        The core is extracted with capacitance only, which carries no DC
+        current, and its extraction holds every finger and dummy as a device
+        of its own, which makes a deck of several mismatch draws about
+        twenty times slower.
+        """
+        with open(self.netlist) as handle:
+            text = handle.read()
+        if re.search(r"^\.subckt\s+duira_follower\b", text, flags=re.MULTILINE | re.IGNORECASE):
+            return self.netlist
+        block = re.compile(r"^\.subckt\s+duira_ccii\b.*?^\.ends\b[^\n]*\n", flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
+        text, found = block.subn("", text)
+        if found != 1:
+            raise MeasurementError("the netlist holds no duira_ccii to replace")
+        for name in CORE_SCHEMATIC:
+            with open(os.path.join(self.root, name)) as handle:
+                text += "\n" + handle.read()
+        path = os.path.join(self.folder, "operating.spice")
+        with open(path, "w") as handle:
+            handle.write(text)
+        return path
 
     def mismatch_header(self, seed):
         """Copy of the corner's header with the kit's mismatch switched on and its own seed."""
@@ -141,21 +171,12 @@ def taps_of(figures):
     return taps
 
 
-def efficiency(figures, gate, first, second, code, supply=None):
-    """gm/I of an output device at code, from two codes' gate voltages and X currents.
-
-    The ratio is taken between first and second and carried to code's
-    current as in strong inversion, where gm/I goes as one over root I.
-    """
-    current = np.abs([figures[f"ix_{first}"], figures[f"ix_{second}"]])
-    gate_source = np.array([figures[f"{gate}_{first}"], figures[f"{gate}_{second}"]])
-    if supply is not None:
-        gate_source = supply - gate_source
-    step = gate_source[1] - gate_source[0]
-    if step == 0 or np.any(current <= 0):
-        raise MeasurementError(f"{gate}: gate voltage does not move between codes {first} and {second}")
-    ratio = np.log(current[1] / current[0]) / step
-    return ratio * np.sqrt(np.sqrt(current[0] * current[1]) / abs(figures[f"ix_{code}"]))
+def code_efficiency(figures, half):
+    """gm/I of a half's output device at every code, from the sense device at the core codes."""
+    values = figures.series(f"gmi_{half}", CORE_CODES)
+    if np.any(values <= 0) or np.any(values > 45):
+        raise MeasurementError(f"{half} gm/I outside 0 to 45 1/V: the sense device does not follow the output gate")
+    return np.interp(model.CODES, CORE_CODES, values)
 
 
 def build_channel(taps_figures, core, vdd, vrx, rsrc):
@@ -196,20 +217,29 @@ def taps_rx(figures, key):
 # Mismatch
 # ----------------------------------------------------------------
 
-def fit_spread(nominal, taps, draws, strings, vdd):
-    """Covariance of offset and mirror parts over the core draws, and the segment spread."""
-    g_source = (efficiency(nominal, "vgp", 119, 127, 127, supply=vdd), efficiency(nominal, "vgp", 80, 88, 88, supply=vdd))
-    g_sink = (efficiency(nominal, "vgn", 9, 1, 1), efficiency(nominal, "vgn", 48, 40, 40))
+def fit_spread(nominal, taps, draws, strings):
+    """Covariance of offset, mirror parts and code-64 current over the core draws, and the segment spread.
 
-    def ratio(figures, code):
-        return figures[f"iz_{code}"] / figures[f"ix_{code}"]
+    The code-64 Z current that the X current does not explain is the
+    class-AB copies' own offset. It is taken out of every code before the
+    mirror errors are split, so that it is counted once.
+    """
+    g_source = code_efficiency(nominal, "source")
+    g_sink = code_efficiency(nominal, "sink")
+
+    def ratio(figures, code, middle=0.0):
+        return (figures[f"iz_{code}"] - middle) / figures[f"ix_{code}"]
+
+    def residual(figures):
+        return figures["iz_64"] - figures["ix_64"]
 
     rows = []
     for draw in draws:
-        error = {code: ratio(draw, code) / ratio(nominal, code) - 1 for code in (1, 40, 88, 127)}
-        vt_source, beta_source = model.split_mirror(error[127], error[88], *g_source)
-        vt_sink, beta_sink = model.split_mirror(error[1], error[40], *g_sink)
-        rows.append([draw["vx_64"] - draw["vy_64"], vt_source, beta_source, vt_sink, beta_sink])
+        middle = residual(draw) - residual(nominal)
+        error = {code: ratio(draw, code, middle) / ratio(nominal, code) - 1 for code in (1, 40, 88, 127)}
+        vt_source, beta_source = model.split_mirror(error[127], error[88], g_source[127], g_source[88])
+        vt_sink, beta_sink = model.split_mirror(error[1], error[40], g_sink[1], g_sink[40])
+        rows.append([draw["vx_64"] - draw["vy_64"], vt_source, beta_source, vt_sink, beta_sink, middle])
     rows = np.array(rows)
     if np.any(np.std(rows, axis=0) == 0) or len({round(row[0], 12) for row in rows}) < len(rows):
         raise MeasurementError("mismatch draws do not differ")
@@ -217,9 +247,41 @@ def fit_spread(nominal, taps, draws, strings, vdd):
     deviation = np.diff(strings, axis=1) / np.diff(taps) - 1
     if np.std(deviation) == 0:
         raise MeasurementError("string draws do not differ")
-    spread = model.Spread(covariance=np.cov(rows.T), efficiency_source=g_source[0],
-                          efficiency_sink=g_sink[0], segment_sigma=float(np.std(deviation, ddof=1)))
+    spread = model.Spread(covariance=np.cov(rows.T), efficiency_source=g_source, efficiency_sink=g_sink,
+                          segment_sigma=float(np.std(deviation, ddof=1)), draws=len(rows))
     return spread, rows
+
+
+def draw_deck(bench, seed):
+    """One deck of CORES_PER_DECK core instances under the mismatch of its own seed."""
+    duts, prints = [], []
+    for k in range(1, CORES_PER_DECK + 1):
+        duts += [f"xbias{k}  vdd 0 vbn{k} vbp{k} vcn{k} vcp{k} en duira_bias",
+                 f"xccii{k}  vdd 0 y x{k} xs{k} z{k} vbn{k} vbp{k} vcn{k} vcp{k} en duira_ccii",
+                 f"vix{k}    x{k} xs{k} 0",
+                 f"xrx{k}    xs{k} vrx{k} 0 sky130_fd_pr__res_high_po w=2.85 l=20.3",
+                 f"rrx{k}    rxs vrx{k} {{rsrc}}",
+                 f"viz{k}    z{k} zs 0", ""]
+        prints += [f"  let vy_{{$code}}_{k} = v(y)",
+                   f"  let vx_{{$code}}_{k} = v(xs{k})",
+                   f"  let ix_{{$code}}_{k} = i(vix{k})",
+                   f"  let iz_{{$code}}_{k} = i(viz{k})",
+                   f"  print vy_{{$code}}_{k} vx_{{$code}}_{k} ix_{{$code}}_{k} iz_{{$code}}_{k}"]
+    return bench.deck("draws.sp", f"draws_{seed}", header=bench.mismatch_header(seed),
+                      NETLIST=bench.operating_netlist(), CODES=" ".join(str(code) for code in DRAW_CODES),
+                      DUTS="\n".join(duts), PRINTS="\n".join(prints))
+
+
+def split_draws(figures):
+    """The figures of one multi-instance deck as one set of figures a core."""
+    cores = []
+    for k in range(1, CORES_PER_DECK + 1):
+        values = {}
+        for code in DRAW_CODES:
+            for name in ("vy", "vx", "ix", "iz"):
+                values[f"{name}_{code}"] = figures[f"{name}_{code}_{k}"]
+        cores.append(Figures(f"{figures.name} core {k}", values))
+    return cores
 
 
 # ----------------------------------------------------------------
@@ -244,15 +306,17 @@ def plots(folder, corner, inl_worst, charges, trains):
     histogram(inl_worst, "tab:blue", "worst INL (LSB)", "INL under mismatch", "model_inl.png")
     histogram(charges, "tab:green", "net charge (%)", "Net charge under mismatch", "model_charge.png")
 
-    figure, axes = plt.subplots(1, 2, figsize=(6.4, 2.6), dpi=100)
+    figure, axes = plt.subplots(1, 2, figsize=(6.4, 3.0), dpi=100)
     for label, (residual, _, trace) in trains.items():
         axes[0].plot(np.arange(1, residual.size + 1), residual * 1e3, label=label)
         if trace is not None:
             axes[1].plot(trace[0] * 1e6, trace[1] * 1e3, label=label)
-    axes[0].set_xlabel("pulse")
-    axes[0].set_ylabel("residual (mV)")
-    axes[1].set_xlabel("time in last period at the fastest start (us)")
-    axes[1].set_ylabel("electrode (mV)")
+    axes[0].set_xlabel("pulse", fontsize=8)
+    axes[0].set_ylabel("residual (mV)", fontsize=8)
+    axes[1].set_xlabel("time in last period,\nfastest start (us)", fontsize=8)
+    axes[1].set_ylabel("electrode (mV)", fontsize=8)
+    for axis in axes:
+        axis.tick_params(labelsize=7)
     axes[0].legend(fontsize=6)
     figure.suptitle(f"Electrode against VMID, model, {corner}", fontsize=9)
     figure.tight_layout()
@@ -332,34 +396,57 @@ def main(argv=None):
     return 0
 
 
+def score_points(channel, points):
+    """Signed error of the model against the transistors over (code, ELEC level, current) points, worst first."""
+    if not points:
+        raise MeasurementError("no transistor points to score the model against")
+    predicted = [float(channel.current(code, level)) for code, level, _ in points]
+    return model.full_scale_error_pct(predicted, [current for _, _, current in points]), predicted
+
+
+def transistor_points(reference, load, vdd):
+    """Full-scale points of the whole channel: ELEC at both ends of the window and the phases into the electrode."""
+    levels = {}
+    for point, target in enumerate((0.5, vdd - 0.5)):
+        rows = []
+        for code in (1, 127):
+            iz, irx, level = (reference[f"{name}_{code}_{point}"] for name in ("iz", "irx", "velec"))
+            if irx == 0 or abs(iz / irx - 1) > 0.01:
+                raise MeasurementError(f"code {code}: channel Z current {iz:.4g} A against X resistor current {irx:.4g} A")
+            if abs(level - target) > 0.03:
+                raise MeasurementError(f"code {code}: ELEC at {level:.3f} V, not {target:.3f} V")
+            rows.append((code, level, iz))
+        levels[("low", "high")[point]] = rows
+    phases = []
+    for code in (1, 127):
+        current, level = load[f"iload_{code}"], load[f"vload_{code}"]
+        if np.sign(current) != np.sign(code - model.ZERO) or abs(current) < 40e-6:
+            raise MeasurementError(f"code {code}: phase current of {current * 1e6:.3g} uA into the electrode")
+        phases.append((code, level, current))
+    levels["load"] = phases
+    return levels
+
+
 def evaluate(bench, corner, vdd, vrx, rsrc):
     codes = " ".join(str(code) for code in CORE_CODES)
-    draws = " ".join(str(code) for code in DRAW_CODES)
-    jobs = [bench.deck("taps.sp", "taps", NOISE=1),
-            bench.deck("core.sp", "core", CODES=codes, SLOPE=1, WINDOW="1 127", NOISE=1),
-            bench.deck("channel.sp", "channel"),
-]
+    jobs = [bench.deck("core.sp", "core", CODES=codes, SLOPE=1, WINDOW="1 127", NOISE=1),
+            bench.deck("electrode.sp", "electrode"),
+            bench.deck("taps.sp", "taps", NOISE=1),
+            bench.deck("channel.sp", "channel")]
     for seed in range(1, STRINGS + 1):
         jobs.append(bench.deck("taps.sp", f"string_{seed}", header=bench.mismatch_header(seed), NOISE=0))
-    for seed in range(1, DRAWS + 1):
-        jobs.append(bench.deck("core.sp", f"draw_{seed}", header=bench.mismatch_header(seed),
-                               CODES=draws, SLOPE=0, WINDOW="", NOISE=0))
+    for seed in range(1, DRAW_DECKS + 1):
+        jobs.append(draw_deck(bench, seed))
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = dict(zip(jobs, pool.map(bench.run, jobs)))
 
     taps_figures, core = results["taps"], results["core"]
     channel = build_channel(taps_figures, core, vdd, vrx, rsrc)
 
-    # transistor reference
-    reference = results["channel"]
-    transistor, predicted = [], []
-    for code in (1, 127):
-        iz, irx = reference[f"iz_{code}"], reference[f"irx_{code}"]
-        if irx == 0 or abs(iz / irx - 1) > 0.01:
-            raise MeasurementError(f"code {code}: channel Z current {iz:.4g} A against X resistor current {irx:.4g} A")
-        transistor.append(iz)
-        predicted.append(float(channel.current(code, reference[f"velec_{code}"])))
-    fs_error = model.full_scale_error_pct(predicted, transistor)
+    # the model against the whole channel, apart from the fit's own point
+    points = transistor_points(results["channel"], results["electrode"], vdd)
+    parts = {name: score_points(channel, rows) for name, rows in points.items()}
+    fs_error, _ = score_points(channel, [row for rows in points.values() for row in rows])
 
     # noise
     noise = {}
@@ -370,11 +457,14 @@ def evaluate(bench, corner, vdd, vrx, rsrc):
 
     # mismatch
     strings = np.array([taps_of(results[f"string_{seed}"]) for seed in range(1, STRINGS + 1)])
-    spread, rows = fit_spread(core, channel.vtap, [results[f"draw_{seed}"] for seed in range(1, DRAWS + 1)], strings, vdd)
+    draws = [draw for seed in range(1, DRAW_DECKS + 1) for draw in split_draws(results[f"draws_{seed}"])]
+    spread, rows = fit_spread(core, channel.vtap, draws, strings)
     currents = model.monte_carlo(channel, spread, MONTE_CARLO, SEED)
     charges = model.charge_from_currents(currents)
     inl_worst = model.worst_inl_lsb(currents)
-    charge_3sigma = model.three_sigma(charges)
+    signed_3sigma = model.three_sigma(charges)
+    charge_mean, charge_sigma = np.mean(charges), np.std(charges, ddof=1)
+    sigma_band = np.array(model.sigma_interval(charge_sigma, spread.draws, LEVEL))
 
     # electrode drift, systematic and three-sigma channels
     load = model.Electrode()
@@ -382,38 +472,48 @@ def evaluate(bench, corner, vdd, vrx, rsrc):
     middle = vdd / 2
     nominal_charge = float(model.cycle_charge_pct(channel))
     # the three-sigma channel takes its extra charge in the source mirror
-    extra = (charge_3sigma - nominal_charge) / 100 * abs(channel.current(1)) / channel.current(127)
+    extra = (signed_3sigma - nominal_charge) / 100 * abs(channel.current(1)) / channel.current(127)
     worst = model.replace(channel, gain_source=channel.gain_source * (1 + extra))
     trains = {}
     for label, trial in (("systematic", channel), ("three sigma", worst)):
         for rate, period in (("50hz", SLOW_PERIOD), ("fast", FAST_PERIOD)):
-            trains[(label, rate)] = model.pulse_train(trial, load, rsw, middle, period, PULSES,
-                                                      points=200 if rate == "fast" else 0)
+            trains[(label, rate)] = model.pulse_train(trial, load, rsw, middle, period, PULSES, wake=WAKE,
+                                                      linger=LINGER, points=200 if rate == "fast" else 0)
 
     shares = budget_shares(channel, vdd)
     shares["inl_crossover_lsb"] = crossover_lsb(core, channel)
     shares["charge_rout_pct"] = (model.pulse_charge_pct(channel, load, rsw, middle)
                                  - model.pulse_charge_pct(model.replace(channel, gout_source=0.0, gout_sink=0.0), load, rsw, middle))
-    shares["charge_random_pct"] = 2.56 * np.std(charges, ddof=1)
+    shares["charge_random_pct"] = 2.56 * charge_sigma
 
     plots(bench.folder, corner, inl_worst, charges,
           {f"{label}, {RATES[rate]}": value for (label, rate), value in trains.items()})
 
-    inl_model = []
-    for ve in (0.5, middle, vdd - 0.5):
-        error = inl_endpoint(np.arange(1, 128), channel.current(np.arange(1, 128), ve))
-        inl_model += [error.max(), error.min()]
+    inl_model = {}
+    for name, ve in (("low", 0.5), ("mid", middle), ("high", vdd - 0.5)):
+        inl_model[name] = inl_endpoint(np.arange(1, 128), channel.current(np.arange(1, 128), ve))
+    every = np.concatenate(list(inl_model.values()))
+
+    def sigma(index):
+        return np.sqrt(spread.covariance[index, index])
 
     figures = {
         "fs_error_pct": fs_error,
-        "fs_model_ua": np.array(predicted) * 1e6,
-        "fs_channel_ua": np.array(transistor) * 1e6,
-        "charge_3sigma_pct": charge_3sigma,
-        "charge_mean_pct": np.mean(charges),
-        "charge_sigma_pct": np.std(charges, ddof=1),
+        "fs_error_low_pct": parts["low"][0],
+        "fs_error_high_pct": parts["high"][0],
+        "fs_error_load_pct": parts["load"][0],
+        "fs_model_ua": np.array(parts["load"][1]) * 1e6,
+        "fs_channel_ua": np.array([row[2] for row in points["load"]]) * 1e6,
+        "charge_3sigma_pct": abs(signed_3sigma),
+        "charge_3sigma_interval_pct": abs(charge_mean) + 3 * sigma_band,
+        "charge_mean_pct": charge_mean,
+        "charge_sigma_pct": charge_sigma,
+        "charge_sigma_interval_pct": sigma_band,
+        "core_draws": spread.draws,
         "inl_p50_lsb": np.percentile(np.abs(inl_worst), 50),
         "inl_p99_lsb": np.percentile(np.abs(inl_worst), 99),
-        "inl_model_lsb": [max(inl_model), min(inl_model)],
+        "inl_model_lsb": [every.max(), every.min()],
+        "inl_mid_lsb": [inl_model["mid"].max(), inl_model["mid"].min()],
         "vos_mv": channel.vos * 1e3,
         "gain_source": channel.gain_source,
         "gain_sink": channel.gain_sink,
@@ -422,16 +522,18 @@ def evaluate(bench, corner, vdd, vrx, rsrc):
         "z_window_pct": [change_pct(core.series(f"iz_{code}", range(5))) for code in (127, 1)],
         "rx_ohm": channel.rx,
         "rsw_ohm": rsw,
-        "vos_sigma_mv": np.sqrt(spread.covariance[0, 0]) * 1e3,
-        "source_vt_sigma_mv": np.sqrt(spread.covariance[1, 1]) * 1e3,
-        "source_beta_sigma_pct": np.sqrt(spread.covariance[2, 2]) * 100,
-        "sink_vt_sigma_mv": np.sqrt(spread.covariance[3, 3]) * 1e3,
-        "sink_beta_sigma_pct": np.sqrt(spread.covariance[4, 4]) * 100,
-        "source_sigma_pct": np.std(rows[:, 2] + spread.efficiency_source * rows[:, 1], ddof=1) * 100,
-        "sink_sigma_pct": np.std(rows[:, 4] + spread.efficiency_sink * rows[:, 3], ddof=1) * 100,
+        "vos_sigma_mv": sigma(0) * 1e3,
+        "vos_sigma_interval_mv": np.array(model.sigma_interval(sigma(0), spread.draws, LEVEL)) * 1e3,
+        "source_vt_sigma_mv": sigma(1) * 1e3,
+        "source_beta_sigma_pct": sigma(2) * 100,
+        "sink_vt_sigma_mv": sigma(3) * 1e3,
+        "sink_beta_sigma_pct": sigma(4) * 100,
+        "middle_sigma_na": sigma(5) * 1e9,
+        "source_sigma_pct": np.std(rows[:, 2] + spread.efficiency_source[127] * rows[:, 1], ddof=1) * 100,
+        "sink_sigma_pct": np.std(rows[:, 4] + spread.efficiency_sink[1] * rows[:, 3], ddof=1) * 100,
         "segment_sigma_pct": spread.segment_sigma * 100,
-        "source_gm_per_i": spread.efficiency_source,
-        "sink_gm_per_i": spread.efficiency_sink,
+        "source_gm_per_i": [spread.efficiency_source[code] for code in (127, 88, 68)],
+        "sink_gm_per_i": [spread.efficiency_sink[code] for code in (1, 40, 60)],
         "noise_model_na": [noise[code][0] * 1e9 for code in (127, 1)],
         "noise_dac_na": [noise[code][1] * 1e9 for code in (127, 1)],
         "noise_core_na": [noise[code][2] * 1e9 for code in (127, 1)],

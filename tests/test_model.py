@@ -140,22 +140,100 @@ def test_split_mirror_recovers_its_parts(threshold, factor):
     assert found == pytest.approx((threshold, factor))
 
 
+def spread_of(covariance=None, source=12.0, sink=15.0, draws=96):
+    return model.Spread(covariance=np.zeros((6, 6)) if covariance is None else covariance,
+                        efficiency_source=source, efficiency_sink=sink, segment_sigma=0.0, draws=draws)
+
+
 def test_monte_carlo_without_spread_is_the_channel():
-    spread = model.Spread(covariance=np.zeros((5, 5)), efficiency_source=12.0, efficiency_sink=15.0, segment_sigma=0.0)
-    currents = model.monte_carlo(channel(gain_source=1.01), spread, 3, seed=1)
+    currents = model.monte_carlo(channel(gain_source=1.01), spread_of(), 3, seed=1)
     assert currents[:, 127] == pytest.approx(np.full(3, 1.01 * FULL))
     assert model.charge_from_currents(currents) == pytest.approx(np.ones(3))
 
 
 def test_monte_carlo_offset_spread():
-    covariance = np.zeros((5, 5))
+    covariance = np.zeros((6, 6))
     covariance[0, 0] = 1e-3 ** 2
-    spread = model.Spread(covariance=covariance, efficiency_source=12.0, efficiency_sink=15.0, segment_sigma=0.0)
-    charges = model.charge_from_currents(model.monte_carlo(channel(), spread, 20000, seed=1))
+    charges = model.charge_from_currents(model.monte_carlo(channel(), spread_of(covariance), 20000, seed=1))
     # 2.2 units of phase current over 100 units of cathodic charge, about 0.9 % a millivolt
     expected = 100 * 2.2e-3 / (63 * STEP)
     assert np.std(charges) == pytest.approx(expected, rel=0.03)
     assert abs(np.mean(charges)) < 0.05
+
+
+def test_mirror_error_at_two_currents():
+    # 0.3 mV of threshold and 0.1 % of current factor, gm/I of 10 and 25 per volt
+    error = model.mirror_error(0.3e-3, 1e-3, [10.0, 25.0])
+    assert error[0] == pytest.approx([0.004, 0.0085])
+    assert model.split_mirror(error[0, 0], error[0, 1], 10.0, 25.0) == pytest.approx((0.3e-3, 1e-3))
+
+
+def test_threshold_part_grows_towards_code_64():
+    covariance = np.zeros((6, 6))
+    covariance[1, 1] = 0.3e-3 ** 2
+    # gm/I of 10 per volt at full scale and 25 near code 64
+    efficiency = np.where(model.CODES >= 96, 10.0, 25.0)
+    currents = model.monte_carlo(channel(), spread_of(covariance, source=efficiency), 20000, seed=2)
+    nominal = channel().current(model.CODES)
+    spread_127 = np.std(currents[:, 127] / nominal[127] - 1)
+    spread_70 = np.std(currents[:, 70] / nominal[70] - 1)
+    assert spread_127 == pytest.approx(10 * 0.3e-3, rel=0.03)
+    assert spread_70 == pytest.approx(25 * 0.3e-3, rel=0.03)
+    # the sink half does not move
+    assert np.std(currents[:, 1]) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_mid_scale_offset_moves_every_code():
+    covariance = np.zeros((6, 6))
+    covariance[5, 5] = 100e-9 ** 2
+    currents = model.monte_carlo(channel(), spread_of(covariance), 20000, seed=3)
+    shift = currents - channel().current(model.CODES)
+    assert np.allclose(shift, shift[:, :1])
+    # 220 us of the shift against 100 us of full-scale current
+    expected = 100 * 100e-9 * 220 / (FULL * 100)
+    assert np.std(model.charge_from_currents(currents)) == pytest.approx(expected, rel=0.03)
+
+
+def test_spread_rejects_a_short_covariance():
+    with pytest.raises(MeasurementError):
+        model.Spread(covariance=np.zeros((5, 5)), efficiency_source=12.0, efficiency_sink=15.0, segment_sigma=0.0, draws=96)
+    with pytest.raises(MeasurementError):
+        spread_of(source=-1.0)
+
+
+# ----------------------------------------------------------------
+# Interval of a sigma
+# ----------------------------------------------------------------
+
+def test_sigma_interval_of_96_draws():
+    # chi-square with 95 degrees at 5 % and 95 %: 73.52 and 118.75
+    low, high = model.sigma_interval(1.0, 96)
+    assert low == pytest.approx(np.sqrt(95 / 118.752), rel=1e-3)
+    assert high == pytest.approx(np.sqrt(95 / 73.520), rel=1e-3)
+    assert model.sigma_interval(2.0, 96) == pytest.approx((2 * low, 2 * high))
+
+
+def test_sigma_interval_narrows_with_draws():
+    wide = model.sigma_interval(1.0, 32)
+    narrow = model.sigma_interval(1.0, 96)
+    assert wide[0] < narrow[0] < 1 < narrow[1] < wide[1]
+
+
+def test_sigma_interval_covers_nine_draws_in_ten():
+    generator = np.random.default_rng(4)
+    samples = generator.standard_normal((4000, 96))
+    covered = 0
+    for row in samples:
+        low, high = model.sigma_interval(np.std(row, ddof=1), 96)
+        covered += low <= 1.0 <= high
+    assert covered / 4000 == pytest.approx(0.90, abs=0.015)
+
+
+def test_sigma_interval_needs_draws():
+    with pytest.raises(MeasurementError):
+        model.sigma_interval(1.0, 1)
+    with pytest.raises(MeasurementError):
+        model.sigma_interval(1.0, 96, level=1.5)
 
 
 # ----------------------------------------------------------------
@@ -231,11 +309,152 @@ def test_taps_must_rise():
         modelbench.taps_of(modelbench.Figures("taps", values))
 
 
-@pytest.mark.parametrize("supply, gates", [(None, (0.5, 0.5 + np.log(2) / 10)), (1.8, (1.3, 1.3 - np.log(2) / 10))])
-def test_efficiency_of_an_exponential_device(supply, gates):
-    middle = np.sqrt(10e-6 * 20e-6)
-    values = {"ix_1": -10e-6, "ix_2": -20e-6, "ix_3": middle, "ix_4": 4 * middle,
-              "vg_1": gates[0], "vg_2": gates[1]}
-    figures = modelbench.Figures("core", values)
-    assert modelbench.efficiency(figures, "vg", 1, 2, 3, supply=supply) == pytest.approx(10.0)
-    assert modelbench.efficiency(figures, "vg", 1, 2, 4, supply=supply) == pytest.approx(5.0)
+def core_figures(**changes):
+    values = {f"gmi_source_{code}": 10.0 + (127 - code) / 8 for code in modelbench.CORE_CODES}
+    values.update({f"gmi_sink_{code}": 14.0 + (code - 1) / 8 for code in modelbench.CORE_CODES})
+    values.update(changes)
+    return modelbench.Figures("core", values)
+
+
+def test_code_efficiency_follows_the_core_codes():
+    source = modelbench.code_efficiency(core_figures(), "source")
+    assert source[127] == pytest.approx(10.0)
+    assert source[88] == pytest.approx(10.0 + 39 / 8)
+    # between core codes 119 and 127
+    assert source[123] == pytest.approx(10.0 + 4 / 8)
+    assert modelbench.code_efficiency(core_figures(), "sink")[40] == pytest.approx(14.0 + 39 / 8)
+
+
+def test_code_efficiency_rejects_a_lost_sense_device():
+    with pytest.raises(MeasurementError):
+        modelbench.code_efficiency(core_figures(gmi_source_96=80.0), "source")
+    with pytest.raises(MeasurementError):
+        modelbench.code_efficiency(modelbench.Figures("core", {}), "sink")
+
+
+# ----------------------------------------------------------------
+# Fit of the spread
+# ----------------------------------------------------------------
+
+def nominal_core():
+    values = dict(core_figures())
+    for code in modelbench.DRAW_CODES:
+        values[f"ix_{code}"] = (code - 64 + 0.05) * 1.5e-6
+        values[f"iz_{code}"] = values[f"ix_{code}"] * 1.002 + 10e-9
+        values[f"vy_{code}"] = VRX + (code - 64) * STEP
+        values[f"vx_{code}"] = values[f"vy_{code}"] + 4e-6
+    return modelbench.Figures("core", values)
+
+
+def drawn_core(nominal, offset, source, sink, middle):
+    """A core draw made from known parts: source and sink as (threshold, factor)."""
+    values = {}
+    for code in modelbench.DRAW_CODES:
+        ix = nominal[f"ix_{code}"]
+        half = source if code > 64 else sink
+        gm_per_i = nominal[f"gmi_{'source' if code > 64 else 'sink'}_{code}"] if code != 64 else 0.0
+        error = half[1] + gm_per_i * half[0] if code != 64 else 0.0
+        values[f"ix_{code}"] = ix
+        values[f"iz_{code}"] = nominal[f"iz_{code}"] / ix * (1 + error) * ix + middle if code != 64 else nominal[f"iz_{code}"] + middle
+        values[f"vy_{code}"] = nominal[f"vy_{code}"]
+        values[f"vx_{code}"] = nominal[f"vy_{code}"] + offset
+    return modelbench.Figures("draw", values)
+
+
+def test_fit_spread_recovers_known_parts():
+    nominal = nominal_core()
+    parts = [(0.4e-3, (0.2e-3, 1e-3), (-0.1e-3, 2e-3), 50e-9),
+             (-0.3e-3, (-0.1e-3, -1e-3), (0.3e-3, -1e-3), -80e-9),
+             (0.1e-3, (0.05e-3, 0.5e-3), (0.1e-3, 0.0), 20e-9)]
+    draws = [drawn_core(nominal, *part) for part in parts]
+    taps = VRX + (model.CODES - 64) * STEP
+    strings = np.array([taps * (1 + 1e-3 * np.sin(model.CODES * k)) for k in (1, 2)])
+    spread, rows = modelbench.fit_spread(nominal, taps, draws, strings)
+    for row, (offset, source, sink, middle) in zip(rows, parts):
+        assert row[0] == pytest.approx(offset)
+        assert row[1:3] == pytest.approx(source, rel=1e-6, abs=1e-12)
+        assert row[3:5] == pytest.approx(sink, rel=1e-6, abs=1e-12)
+        assert row[5] == pytest.approx(middle, rel=1e-6)
+    assert spread.draws == 3
+
+
+def test_fit_spread_needs_differing_draws():
+    nominal = nominal_core()
+    same = drawn_core(nominal, 0.1e-3, (0.1e-3, 0.0), (0.1e-3, 0.0), 0.0)
+    taps = VRX + (model.CODES - 64) * STEP
+    with pytest.raises(MeasurementError):
+        modelbench.fit_spread(nominal, taps, [same, same], np.array([taps, taps * 1.001]))
+
+
+# ----------------------------------------------------------------
+# Scoring against the transistors
+# ----------------------------------------------------------------
+
+def points_of(trial, levels=(0.5, 1.3)):
+    return [(code, level, float(trial.current(code, level))) for level in levels for code in (1, 127)]
+
+
+def test_scoring_a_true_model_gives_zero():
+    truth = channel(gout_source=-1e-7, gout_sink=-2e-7, loop_gain=np.full(128, 1000.0))
+    error, _ = modelbench.score_points(truth, points_of(truth))
+    assert error == pytest.approx(0.0, abs=1e-9)
+
+
+def test_wrong_output_conductance_moves_the_score():
+    truth = channel(gout_source=-1e-7, gout_sink=-2e-7)
+    error, _ = modelbench.score_points(channel(), points_of(truth))
+    # worst is the sink with ELEC at 0.5 V: -FULL + 2e-7 x 0.4 V against the model's -FULL
+    assert error == pytest.approx(100 * (FULL / (FULL - 0.8e-7) - 1), rel=1e-6)
+    # at the fit's own level the same slip is invisible
+    assert modelbench.score_points(channel(), points_of(truth, levels=(VE0,)))[0] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_wrong_loop_gain_moves_the_score():
+    truth = channel(loop_gain=np.full(128, 1000.0))
+    error, _ = modelbench.score_points(channel(), points_of(truth))
+    assert error == pytest.approx(100 * (1 / 0.999 - 1), rel=1e-6)
+
+
+def test_a_lost_lsb_in_the_channel_fails_the_row():
+    truth = points_of(channel())
+    # code 1 of the channel reads tap 2
+    slipped = [(code, level, current * 62 / 63 if code == 1 else current) for code, level, current in truth]
+    error, _ = modelbench.score_points(channel(), slipped)
+    assert error == pytest.approx(100 * (63 / 62 - 1), rel=1e-6)
+    assert abs(error) > 1.0
+
+
+def reference_figures(vdd=1.8, **changes):
+    values = {}
+    for point, level in enumerate((0.5, vdd - 0.5)):
+        for code, sign in ((1, -1), (127, 1)):
+            values[f"iz_{code}_{point}"] = sign * FULL
+            values[f"irx_{code}_{point}"] = sign * FULL
+            values[f"velec_{code}_{point}"] = level
+    load = {"iload_1": -FULL, "vload_1": 0.75, "iload_127": FULL, "vload_127": 0.97}
+    for key, value in changes.items():
+        (load if key in load else values)[key] = value
+    return modelbench.Figures("channel", values), modelbench.Figures("electrode", load)
+
+
+def test_transistor_points_read_both_levels_and_the_load():
+    reference, load = reference_figures()
+    points = modelbench.transistor_points(reference, load, 1.8)
+    assert sorted(points) == ["high", "load", "low"]
+    assert points["low"][0] == (1, 0.5, -FULL)
+    assert points["load"][1] == (127, 0.97, FULL)
+
+
+@pytest.mark.parametrize("change", [{"velec_127_1": 0.9}, {"irx_1_0": -0.9 * FULL}, {"iload_127": -FULL},
+                                    {"iload_1": -1e-6}])
+def test_transistor_points_reject_a_wrong_run(change):
+    reference, load = reference_figures(**change)
+    with pytest.raises(MeasurementError):
+        modelbench.transistor_points(reference, load, 1.8)
+
+
+def test_transistor_points_need_every_figure():
+    reference, load = reference_figures()
+    del load["vload_1"]
+    with pytest.raises(MeasurementError):
+        modelbench.transistor_points(reference, load, 1.8)

@@ -46,6 +46,16 @@ viz    z      zr     0
 * noiseless; shorted for the operating points, 1 kOhm for .noise
 rz     zr     zs     1m noisy=0
 
+* sense devices on the output gates, for the gm/I of each code
+* gm/I follows the gate overdrive and depends on the length only through
+* the threshold, so a narrow device of about the drawn length reads it.
+egp    gps    0      xccii.gp 0 1
+egn    gns    0      xccii.gn 0 1
+vsdp   sdp    0      {vdd/2}
+vsdn   sdn    0      {vdd/2}
+xsp    sdp    gps    vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xsn    sdn    gns    0   0   sky130_fd_pr__nfet_01v8 w=10 l=3   ad=2.9 as=2.9 pd=20.6 ps=20.6
+
 .control
 set num_threads=1
 let levels = vector(5)
@@ -68,7 +78,9 @@ foreach code @CODES@
   let iz_{$code} = i(viz)
   let vgp_{$code} = v(xccii.gp)
   let vgn_{$code} = v(xccii.gn)
-  print vy_{$code} vx_{$code} ix_{$code} iz_{$code} vgp_{$code} vgn_{$code}
+  let gmi_source_{$code} = @m.xsp.msky130_fd_pr__pfet_01v8[gm]/abs(@m.xsp.msky130_fd_pr__pfet_01v8[id])
+  let gmi_sink_{$code} = @m.xsn.msky130_fd_pr__nfet_01v8[gm]/abs(@m.xsn.msky130_fd_pr__nfet_01v8[id])
+  print vy_{$code} vx_{$code} ix_{$code} iz_{$code} vgp_{$code} vgn_{$code} gmi_source_{$code} gmi_sink_{$code}
   if @SLOPE@
     tf v(xs) vy
     let slope_{$code} = transfer_function
