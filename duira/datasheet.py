@@ -438,21 +438,39 @@ def document(root, run, margins_run, out, label):
     fs_error = model_values(model, "fs_error_pct")
     fs_model = model_values(model, "fs_model_ua")
     fs_channel = model_values(model, "fs_channel_ua")
+    parts = [model_values(model, f"fs_error_{name}_pct") for name in ("low", "high", "load")]
     lines += ["5 Model", "-" * 7, "",
               "The model I = a (Vtap + Vos - VRX) / (RX + Rsrc) (1 - 1/A) + Gout (VE - VE0)",
               "takes its parameters from block runs of the model bench at each corner,",
-              "with the CCII core extracted. Its full-scale current is compared with",
-              "an operating point of the whole channel at codes 1 and 127.", ""]
-    lines += list_table(["Corner", "Model, codes 1 and 127 (uA)", "Channel, codes 1 and 127 (uA)", "Error (%)"], [
-        [corner, " / ".join(number(value) for value in fs_model[index]), " / ".join(number(value) for value in fs_channel[index]),
-         number(fs_error[index][0])] for index, corner in enumerate(CORNERS)])
+              "with the CCII core extracted. Its gains are fitted with Z at mid-supply, so",
+              "it is scored away from that point: against operating points of the whole",
+              "channel at codes 1 and 127 with ELEC at 0.5 V and at VDD - 0.5 V, and",
+              "against the phase currents of a transient of the whole channel into the",
+              "electrode model. The row takes the worst of these.", ""]
+    lines += list_table(["Corner", "Model into the electrode, codes 1 and 127 (uA)", "Channel into the electrode (uA)",
+                         "Error, ELEC 0.5 V (%)", "Error, ELEC VDD - 0.5 V (%)", "Error into the electrode (%)", "Worst (%)"], [
+        [corner, " / ".join(number(value) for value in fs_model[index]), " / ".join(number(value) for value in fs_channel[index])]
+        + [number(part[index][0]) for part in parts] + [number(fs_error[index][0])] for index, corner in enumerate(CORNERS)])
+    inl_mid = model_values(model, "inl_mid_lsb")
+    inl_bench = [bench_figures(run_folder(run, "inl", corner)).get("inl_mid_lsb") for corner in CORNERS]
+    if any(found is None for found in inl_bench):
+        raise MeasurementError("the inl bench printed no inl_mid_lsb")
+    lines += ["The table sets the model's INL with ELEC at mid-supply beside the inl",
+              "bench's at the same level (endpoint fit, most positive and most negative).", ""]
+    lines += list_table(["Corner", "Model (LSB)", "inl bench, extracted core (LSB)"], [
+        [corner, " / ".join(number(value) for value in inl_mid[index]), " / ".join(number(value) for value in inl_bench[index])]
+        for index, corner in enumerate(CORNERS)])
     mismatch = [
-        ("Charge, three sigma about the mean (%)", "charge_3sigma_pct"),
+        ("Charge, mean plus three sigma in magnitude (%)", "charge_3sigma_pct"),
+        ("Same, 90 % interval (%)", "charge_3sigma_interval_pct"),
         ("Charge, mean (%)", "charge_mean_pct"),
         ("Charge, sigma (%)", "charge_sigma_pct"),
+        ("Same, 90 % interval (%)", "charge_sigma_interval_pct"),
+        ("Core draws", "core_draws"),
         ("INL under mismatch, 50th percentile (LSB)", "inl_p50_lsb"),
         ("INL under mismatch, 99th percentile (LSB)", "inl_p99_lsb"),
         ("Follower offset sigma (mV)", "vos_sigma_mv"),
+        ("Code-64 Z current sigma (nA)", "middle_sigma_na"),
         ("Source mirror sigma (%)", "source_sigma_pct"),
         ("Sink mirror sigma (%)", "sink_sigma_pct"),
         ("Residual electrode voltage, 1,000 pulses at 50 Hz (mV)", "drift_50hz_mv"),
@@ -464,9 +482,11 @@ def document(root, run, margins_run, out, label):
         ("Output noise, codes 127 and 1 (nA)", "noise_model_na"),
     ]
     lines += ["The model's figures under mismatch come from its own Monte Carlo, fed by",
-              "mismatch draws of the blocks with fixed seeds. The drift rows run the",
-              "systematic channel and a channel with the three-sigma charge over",
-              "1,000 pulses into the electrode model and the shorting switch.", ""]
+              "mismatch draws of the blocks with fixed seeds. The intervals are the 90 %",
+              "chi-square intervals of a sigma from that many core draws. The drift rows",
+              "run the systematic channel and a channel with the three-sigma charge over",
+              "1,000 pulses into the electrode model and the shorting switch, with the",
+              "sequencer's wake and standby timing.", ""]
     table = [[text] + [" / ".join(number(value) for value in found) for found in model_values(model, name)]
              for text, name in mismatch]
     # the electrode's own DC current flows through its 1 MOhm shunt

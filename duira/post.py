@@ -96,7 +96,9 @@ def inl(folder, vdd, tstep):
         z_current_check(codes, steps["iz"], steps["irx"])
         error = measure.inl_endpoint(codes, steps["iz"])
         worst_high, worst_low = max(worst_high, error.max()), min(worst_low, error.min())
-    return {"inl_lsb": [worst_high, worst_low]}
+        if level == 1:
+            middle = [error.max(), error.min()]
+    return {"inl_lsb": [worst_high, worst_low], "inl_mid_lsb": middle}
 
 
 def compliance(folder, low, high, tlevel=1e-6, tcode=4e-6, levels=25, settle=0.6, end_guard=0.05):

@@ -23,3 +23,29 @@ go to standard output. With both streams in one file a message landed in
 the middle of a figure line, and vgp_127 was read as gp_127, so the figure
 went missing. The bench now keeps the two streams in separate files, reads
 figures from standard output only, and fails on an error line in either.
+
+Electrode deck stalled under KLU
+--------------------------------
+
+The model bench's transient of the whole channel into the electrode
+model first took the cycle bench's options (Gear with KLU). Under the
+model bench's HSPICE mode it ran at a few nanoseconds of simulated time a
+second once the first code edge had passed, and the bench's 300 s limit
+stopped it; 12 us took longer than 150 s where 5 us took 3 s. With the
+default sparse solver and the same Gear method the 215 us deck takes
+21 s at tt on the schematic and 20 s on the extraction, so the deck keeps
+the default solver.
+
+Several mismatch draws in one deck on the extraction
+----------------------------------------------------
+
+The mismatch draws were put eight core instances to a deck, so that 96
+draws load the kit twelve times rather than 96. On the schematic a deck
+took 4 to 7 s. On the capacitance-only extraction it took 74 to 87 s,
+because the extraction holds every finger and dummy as a device of its
+own (about 560 devices a core against about 50), and the model bench took
+1,028 CPU-seconds at tt. The draws are operating points, at which the
+extracted capacitances carry no current, so the draw decks take the
+core's schematic in place of its extraction, with the rest of the netlist
+unchanged. The bench then took 170 CPU-seconds at tt with the present
+core extracted.
