@@ -74,7 +74,7 @@ xdcm   cm   cm   VSS  VSS sky130_fd_pr__nfet_01v8     w=12 l=8 ad=3.48 as=3.48 p
 * keep their second pole above the crossover at full scale
 xmpu   GP   push VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
 * diode as large as the output device, so the gate pole stays high
-xdp    GP   GP   VDD  VDD sky130_fd_pr__pfet_01v8     w=300 l=2.5 ad=87 as=87 pd=600.6 ps=600.6
+xdp    GP   GP   VDD  VDD sky130_fd_pr__pfet_01v8     w=200 l=3.75 ad=58 as=58 pd=400.6 ps=400.6
 
 * ----------------------------------------------------------------
 * Pull path
@@ -82,7 +82,7 @@ xdp    GP   GP   VDD  VDD sky130_fd_pr__pfet_01v8     w=300 l=2.5 ad=87 as=87 pd
 xmpl   pd   pull VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
 xdp2   pd   pd   VDD  VDD sky130_fd_pr__pfet_01v8     w=20 l=1 ad=5.8  as=5.8  pd=40.6  ps=40.6
 xmp2   GN   pd   VDD  VDD sky130_fd_pr__pfet_01v8     w=20 l=1 ad=5.8  as=5.8  pd=40.6  ps=40.6
-xdn    GN   GN   VSS  VSS sky130_fd_pr__nfet_01v8     w=150 l=3 ad=43.5 as=43.5 pd=300.6 ps=300.6
+xdn    GN   GN   VSS  VSS sky130_fd_pr__nfet_01v8     w=100 l=4.5 ad=29 as=29 pd=200.6 ps=200.6
 
 * ----------------------------------------------------------------
 * Output cascode gates
@@ -90,21 +90,21 @@ xdn    GN   GN   VSS  VSS sky130_fd_pr__nfet_01v8     w=150 l=3 ad=43.5 as=43.5 
 * replicas at one fifth of the output current, diodes at five (VCPO) and
 * 7.5 (VCNO) times its density, so each main device keeps a margin of Vds
 xrpu   VCPO push VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=4.8 l=2 ad=1.39 as=1.39 pd=10.2 ps=10.2
-xbp    VCPO VCPO VDD  VDD sky130_fd_pr__pfet_01v8     w=12 l=2.5 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xbp    VCPO VCPO VDD  VDD sky130_fd_pr__pfet_01v8     w=8  l=3.75 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xrpl   VCNO pd   VDD  VDD sky130_fd_pr__pfet_01v8     w=4  l=1 ad=1.16 as=1.16 pd=8.6  ps=8.6
-xbn    VCNO VCNO VSS  VSS sky130_fd_pr__nfet_01v8     w=4  l=3 ad=1.16 as=1.16 pd=8.6  ps=8.6
+xbn    VCNO VCNO VSS  VSS sky130_fd_pr__nfet_01v8     w=2.67 l=4.5 ad=0.77 as=0.77 pd=5.9 ps=5.9
 
 * ----------------------------------------------------------------
 * X-side output devices
 * ----------------------------------------------------------------
-* 750 um2, the error budget's area for 0.3 % copy sigma; 30 samples at tt
-* spread the anodic current by 0.55 % (see the error budget's status)
-xpox   pox  GP   VDD  VDD sky130_fd_pr__pfet_01v8     w=300 l=2.5 ad=87 as=87 pd=600.6 ps=600.6
+* 750 um2, the error budget's area for 0.3 % copy sigma, at W/L 53 so
+* that gm/I stays low and the threshold part of the copy error small
+xpox   pox  GP   VDD  VDD sky130_fd_pr__pfet_01v8     w=200 l=3.75 ad=58 as=58 pd=400.6 ps=400.6
 xpcx   X    VCPO pox  VDD sky130_fd_pr__pfet_01v8     w=300 l=0.5 ad=87 as=87 pd=600.6 ps=600.6
-* 450 um2, the error budget's area for 0.3 % copy sigma; 30 samples at tt
-* spread the cathodic current by 0.45 %
+* 450 um2, the error budget's area for 0.3 % copy sigma, at W/L 22 for
+* the same reason
 xncx   X    VCNO nox  VSS sky130_fd_pr__nfet_01v8     w=150 l=0.5 ad=43.5 as=43.5 pd=300.6 ps=300.6
-xnox   nox  GN   VSS  VSS sky130_fd_pr__nfet_01v8     w=150 l=3 ad=43.5 as=43.5 pd=300.6 ps=300.6
+xnox   nox  GN   VSS  VSS sky130_fd_pr__nfet_01v8     w=100 l=4.5 ad=29 as=29 pd=200.6 ps=200.6
 
 * ----------------------------------------------------------------
 * Standby

@@ -52,9 +52,9 @@ re     z ves 1k
 * load to the output gates and leave the loop's poles where they are.
 egp    gps  0 gp 0 1
 egn    gns  0 gn 0 1
-xsp    vsp  gps vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=2.5 ad=87 as=87 pd=600.6 ps=600.6
+xsp    vsp  gps vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=3.75 ad=58 as=58 pd=400.6 ps=400.6
 vsp    vsp  0 {vdd-0.35}
-xsn    vsn  gns 0   0   sky130_fd_pr__nfet_01v8 w=150 l=3 ad=43.5 as=43.5 pd=300.6 ps=300.6
+xsn    vsn  gns 0   0   sky130_fd_pr__nfet_01v8 w=100 l=4.5 ad=29 as=29 pd=200.6 ps=200.6
 vsn    vsn  0 0.35
 
 .control

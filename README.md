@@ -79,7 +79,7 @@ The model's three-sigma charge (stretch row, 2 %) and the follower's Miller comp
 
 ![Full-scale cycle at tt](doc/plots/cycle_tt.png)
 
-The drawn core, 180 x 243 um: the rows of matched devices on the left in common centroid with their dummies, each inside a guard ring contacted on all four sides, the rows on ELEC inside a second, collecting ring, and the two 7.2 pF compensation capacitors on the right (layout/duira_ccii.py, plotted by layout/plot_layout.py).
+The drawn core, 182 x 264 um: the rows of matched devices on the left in common centroid with their dummies, each inside a guard ring contacted on all four sides, the rows on ELEC inside a second, collecting ring, and the two 7.2 pF compensation capacitors on the right (layout/duira_ccii.py, plotted by layout/plot_layout.py).
 
 ![Layout of the CCII core](doc/plots/duira_ccii_layout.png)
 
