@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from duira import model
-from duira.measure import change_pct, inl_endpoint
+from duira.measure import inl_endpoint
 from duira.wrdata import MeasurementError
 
 DECKS = os.path.join("benches", "model")
@@ -22,8 +22,8 @@ FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 CORE_CODES = [1, 9, 16, 24, 32, 40, 48, 56, 60, 64, 68, 72, 80, 88, 96, 104, 112, 119, 127]
 DRAW_CODES = [1, 40, 64, 88, 127]
-DRAW_DECKS = 12
-CORES_PER_DECK = 8
+DRAW_DECKS = 8
+CORES_PER_DECK = 12
 STRINGS = 4
 MONTE_CARLO = 20000
 SEED = 1
@@ -185,8 +185,8 @@ def build_channel(taps_figures, core, vdd, vrx, rsrc):
     vy = core.series("vy", codes)
     loop_gain = model.effective_gain(vy, core.series("slope", codes), taps)
     middle = vdd / 2
-    levels = core.series("ve_127", range(5))
-    if abs(levels[2] - middle) > 1e-3:
+    levels = core.series("ve_127", range(3))
+    if abs(levels[1] - middle) > 1e-3:
         raise MeasurementError("the core's Z level is not mid-supply")
 
     def gain(code):
@@ -196,9 +196,7 @@ def build_channel(taps_figures, core, vdd, vrx, rsrc):
         return iz / ix
 
     def conductance(code):
-        window = slice(1, 4)
-        fit = np.polyfit(core.series(f"ve_{code}", range(5))[window], core.series(f"iz_{code}", range(5))[window], 1)
-        return fit[0]
+        return np.polyfit(core.series(f"ve_{code}", range(3)), core.series(f"iz_{code}", range(3)), 1)[0]
 
     rx = 0.5 * (taps_rx(taps_figures, "rx_source") + taps_rx(taps_figures, "rx_sink"))
     return model.Channel(vtap=taps, vrx=vrx, rx=rx, rsrc=rsrc, vos=core["vx_64"] - core["vy_64"],
@@ -519,7 +517,6 @@ def evaluate(bench, corner, vdd, vrx, rsrc):
         "gain_sink": channel.gain_sink,
         "loop_gain_db": [20 * np.log10(channel.loop_gain[code]) for code in (1, 64, 127)],
         "rout_mohm": [-1e-6 / channel.gout_source, -1e-6 / channel.gout_sink],
-        "z_window_pct": [change_pct(core.series(f"iz_{code}", range(5))) for code in (127, 1)],
         "rx_ohm": channel.rx,
         "rsw_ohm": rsw,
         "vos_sigma_mv": sigma(0) * 1e3,

@@ -53,17 +53,15 @@ egp    gps    0      xccii.gp 0 1
 egn    gns    0      xccii.gn 0 1
 vsdp   sdp    0      {vdd/2}
 vsdn   sdn    0      {vdd/2}
-xsp    sdp    gps    vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xsn    sdn    gns    0   0   sky130_fd_pr__nfet_01v8 w=10 l=3   ad=2.9 as=2.9 pd=20.6 ps=20.6
+xsp    sdp    gps    vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=3.75 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xsn    sdn    gns    0   0   sky130_fd_pr__nfet_01v8 w=10 l=4.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 .control
 set num_threads=1
-let levels = vector(5)
-let levels[0] = 0.5
-let levels[1] = vmid - 0.3
-let levels[2] = vmid
-let levels[3] = vmid + 0.3
-let levels[4] = 2*vmid - 0.5
+let levels = vector(3)
+let levels[0] = vmid - 0.3
+let levels[1] = vmid
+let levels[2] = vmid + 0.3
 
 * ----------------------------------------------------------------
 * Follower and mirrors along the codes
@@ -89,12 +87,12 @@ foreach code @CODES@
 end
 
 * ----------------------------------------------------------------
-* Output conductance across the window
+* Output conductance about mid-supply
 * ----------------------------------------------------------------
 foreach code @WINDOW@
   let vyset = vlow + $code*vstep
   alter vy dc = $&vyset
-  foreach point 0 1 2 3 4
+  foreach point 0 1 2
     let level = const.levels[$point]
     alter ve dc = $&level
     op
@@ -103,7 +101,7 @@ foreach code @WINDOW@
     let ix_{$code}_{$point} = i(vix)
     print ve_{$code}_{$point} iz_{$code}_{$point} ix_{$code}_{$point}
   end
-  let level = const.levels[2]
+  let level = const.levels[1]
   alter ve dc = $&level
 end
 * ----------------------------------------------------------------

@@ -74,7 +74,7 @@ xch    vdd 0 vrefh vrefl vrx vmid elec c6 clow clow clow clow clow c0 short en d
 
 .control
 set num_threads=1
-tran 20n $&tanodic 0 200n
+tran 20n $&tanodic 0 400n
 
 * ----------------------------------------------------------------
 * Means over the last 50 us of each phase
