@@ -119,11 +119,49 @@ multiplies the current, so the INL row, not this rule, is the judge.
 
 The model bench sets each allowance beside the model's own share of it at
 every corner, and the datasheet (section 6) prints that table from the
-whole sign-off run. Every INL share is under a tenth of an LSB. The model's
-random charge share is 1.9 % at its worst corner (slow) against the
-1.4 % allowance, so its three-sigma charge is 2.03 to 2.29 % against the
-stretch row's 2 %. Unlike the 30-sample cycle spread, the model puts the
-largest single share in the follower's offset (0.55 mV sigma against
-0.4 mV), with each mirror near the kit's threshold coefficient for its
-area; the note on the charge spread from the model compares the two and
-records one sizing attempt.
+whole sign-off run. Every INL share is under a tenth of an LSB.
+
+The follower's offset is itemised by device with the offset bench
+(benches/blocks/offset.sp, run by hand through benches/blocks/blocks.toml).
+Each device's threshold is moved by 1 mV through its delvto, the change of
+the offset at X gives its sensitivity, and the kit's matching constant
+over the root of the device's area gives its threshold sigma (sw_mm_vth0
+of the kit's global model parameters: 5.456 mV um for nfet_01v8_lvt,
+5.856 for pfet_01v8 and 3.356 for nfet_01v8). The kit draws no other
+mismatch for these devices. Each sensitivity equals the device's gm over
+the input pair's within 3 %. The table gives the share of each pair, its
+two devices summed in power, at code 64 on the schematic (offset bench,
+kept design; the first stage is the same as before the output devices
+were resized).
+
+=====================================  ===========  ========  ========  ========
+Pair                                   Devices      tt (mV)   slow      fast
+=====================================  ===========  ========  ========  ========
+Input pair, nfet_01v8_lvt 100/7        xm1, xm2     0.292     0.292     0.293
+Fold sources, pfet_01v8 45/6.5         xp1, xp2     0.376     0.367     0.384
+Branch sinks, nfet_01v8 16/8           xns1, xns2   0.173     0.142     0.200
+Fold cascodes                          xpc1, xpc2   0.013     0.013     0.011
+Pull-path mirror                       xdp2, xmp2   0.002     0.001     0.002
+Push and pull transconductors          xmpu, xmpl   0.001     0.001     0.002
+Selector                               xsa to xsr2  0.000     0.000     0.000
+Every other device (24)                             0.001     0.001     0.001
+Sum in power                                        0.506     0.490     0.523
+Draws of the model bench (96)                       0.506     0.488     0.523
+=====================================  ===========  ========  ========  ========
+
+The draws' sigma (model bench, 96 core draws, schematic) has a 90 %
+interval of 0.45 to 0.57 mV at tt, so the itemisation accounts for the
+whole offset. The fold sources hold 55 % of the variance and the input
+pair 33 %, so a chopper around the pair would cancel little. Past the
+first stage nothing counts, because the second stage's errors are
+divided by the first stage's gain.
+
+The model's charge spread has four parts of similar size: the follower
+offset (0.89 % of charge a millivolt, moving both phases alike), the
+source and sink copies at full scale, and the code-64 Z current that the
+class-AB copies leave at the quiescent current (about 100 nA sigma, which
+flows through all 220 us of the pulse). The note on the charge spread
+from the model records three sizing attempts against the stretch row.
+The output devices now run at 2.25 times less W/L on the same areas
+(pfet_01v8 200/3.75, nfet_01v8 100/4.5), which lowers their gm/I and with
+it both the copies' spread and the code-64 current.

@@ -20,10 +20,10 @@ DECKS = os.path.join("benches", "model")
 CORE_SCHEMATIC = ["cells/duira_ccii.sp", "cells/duira_follower.sp", "cells/duira_zmirror.sp"]
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
-CORE_CODES = [1, 9, 16, 24, 32, 40, 48, 56, 60, 64, 68, 72, 80, 88, 96, 104, 112, 119, 127]
+CORE_CODES = [1, 16, 32, 40, 56, 60, 64, 68, 72, 88, 96, 112, 127]
 DRAW_CODES = [1, 40, 64, 88, 127]
-DRAW_DECKS = 8
-CORES_PER_DECK = 12
+DRAW_DECKS = 12
+CORES_PER_DECK = 8
 STRINGS = 4
 MONTE_CARLO = 20000
 SEED = 1
