@@ -18,10 +18,15 @@ cycle           54 to 84 s             33 runs, 1780 s in all (three corners, te
                                        mismatch samples at each)
 inl             118 to 131 s           transient staircase, three levels of 127 codes
 compliance      11 to 14 s             transient staircase, 2 x 25 levels
-model           90 to 115 s            block runs, 36 mismatch draws, Monte Carlo
+model           98 to 127 s            block runs, 96 core draws, electrode transient
 startup         8 to 13 s              both ramps
 flow            81 s (wall)            stock OpenROAD flow, NUM_CORES = 2
 ==============  =====================  ==============================================
+
+The model row is not from that run: it is the bench's own CPU count at
+tt, slow and fast with the redrawn core extracted, after the bench gained
+96 core draws and its electrode transient (model bench runs of the
+charge-spread work, one run at a time beside two cycle runs).
 
 The loop, idle, noise, logic and block benches print no run time; each
 took under a minute of wall time. The whole CI run took 9 min 5 s of wall

@@ -47,5 +47,7 @@ own (about 560 devices a core against about 50), and the model bench took
 1,028 CPU-seconds at tt. The draws are operating points, at which the
 extracted capacitances carry no current, so the draw decks take the
 core's schematic in place of its extraction, with the rest of the netlist
-unchanged. The bench then took 170 CPU-seconds at tt with the present
-core extracted.
+unchanged. With twelve decks of eight and thirteen core codes the bench
+takes 114, 127 and 98 CPU-seconds at tt, slow and fast with the kept
+core extracted (runs real-model-CORNER of this work), against the three
+CPU-minutes that a corner is allowed.
