@@ -100,27 +100,27 @@ attempt 3 (the row judges the nominal run, 0.033 LSB); the wake phase,
 not the sizing, is the suspect, since with EN tied high the worst
 sample at slow settles to 0.19 LSB on the extracted core.
 
-======================================  ==========================  ==========================
-Row (schematic)                         Attempt 2, tt / slow / fast  Attempt 3, tt / slow / fast
-======================================  ==========================  ==========================
-charge_3sigma, model (%)                2.15 / 2.15 / 1.99          1.96 / 1.86 / 1.85
-90 % interval, tt (%)                   1.94 to 2.41                1.77 to 2.20
-Charge sigma (%)                        0.647 / 0.680 / 0.608       0.588 / 0.602 / 0.565
-Follower offset sigma (mV)              0.398 / 0.387 / 0.408       0.506 / 0.488 / 0.523
-Source mirror sigma (%)                 0.281 / 0.313 / 0.233       0.195 / 0.220 / 0.161
-Code-64 Z current sigma (nA)            114 / 102 / 135             97 / 87 / 113
-model_fs (%)                            0.012 / 0.009 / 0.022       0.024 / 0.012 / 0.251
-inl (LSB)                               -0.030 / -0.026 / -0.029    -0.033 / -0.055 / -0.111
-compliance (%)                          0.113 / 0.110 / 0.110       0.064 / 0.048 / 0.144
-charge, worst of 10 samples (%)         -1.68 / -1.73 / -1.52       -1.57 / -1.58 / -1.41
-settle (LSB)                            0.169 / 0.682 / 0.022       0.010 / 0.033 / 0.012
-function, full scale (uA)               95.1 / 85.4 / 107.0         95.1 / 85.4 / 107.0
-phase_margin (deg)                      74.3 / 74.3 / 72.0          66.5 / 69.3 / 64.3
-startup (us)                            1.16 / 2.03 / 0.64          1.06 / 2.08 / 0.63
-startup_drive (us)                      11.1 / 15.6 / 7.5           7.9 / 12.0 / 5.1
-idle_power, tt (uW)                     204.7                       193.6
-noise, tt (nA)                          9.81                        8.57
-======================================  ==========================  ==========================
+======================================  ============================  ============================
+Row (schematic)                         Attempt 2, tt / slow / fast   Attempt 3, tt / slow / fast
+======================================  ============================  ============================
+charge_3sigma, model (%)                2.15 / 2.15 / 1.99            1.96 / 1.86 / 1.85
+90 % interval, tt (%)                   1.94 to 2.41                  1.77 to 2.20
+Charge sigma (%)                        0.647 / 0.680 / 0.608         0.588 / 0.602 / 0.565
+Follower offset sigma (mV)              0.398 / 0.387 / 0.408         0.506 / 0.488 / 0.523
+Source mirror sigma (%)                 0.281 / 0.313 / 0.233         0.195 / 0.220 / 0.161
+Code-64 Z current sigma (nA)            114 / 102 / 135               97 / 87 / 113
+model_fs (%)                            0.012 / 0.009 / 0.022         0.024 / 0.012 / 0.251
+inl (LSB)                               -0.030 / -0.026 / -0.029      -0.033 / -0.055 / -0.111
+compliance (%)                          0.113 / 0.110 / 0.110         0.064 / 0.048 / 0.144
+charge, worst of 10 samples (%)         -1.68 / -1.73 / -1.52         -1.57 / -1.58 / -1.41
+settle (LSB)                            0.169 / 0.682 / 0.022         0.010 / 0.033 / 0.012
+function, full scale (uA)               95.1 / 85.4 / 107.0           95.1 / 85.4 / 107.0
+phase_margin (deg)                      74.3 / 74.3 / 72.0            66.5 / 69.3 / 64.3
+startup (us)                            1.16 / 2.03 / 0.64            1.06 / 2.08 / 0.63
+startup_drive (us)                      11.1 / 15.6 / 7.5             7.9 / 12.0 / 5.1
+idle_power, tt (uW)                     204.7                         193.6
+noise, tt (nA)                          9.81                          8.57
+======================================  ============================  ============================
 
 Every binding row holds for both, although attempt 2 settles to
 0.68 LSB at slow (one sample 1.38 LSB) against 0.033 for attempt 3,
