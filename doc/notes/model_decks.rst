@@ -1,5 +1,5 @@
 Model bench decks too slow, and figure lines broken by ngspice's messages
-========================================================================
+=========================================================================
 
 The first block deck of the model bench held the DAC and the CCII core
 together, with the DAC parked at code 64 and the follower driven from an
