@@ -9,12 +9,9 @@ cycle bench: one full-scale biphasic cycle driven by the sequencer
 * ----------------------------------------------------------------
 * Options
 * ----------------------------------------------------------------
-* KLU is a fifth faster than the default solver on this deck, and the
-* clock's breakpoints set the step, so tmax only bounds the flat spans.
-* abstol is 10 pA because in standby the nodes between off devices carry
-* femtoamperes, and at 1 pA each step took about eight Newton iterations.
-* The figures moved by under 0.001 LSB and 0.001 % at tt.
-.options method=gear klu abstol=1e-11
+* The default solver, not KLU. Once EN switches, KLU took ten to
+* twenty times the Newton iterations a step at the slow corner.
+.options method=gear
 
 * ----------------------------------------------------------------
 * Parameters
