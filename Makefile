@@ -66,7 +66,7 @@ spread: rtl
 
 # crossing runs, outside CI: each bench of benches/crossing.toml at each crossing
 CROSSINGS := ss_hot ff_cold_low ss_rlow ff_rhigh sf fs
-CROSS_BENCHES := follower classab dac_rout short startup loop cycle
+CROSS_BENCHES := follower classab dac_rout short startup loop cycle standby wake leak
 crossing: rtl
 	@for corner in $(CROSSINGS); do \
 	  for bench in $(CROSS_BENCHES); do \

@@ -481,3 +481,161 @@ rules before it was issued. Its findings and their outcome:
      - minor
      - The margins come from a schematic run and the datasheet says so.
      - make margins
+
+7 Review of the model, logic and datasheet work
+-----------------------------------------------
+
+The model, the sequencer's logic and flow, and the generated datasheet were
+read as a designer would, and a clean clone ran CI once. Each finding is
+given with its failing case, the fix and what covers it. Model figures come
+from the model bench with the CCII core extracted; the sizing attempts
+were run on the schematic and the kept design again on the extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or outcome
+     - Covered by
+   * - R5-1
+     - model_fs compared the model with the channel at the very codes and
+       electrode level its gains were fitted at, so a wrong output
+       conductance or loop gain could not move it.
+     - serious
+     - The model is scored at codes 1 and 127 with ELEC at 0.5 V and at
+       VDD - 0.5 V, and against the phase currents of a transient of the
+       whole channel into the electrode model; model_fs is the worst of
+       these (0.027, 0.011 and 0.197 % at tt, slow and fast). The model's
+       INL at mid-supply is printed beside the inl bench's.
+     - model_fs row; tests/test_model.py (a wrong output conductance, a
+       wrong loop gain and a lost LSB each move the score); the planted
+       bit-order fault (1.63 % at tt on a patched copy)
+   * - R5-2
+     - The Monte Carlo rebuilt each mirror error with the gm/I it was split
+       with, dropped the code-64 Z current, and rested on 32 draws.
+     - serious
+     - e(code) = b + (gm/I at that code's current) dVt for each half, the
+       code-64 Z current of each draw added as a mid-scale offset, 96 core
+       draws from several core instances a deck, and the 90 % interval of
+       sigma and of charge_3sigma printed beside them. The model bench
+       takes 98 to 127 s a corner.
+     - charge_3sigma row; tests/test_model.py (split at two currents,
+       mid-scale offset, interval)
+   * - R5-3
+     - charge_3sigma was missed (2.03 to 2.29 %) after one recorded
+       attempt, and the follower offset was not itemised.
+     - serious
+     - The offset bench itemises the follower offset by device pair from
+       the kit's threshold mismatch: fold sources 0.38 mV, input pair
+       0.29 mV, branch sinks 0.14 to 0.20 mV, every other pair under
+       0.02 mV, 0.49 to 0.52 mV in power against 0.49 to 0.52 mV from the
+       draws. Attempt 2 (fold sources and branch sinks at 2.25 times the
+       area) gave 2.15, 2.15 and 1.99 %; attempt 3 (output devices and Z
+       copies at 2.25 times lower W/L on the same area) gave 1.96, 1.86
+       and 1.85 % on the schematic and is kept and drawn: 1.95, 1.85 and
+       1.85 % on the extraction. The row is met, but the upper end of the
+       90 % interval (2.19, 2.09 and 2.08 %) still lies above 2 %.
+     - charge_3sigma row; the charge row; error budget, section 4; note
+       'Charge spread from the model'
+   * - R5-4
+     - The datasheet's typical charge was the worst mismatch sample, the
+       DC current was the channel's mean current, the logic rows said tt,
+       the LSB was stated at its design value, and figures carried up to
+       five digits.
+     - minor
+     - Typical values from the nominal run with the worst sample named,
+       the electrode's DC current through its 1 MOhm shunt beside the
+       channel's mean current, conditions of each row from its own
+       corners or libraries, the LSB as min, typical and max over the
+       corners, three digits, plots at 110 dpi with their labels inside.
+     - tests/test_datasheet.py; make datasheet
+   * - R5-5
+     - The reset test read outputs only, so a missing reset of the phase
+       register or of the start synchroniser left reset_unknowns at 0.
+     - minor
+     - The reset test counts unknown bits of every state register (phase,
+       count, both synchronisers, held amplitude) as well as the outputs.
+     - logic_reset row; tests/test_sequencer.py applies a planted missing
+       phase reset (tests/cases) and sees reset_unknowns rise
+   * - R5-6
+     - The flow's violations counted routing DRC and antennas only.
+     - minor
+     - The report adds the maximum slew, capacitance and fanout violators
+       at the slow and fast libraries, and stops if a check covers no pin.
+       A fanout limit of 16 is set in the constraints and the clock tree
+       clusters at 16 sinks; all six counts are 0.
+     - logic_route row
+   * - R5-7
+     - The Miller pending row gave only the best figure of three
+       arrangements.
+     - minor
+     - The row and the note give the current at which gm x RX would let a
+       Miller capacitor match the shunt scheme: at least 68 uA in each
+       output device against 15 uA, about 590 uW against the 250 uW row
+       (hand estimate at the weak-inversion bound of gm/I).
+     - signoff/pending; note 'Miller compensation of the follower'
+
+8 Review of the work order for standby and the drawn blocks
+-----------------------------------------------------------
+
+The work orders for standby and for the drawn blocks were read against the
+specification and the sign-off rules before they were issued. Its findings
+and their outcome in this work:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or outcome
+     - Covered by
+   * - W6
+     - Standby left the string's 15 to 20 uA from VREFH to VREFL running,
+       and no row counted the references.
+     - serious
+     - The string is opened at both ends by transmission gates (nfet
+       200 um, pfet 640 um), which keep the code-64 tap within 12 uV of
+       the references' middle at every corner and differ between the
+       phases by at most 0.0035 % of gain. The standby and pulse-power
+       rows count VREFH and VREFL.
+     - standby_ua and pulse_power_uw rows; dac_mid block bench; note
+       'Standby between pulses'
+   * - W7
+     - A standby figure from a bench that starts in standby misses a node
+       held on a compensation capacitor after a pulse, and a wake judged
+       against its own final value passes a bias stuck at zero.
+     - serious
+     - The standby bench takes the larger of a channel put to sleep one
+       clock after the end of a full-scale anodic phase and one powered
+       up with EN low. The wake bench judges the drive against the active
+       channel's operating point and gives a drive that never arrives the
+       whole window. Without the push clamp, the channel after a pulse
+       draws 19.5 to 25.1 uA in standby.
+     - standby_ua and wake_us rows; planted fault
+       follower_push_clamp_missing; tests/test_post.py
+   * - W8
+     - Equal widths do not balance charge at the ends of a programmable
+       range.
+     - serious
+     - Programmable widths are not built in this work; the sequencer keeps
+       the specification's fixed cycle. en's rule is worded by the first
+       and last phase, so it carries over.
+     - not built here; the programmable-pulse work order
+   * - W9
+     - A chopper around the input pair would cancel little of the offset.
+     - minor
+     - No chopper was built. The itemisation of R5-3 decided where area
+       went.
+     - error budget, section 4
+   * - W10
+     - Drawn blocks do not make the wires between them drawn, and RX is
+       not a leaf cell.
+     - minor
+     - Not built in this work: only the CCII core is drawn, and the wire
+       loads stay estimated in the top.
+     - not built here; the drawn-blocks work order

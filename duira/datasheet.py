@@ -307,7 +307,8 @@ CHECKS_LEFT_OUT = [
     ("Wire resistance of the drawn core", "sign-off extracts capacitance only; make zcopy-rc runs the Z copy row with wire resistance outside CI"),
     ("Drain-source margins on the layout", "the extraction renumbers and splits devices, so make margins reads them from the schematic"),
     ("Periodic noise of the clocked channel", "ngspice has no periodic noise analysis and its devices are silent in transient; the noise row is an estimate from .noise"),
-    ("Crossings of the ranges", "make crossing runs outside CI; it was not rerun for this datasheet"),
+    ("Crossings of the ranges", "make crossing runs outside CI, on the schematic; its figures are in the README and not in this datasheet"),
+    ("Standby, wake and leakage under mismatch", "the standby, wake and leak benches run without mismatch samples"),
     ("Charge spread over 30 samples", "make spread runs outside CI; it was not rerun for this datasheet"),
 ]
 

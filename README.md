@@ -30,6 +30,8 @@ The sequencer (rtl/duira_sequencer.sv) releases its reset through a two-flop syn
 
 The Python model (duira/model.py) writes the channel current as I = a (Vtap + Vos - VRX) / (RX + Rsrc) (1 - 1/A) + Gout (VE - VE0). Its command bench, `model`, takes every parameter from block runs at the corner, compares the full-scale current with the whole channel, and gives the INL and charge under mismatch, the output noise and the electrode drift over 1,000 pulses.
 
+The channel has two modes, chosen by EN. Active (EN high) runs every block as above. Standby (EN low) holds the bias at zero current with its lines at the rails, clamps the follower's internal nodes, holds the output devices and their copies off, and opens the string at both ends, so the channel draws only leakage from VDD and from the references, while SHORT still ties ELEC to VMID. On each rise of EN the bias's start-up acts as on a supply ramp, and the drive current is within 1 LSB of its active value in under 15 us at every corner (wake row), so the sequencer wakes the channel 20 cycles before the cathodic phase. The datasheet's section 3 gives the standby current, wake time, leakage and the average power against pulse rate from the final CI run.
+
 The ports of the top are listed below.
 
 | Port | Direction | Domain | Description |
