@@ -521,7 +521,7 @@ were run on the schematic and the kept design again on the extraction.
        code-64 Z current of each draw added as a mid-scale offset, 96 core
        draws from several core instances a deck, and the 90 % interval of
        sigma and of charge_3sigma printed beside them. The model bench
-       takes 98 to 127 s a corner.
+       took 131 to 174 s of CPU a corner in the CI run of 6642594.
      - charge_3sigma row; tests/test_model.py (split at two currents,
        mid-scale offset, interval)
    * - R5-3

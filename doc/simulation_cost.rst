@@ -5,36 +5,49 @@ Duira simulation cost
 --------------------
 
 Each ngspice run has one thread. The table gives the analysis time that
-ngspice reported for each long bench in the CI run of a81358f
-(`.ci/run` on a clean clone with an empty HOME, 2026-12-24, 8 cores),
-where the drawn core is simulated from its extraction. The model bench
-gives its own CPU time and the flow its wall time. The plan's budget is
-2 CPU-minutes a bench and 3 CPU-minutes a corner for the model bench.
+ngspice reported for each long bench in the CI run of 6642594 (`.ci/run`
+on a clean clone with an empty HOME, 2026-12-24, 8 cores), where the drawn
+core is simulated from its extraction. The model bench gives its own CPU
+time and the flow its wall time. The plan's budget is 2 CPU-minutes a
+bench and 3 CPU-minutes a corner for the model bench.
 
 ==============  =====================  ==============================================
 Bench           Time a run             Note
 ==============  =====================  ==============================================
-cycle           54 to 84 s             33 runs, 1780 s in all (three corners, ten
+cycle           108 to 154 s           33 runs, 4238 s in all (three corners, ten
                                        mismatch samples at each)
-inl             118 to 131 s           transient staircase, three levels of 127 codes
-compliance      11 to 14 s             transient staircase, 2 x 25 levels
-model           98 to 127 s            block runs, 96 core draws, electrode transient
-startup         8 to 13 s              both ramps
-flow            81 s (wall)            stock OpenROAD flow, NUM_CORES = 2
+inl             197 to 235 s           transient staircase, three levels of 127 codes
+model           131 to 174 s           block runs, 96 core draws, electrode
+                                       transient; run again by the bit-order fault
+standby         40 to 54 s             two channels, after a pulse and from power-up
+wake            44 to 50 s             two rises of EN
+compliance      13 to 18 s             transient staircase, 2 x 25 levels
+startup         11 to 19 s             both ramps
+flow            119 s (wall)           stock OpenROAD flow, NUM_CORES = 2
 ==============  =====================  ==============================================
 
-The model row is not from that run: it is the bench's own CPU count at
-tt, slow and fast with the redrawn core extracted, after the bench gained
-96 core draws and its electrode transient (model bench runs of the
-charge-spread work, one run at a time beside two cycle runs).
+The loop, idle, noise, leak, logic and block benches print no run time;
+each took under a minute of wall time. The whole CI run took 17 min 25 s
+of wall time and 118.0 CPU-minutes (6935 s user and 147 s system, from
+/usr/bin/time around .ci/run), against the 100 CPU-minutes that CI's
+machine of 2 cores allows. A second run, of 4ddcab2 (the same circuits
+and benches, with the design review's new tables), pinned to two cores
+with taskset so that the sign-off tool ran two jobs at a time, took
+56 min 20 s of wall time and 110.9 CPU-minutes (6528 s user and 128 s
+system), its 33 cycle runs 3911 s in all (83 to 159 s each). Both runs
+ended SIGNOFF PASS on both configurations, and the datasheet is generated
+from the second.
 
-The loop, idle, noise, logic and block benches print no run time; each
-took under a minute of wall time. The whole CI run took 9 min 5 s of wall
-time and 56.4 CPU-minutes (3292 s user and 93 s system, from
-/usr/bin/time around .ci/run): pytest, the channel's sign-off run with its
-three planted faults, and the drawn core's run with its fault. On a
-machine with 2 cores that is about 28 minutes of wall time against CI's
-120.
+The cycle bench is the cause. Its runs cost 54 to 84 s before standby
+and 108 to 154 s now. The sequencer's 20 us wake, the standby spans before
+the start and after the short, and the default solver in place of KLU
+(which took ten to twenty Newton iterations a step after each wake; note
+'Cycle bench with the sequencer's enable') each add to it, and 33 runs
+multiply it. Cuts that were tried and not taken: a 250 ns step bound
+(6 % fewer steps), 20 or 50 ns clock edges (8 to 12 %), the trapezoidal
+method (none), and device bypass (18 % less time, but settle moved from
+0.010 to 0.116 LSB at tt, an error of the bypass, not of the circuit).
+The budget stays missed and stands in signoff/pending.
 
 2 Changes against the last run
 ------------------------------

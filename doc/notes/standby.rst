@@ -16,9 +16,8 @@ references alike.
   capacitors through the push and pull clamps. The output devices and
   their Z copies are held off through GP, GN, VCPO and VCNO. X is left
   unclamped, since RX holds it at VRX with no current.
-- The DAC opens its string at both ends and cuts the supply of its bit
-  buffers and decoders with a long pfet header, so neither VREFH nor VDD
-  feeds it.
+- The DAC opens its string at both ends. Its bit buffers and decoders
+  stay powered and hold code 64, on pfets 0.35 um long that leak little.
 - The shorting switch needs no bias, so SHORT still ties ELEC to VMID in
   standby.
 
@@ -98,27 +97,37 @@ extracted CCII core.
 
 DAC decoder leakage. With its bit buffers and decoders on VDD, the DAC
 drew 2.7 uA from VDD in standby at the fast corner and code 64, through
-the minimum-length devices of the logic. The logic now runs from a node
-behind a pfet header (40 um by 0.5 um) that EN opens. A DAC-only deck at
-the fast corner (EN low, code 64, run by hand) read 2.67 uA without the
-header and 0.70 nA with it.
+the minimum-length pfets of the logic (70 nA/um at the fast corner and
+85 C, against 3.4 pA/um at 0.35 um, from an operating point of single
+devices run by hand). The first fix ran the logic from a node behind a
+pfet header (40 um by 0.5 um) that EN opened. A DAC-only deck at the fast
+corner (EN low, code 64, run by hand) read 2.67 uA without the header and
+0.70 nA with it. After a wake, though, the decoder's stack nodes sat at
+other levels than after power-up, which they keep for a long time at the
+slow corner, and the cycle bench crawled there. The main cause proved to
+be the KLU solver (note 'Cycle bench with the sequencer's enable'). The
+header was taken out all the same, so that the decoder's state does not
+depend on the history, and the logic's pfets are now
+0.35 um long, so the decoder stays powered and holds its code through
+standby. The standby bench then read 0.0837 uA at fast, as with the header
+(``signoff sim signoff/duira.toml standby --corner fast``).
 
 Middle tap offset. Section 2 gives the cause and the fix.
 
 5 Results
 ---------
 
-The table gives each row's figure at the three corners. Each comes from
-``signoff sim signoff/duira.toml BENCH --corner C`` on the tree of commit
-b7c5d54, with the capacitance-only extraction of the drawn CCII core and
-the bias, DAC and shorting switch as schematics.
+The table gives each row's figure at the three corners from the CI run
+of 6642594 (``signoff run signoff/duira.toml`` on a clean clone), with
+the capacitance-only extraction of the redrawn CCII core and the bias,
+DAC and shorting switch as schematics.
 
 =====================  =======  =====  =======  =======  =======
 Row                    Bench    Limit  tt       slow     fast
 =====================  =======  =====  =======  =======  =======
-standby_ua (uA)        standby  1      0.00166  0.00108  0.0840
-wake_us (us)           wake     15     8.37     11.8     5.67
-standby_leak_na (nA)   leak     1      0.0175   0.0110   0.232
+standby_ua (uA)        standby  1      0.00124  0.00122  0.0837
+wake_us (us)           wake     15     8.31     11.8     5.69
+standby_leak_na (nA)   leak     1      0.0223   0.00601  0.181
 =====================  =======  =====  =======  =======  =======
 
 At the fast corner the standby current is leakage from VDD, 84 nA in both
