@@ -80,8 +80,7 @@ xch    vddch 0 vrefh vrefl vrx vmid elec c6 c5 c4 c3 c2 c1 c0 short en duira_cha
 .control
 set num_threads=1
 * The run stops 12 us after SHORT closes. The channel sleeps from the
-* next clock, and a standby step costs several active ones, because the
-* nodes between off devices are held by leakage alone.
+* next clock, and the standby power is read over the last 5 us.
 tran 20n 263u 0 100n
 
 * power drawn from VDD and by the string between the references
