@@ -536,8 +536,11 @@ were run on the schematic and the kept design again on the extraction.
        area) gave 2.15, 2.15 and 1.99 %; attempt 3 (output devices and Z
        copies at 2.25 times lower W/L on the same area) gave 1.96, 1.86
        and 1.85 % on the schematic and is kept and drawn: 1.95, 1.85 and
-       1.85 % on the extraction. The row is met, but the upper end of the
-       90 % interval (2.19, 2.09 and 2.08 %) still lies above 2 %.
+       1.85 % on the extraction. With the resized string end switches the
+       CI run of 4ddcab2 gives 1.80, 1.94 and 1.71 % at tt, slow and fast
+       (model, extracted core). The row is met, but the upper end of the
+       90 % interval (2.04 and 2.19 %) still lies above 2 % at tt and
+       slow; at fast it is 1.95 %.
      - charge_3sigma row; the charge row; error budget, section 4; note
        'Charge spread from the model'
    * - R5-4
