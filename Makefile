@@ -64,6 +64,12 @@ spread: rtl
 	$(SIGNOFF) sim signoff/duira.toml cycle --corner tt --samples 30 -j 2 --schematic --out $(SPREAD)
 	$(PYTHON) -m duira.spread $(SPREAD)/spec/cycle --corner tt
 
+# the cycle bench against the default solver with a 20 ns bound on the
+# step, nominal and ten samples at slow, outside CI
+.PHONY: solver-check
+solver-check: rtl layout
+	bash benches/solver_check.sh slow
+
 # crossing runs, outside CI: each bench of benches/crossing.toml at each crossing
 CROSSINGS := ss_hot ff_cold_low ss_rlow ff_rhigh sf fs
 CROSS_BENCHES := follower classab dac_rout short startup loop cycle standby wake leak

@@ -9,14 +9,15 @@ cycle bench: one full-scale biphasic cycle driven by the sequencer
 * ----------------------------------------------------------------
 * Options
 * ----------------------------------------------------------------
-* The default solver, not KLU. Once EN switches, KLU took ten to
-* twenty times the Newton iterations a step at the slow corner.
-.options method=gear
+* KLU with a pivot threshold of 0.1 against its 0.001. In standby the
+* conductances span twelve decades, and the loose threshold kept pivots
+* that gave ten to thirty Newton iterations a step, depending only on
+* the order of the sources in the deck.
+.options method=gear klu pivrel=0.1
 
 * ----------------------------------------------------------------
 * Parameters
 * ----------------------------------------------------------------
-.param tclk   = 1u
 .param tedge  = 5n
 .param trst   = 2.2u
 .param tstart = 6.2u
@@ -40,9 +41,13 @@ rrefl  refls  vrefl {rsrc}
 vrxs   rxs    0 {vrx}
 rrx    rxs    vrx {rsrc}
 
-* clock, reset, start and amplitude 63
-vclks  clks   0 pulse(0 {vdd} {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
-rclk   clks   clk {rsrc}
+* clock of 1 MHz, a digital node rising at 0.5 us and every 1 us after
+vclkc  clkc   0 0
+aclk   clkc   clk clock
+.model clock d_osc cntl_array=[-1 1] freq_array=[1e6 1e6] duty_cycle=0.5
++      init_phase=0 rise_delay=1n fall_delay=1n
+
+* reset, start and amplitude 63
 * RST_N starts high and falls, because the cosimulated flops only see an
 * asynchronous reset on its edge
 vrsts  rsts   0 pwl(0 {vdd} {tedge} {vdd} {2*tedge} 0 {trst} 0 {trst+tedge} {vdd})

@@ -7,16 +7,20 @@
 * input bridges
 * in_low equals in_high (half supply), so an input never reads as x,
 * because Icarus takes 0 to x and x to 1 as two clock edges.
-ain   [%vd(CLK VSS) %vd(RST_N VSS) %vd(START VSS)
+* CLK is a digital node and bypasses the bridges. The edges of an
+* analog clock are breakpoints, and the step restarts at a fraction of
+* a nanosecond after each one, which tripled the time points of the
+* cycle bench's flat spans.
+ain   [%vd(RST_N VSS) %vd(START VSS)
 +      %vd(A5 VSS) %vd(A4 VSS) %vd(A3 VSS) %vd(A2 VSS) %vd(A1 VSS) %vd(A0 VSS)]
-+     [dclk drst_n dstart da5 da4 da3 da2 da1 da0] seq_in
++     [drst_n dstart da5 da4 da3 da2 da1 da0] seq_in
 .model seq_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
 
 * sequencer logic
 * Ports go in the module's order, buses most significant bit first.
 * $ROOT is replaced by the sign-off tool, and ivlng.vpi and libvvp
 * are taken from ngspice's own library folder.
-acosim [dclk drst_n dstart da5 da4 da3 da2 da1 da0]
+acosim [CLK drst_n dstart da5 da4 da3 da2 da1 da0]
 +      [dc6 dc5 dc4 dc3 dc2 dc1 dc0 dshort dbusy den] seq_logic
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/duira_sequencer.vvp"] delay=1n
 

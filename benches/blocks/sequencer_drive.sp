@@ -11,7 +11,6 @@ duira_seq drive bench
 * ----------------------------------------------------------------
 * Parameters
 * ----------------------------------------------------------------
-.param tclk   = 1u
 .param tedge  = 5n
 .param treset = 2.2u
 .param tstart = 5.2u
@@ -21,15 +20,19 @@ duira_seq drive bench
 * ----------------------------------------------------------------
 vdd    vdd    0 {vdd}
 
-vclk   clks   0 pulse(0 {vdd} {tclk/2} {tedge} {tedge} {tclk/2 - tedge} {tclk})
 vstart starts 0 pwl(0 0 {tstart} 0 {tstart + tedge} {vdd})
 vamp   amps   0 {vdd}
+
+* clock of 1 MHz, a digital node rising at 0.5 us and every 1 us after
+vclkc  clkc   0 0
+aclk   clkc   clk clock
+.model clock d_osc cntl_array=[-1 1] freq_array=[1e6 1e6] duty_cycle=0.5
++      init_phase=0 rise_delay=1n fall_delay=1n
 
 * RST_N starts high and falls after t = 0, because the cosimulated flops
 * see no reset edge at t = 0 and would hold code 0 until the first clock.
 vrst   rsts   0 pwl(0 {vdd} {tedge} {vdd} {2*tedge} 0 {treset} 0 {treset + tedge} {vdd})
 
-rclk   clks   clk   100
 rrst   rsts   rst_n 100
 rstart starts start 100
 ra5    amps   a5    100
