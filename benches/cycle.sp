@@ -75,7 +75,7 @@ xseq   vdd 0 clk rst_n start a5 a4 a3 a2 a1 a0 c6 c5 c4 c3 c2 c1 c0 short busy e
 xch    vddch 0 vrefh vrefl vrx vmid elec c6 c5 c4 c3 c2 c1 c0 short en duira_channel
 
 .save i(velec) i(vmidm) v(c6) v(c0) v(short) v(en)
-.save i(vddch) i(vrefhs) i(vrefls) v(vddch) v(refhs) v(refls)
+.save i(vddch) i(vrefhs) i(vrefls) i(vrxs) i(vmids) v(vddch) v(refhs) v(refls) v(rxs) v(mid)
 
 .control
 set num_threads=1
@@ -83,9 +83,13 @@ set num_threads=1
 * next clock, and the standby power is read over the last 5 us.
 tran 20n 263u 0 100n
 
-* power drawn from VDD and by the string between the references
-let power = -(v(vddch)*i(vddch) + v(refhs)*i(vrefhs) + v(refls)*i(vrefls))
-wrdata cycle.txt i(velec) i(vmidm) v(c6) v(c0) v(short) v(en) power
+* power delivered by each source of the channel, negative while it sinks
+let p_vdd   = -v(vddch)*i(vddch)
+let p_vrefh = -v(refhs)*i(vrefhs)
+let p_vrefl = -v(refls)*i(vrefls)
+let p_vrx   = -v(rxs)*i(vrxs)
+let p_vmid  = -v(mid)*i(vmids)
+wrdata cycle.txt i(velec) i(vmidm) v(c6) v(c0) v(short) v(en) p_vdd p_vrefh p_vrefl p_vrx p_vmid
 rusage time
 .endc
 .end

@@ -133,6 +133,47 @@ def settle_lsb(time, current, edges, ends, lsb, delay=2e-6, guard=0.1e-6):
     return max(settle_error(time, current, edge, end - guard, delay) for edge, end in zip(edges, ends)) / lsb
 
 
+def band_entry(time, deviation, start, stop, band):
+    """Time after start at which a deviation enters band for good before stop.
+
+    The entry is interpolated between the last sample outside the band and
+    the next one. A deviation still outside at stop is given the whole
+    window, and one never outside it zero.
+    """
+    time, deviation = _check_trace(time, deviation)
+    if band <= 0:
+        raise MeasurementError("band must be positive")
+    grid = np.union1d(time[_window(time, start, stop)], [start, stop])
+    excess = np.abs(np.interp(grid, time, deviation)) - band
+    outside = np.nonzero(excess > 0)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == grid.size - 1:
+        return stop - start
+    t0, t1, e0, e1 = grid[last], grid[last + 1], excess[last], excess[last + 1]
+    return t0 + e0 * (t1 - t0) / (e0 - e1) - start
+
+
+def settle_times(time, current, edges, ends, lsb, band=1.0, guard=0.1e-6, final_span=10e-6):
+    """Time after each edge to stay within band LSB of the final value, one a window.
+
+    The final value is the mean of the last final_span before the window's
+    end, which stops guard before the next edge as in settle_lsb.
+    """
+    time, current = _check_trace(time, current)
+    if lsb <= 0:
+        raise MeasurementError("LSB must be positive")
+    if len(edges) != len(ends) or not edges:
+        raise MeasurementError("one end is needed for each edge")
+    times = []
+    for edge, end in zip(edges, ends):
+        stop = end - guard
+        final = mean_between(time, current, stop - final_span, stop)
+        times.append(band_entry(time, current - final, edge, stop, band * lsb))
+    return times
+
+
 # ----------------------------------------------------------------
 # Static figures
 # ----------------------------------------------------------------

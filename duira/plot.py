@@ -11,11 +11,12 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
+from duira.post import CYCLE_COLUMNS
 from duira.wrdata import MeasurementError, read
 
 
 def cycle(folder, output, title):
-    time, trace = read(os.path.join(folder, "cycle.txt"), ["ielec", "imid", "msb", "lsb", "short", "en", "power"])
+    time, trace = read(os.path.join(folder, "cycle.txt"), CYCLE_COLUMNS)
     figure, (current, logic) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.5), height_ratios=[3, 1])
     current.plot(time * 1e6, trace["ielec"] * 1e6, label="ELEC")
     current.plot(time * 1e6, (trace["ielec"] + trace["imid"]) * 1e6, "--", label="drive")

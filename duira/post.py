@@ -20,9 +20,13 @@ def _folder():
 # Cycle
 # ----------------------------------------------------------------
 
+# sources of the channel in the cycle bench, each written as the power it delivers
+POWER_SOURCES = ("vdd", "vrefh", "vrefl", "vrx", "vmid")
+CYCLE_COLUMNS = ["ielec", "imid", "msb", "lsb", "short", "en"] + [f"p_{source}" for source in POWER_SOURCES]
+
+
 def cycle(folder, vdd, amp, short_span=12e-6, period=20e-3, standby_span=5e-6):
-    names = ["ielec", "imid", "msb", "lsb", "short", "en", "power"]
-    time, trace = read(os.path.join(folder, "cycle.txt"), names)
+    time, trace = read(os.path.join(folder, "cycle.txt"), CYCLE_COLUMNS)
     cathodic, gap, anodic, shorted = measure.phase_edges(time, trace["msb"], trace["lsb"], trace["short"], vdd)
     end = shorted + short_span
     if end > time[-1] * (1 + 1e-9):
@@ -39,26 +43,37 @@ def cycle(folder, vdd, amp, short_span=12e-6, period=20e-3, standby_span=5e-6):
         measure.settle_lsb(time, elec, [cathodic, gap, anodic], [gap, anodic, shorted], lsb),
         measure.settle_lsb(time, drive, [shorted], [end], lsb),
     )
+    # time to stay within 1 LSB after the cathodic, gap, anodic and short edges
+    settle_times = measure.settle_times(time, elec, [cathodic, gap, anodic], [gap, anodic, shorted], lsb) \
+        + measure.settle_times(time, drive, [shorted], [end], lsb)
     charge = measure.net_charge_pct(time, elec, cathodic, gap, shorted)
-    energy, standby, average = pulse_power(time, trace["en"], trace["power"], vdd, cathodic, shorted, period, standby_span)
-    return {
+    powers = {source: trace[f"p_{source}"] for source in POWER_SOURCES}
+    energies, standby, average = pulse_power(time, trace["en"], powers, vdd, cathodic, shorted, period, standby_span)
+    figures = {
         "fs_ua": [anodic_ua * 1e6, cathodic_ua * 1e6],
         "settle_lsb": [settle],
+        "settle_us": [value * 1e6 for value in settle_times],
         "charge_pct": [charge],
         "lsb_ua": [lsb * 1e6],
         "cathodic_us": [(gap - cathodic) * 1e6],
         "anodic_us": [(shorted - anodic) * 1e6],
-        "pulse_nj": [energy * 1e9],
-        "standby_uw": [standby * 1e6],
-        "pulse_power_uw": [average * 1e6],
+        "pulse_nj": [sum(energies.values()) * 1e9],
     }
+    for source in POWER_SOURCES:
+        figures[f"pulse_{source}_nj"] = [energies[source] * 1e9]
+    figures["standby_uw"] = [standby * 1e6]
+    figures["pulse_power_uw"] = [average * 1e6]
+    return figures
 
 
-def pulse_power(time, en, power, vdd, cathodic, shorted, period, standby_span):
-    """Energy of one pulse above standby, standby power, and average power at one pulse a period.
+def pulse_power(time, en, powers, vdd, cathodic, shorted, period, standby_span):
+    """Energy of one pulse above standby by source, standby power, and average power at one pulse a period.
 
-    The pulse's energy is taken from EN rising to the end of the run, less
-    the standby power over that span; the standby power is the mean over the
+    powers holds the power that each source delivers, which is negative
+    while it sinks. Only delivered power is counted, instant by instant,
+    since a sinking source returns nothing to the supply on a chip. The
+    pulse's energy is taken from EN rising to the end of the run, less the
+    standby power over that span; the standby power is the mean over the
     run's last standby_span.
     """
     rises = measure.crossings(time, en, vdd / 2, rising=True)
@@ -70,10 +85,14 @@ def pulse_power(time, en, power, vdd, cathodic, shorted, period, standby_span):
     start, end = rises[0], time[-1]
     if end - falls[0] < 2 * standby_span:
         raise MeasurementError("the run stops too soon after EN falls to read the standby power")
-    standby = measure.mean_between(time, power, end - standby_span, end)
-    energy = measure.integral_between(time, power, start, end) - standby * (end - start)
-    average = standby + energy / period
-    return energy, standby, average
+    energies, standby = {}, 0.0
+    for source, power in powers.items():
+        delivered = np.maximum(np.asarray(power, dtype=float), 0.0)
+        idle = measure.mean_between(time, delivered, end - standby_span, end)
+        energies[source] = measure.integral_between(time, delivered, start, end) - idle * (end - start)
+        standby += idle
+    average = standby + sum(energies.values()) / period
+    return energies, standby, average
 
 
 # ----------------------------------------------------------------

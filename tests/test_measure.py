@@ -2,6 +2,8 @@
 # test_measure.py  known answers for the bench measurements
 # ----------------------------------------------------------------
 
+import pathlib
+
 import numpy as np
 import pytest
 
@@ -87,6 +89,22 @@ def test_settle_picks_worst_edge_in_both_orders():
     swapped[(time > 150e-6) & (time < 151e-6)] += 2 * LSB
     swapped[(time > 50e-6) & (time < 51e-6)] += 3 * LSB
     assert measure.settle_lsb(time, swapped, edges, ends, LSB) == pytest.approx(3, rel=0.01)
+
+
+def test_settle_time_of_a_ring_and_a_tail():
+    # tests/cases/settle_ring.txt: a ring leaves the 1 LSB band for good at
+    # 1.75 us after the first edge, a tail at 2.5 us after the second
+    time, trace = read(pathlib.Path(__file__).resolve().parent / "cases" / "settle_ring.txt", ["current"])
+    times = measure.settle_times(time, trace["current"], [0.0, 20e-6], [20e-6, 40e-6], 1e-6)
+    assert times == pytest.approx([1.75e-6, 2.5e-6], abs=1e-12)
+
+
+def test_settle_time_never_out_and_never_in():
+    time, current, edges = square_cycle(tau=0.2e-6)
+    assert measure.settle_times(time, current, [edges[0] + 5e-6], [edges[1]], LSB) == [0.0]
+    drifting = current + np.where(time > edges[1], (time - edges[1]) * 1.0, 0.0)
+    window = measure.settle_times(time, drifting, [edges[1]], [edges[2]], LSB)[0]
+    assert window == pytest.approx(edges[2] - 0.1e-6 - edges[1], rel=1e-9)
 
 
 def test_phase_edges_found_in_order():

@@ -2,12 +2,17 @@
 # test_post.py  bench post-processing on written files
 # ----------------------------------------------------------------
 
+import pathlib
+import shutil
+
 import numpy as np
 import pytest
 
 from duira import post
-from duira.wrdata import MeasurementError
+from duira.wrdata import MeasurementError, read
 from test_measure import LSB, logic, square_cycle
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 
 def write_wrdata(path, scale, *columns):
@@ -26,18 +31,23 @@ STANDBY_POWER = 0.5e-6
 
 
 def enable(time, edges, vdd=1.8):
-    """EN high from before the cathodic phase to one clock after the short."""
+    """EN high from before the cathodic phase to one clock after the short.
+
+    VDD delivers the power; VREFL sinks the string current throughout,
+    which must not be credited, and the other sources stay idle.
+    """
     en = np.where((time >= EN_RISE) & (time < edges[3] + 1e-6), vdd, 0.0)
     power = np.where(en > 0, ACTIVE_POWER, STANDBY_POWER)
-    return en, power
+    sink = np.where(en > 0, -15e-6, -1e-9)
+    return en, [power, 0 * time, sink, 0 * time, 0 * time]
 
 
 def cycle_files(folder, cathodic=-95e-6, anodic=96e-6, short_leak=0.0):
     time, current, edges = square_cycle(cathodic=cathodic, anodic=anodic)
     msb, lsb, short = logic(time, edges)
-    en, power = enable(time, edges)
+    en, powers = enable(time, edges)
     switch = np.where(time >= edges[3], short_leak, 0.0)
-    write_wrdata(folder / "cycle.txt", time, current - switch, switch, msb, lsb, short, en, power)
+    write_wrdata(folder / "cycle.txt", time, current - switch, switch, msb, lsb, short, en, *powers)
 
 
 def test_cycle_figures(tmp_path):
@@ -63,11 +73,37 @@ def test_cycle_pulse_power(tmp_path):
     assert figures["pulse_power_uw"][0] == pytest.approx(average * 1e6, rel=2e-3)
 
 
+def test_pulse_power_counts_delivered_energy_only():
+    # tests/cases/pulse_power.txt: EN high from 1.5 to 11.5 us, VREFL always
+    # sinking, VRX and VMID delivering to 7.5 us and sinking after it
+    columns = ["en"] + [f"p_{source}" for source in post.POWER_SOURCES]
+    time, trace = read(CASES / "pulse_power.txt", columns)
+    powers = {source: trace[f"p_{source}"] for source in post.POWER_SOURCES}
+    energies, standby, average = post.pulse_power(time, trace["en"], powers, 1.8, 5e-6, 10e-6, 20e-3, 4e-6)
+    expected = {"vdd": 977.625e-12, "vrefh": 493.75e-12, "vrefl": 0.0, "vrx": 13.75e-12, "vmid": 55e-12}
+    for source, energy in expected.items():
+        assert energies[source] == pytest.approx(energy, abs=1e-16)
+    assert standby == pytest.approx(1e-6, rel=1e-9)
+    assert average == pytest.approx(1e-6 + 1540.125e-12 / 20e-3, rel=1e-9)
+
+
+def test_cycle_prints_settle_time_after_each_edge(tmp_path):
+    # first-order edges: the 95 uA cathodic step falls within 1 LSB after
+    # tau ln(95 uA / LSB); the logic's edges lie within one 50 ns sample of it
+    tau = 0.2e-6
+    cycle_files(tmp_path)
+    figures = post.cycle(str(tmp_path), 1.8, 63)
+    lsb = figures["lsb_ua"][0] * 1e-6
+    assert len(figures["settle_us"]) == 4
+    assert figures["settle_us"][0] == pytest.approx(tau * np.log(95e-6 / lsb) * 1e6, abs=0.05)
+    assert max(figures["settle_us"]) < 1.0
+
+
 def test_cycle_without_enable_edges_fails(tmp_path):
     time, current, edges = square_cycle()
     msb, lsb, short = logic(time, edges)
-    en, power = enable(time, edges)
-    write_wrdata(tmp_path / "cycle.txt", time, current, 0 * time, msb, lsb, short, 0 * en + 1.8, power)
+    en, powers = enable(time, edges)
+    write_wrdata(tmp_path / "cycle.txt", time, current, 0 * time, msb, lsb, short, 0 * en + 1.8, *powers)
     with pytest.raises(MeasurementError):
         post.cycle(str(tmp_path), 1.8, 63)
 
@@ -83,9 +119,9 @@ def test_cycle_short_run_fails(tmp_path):
     time, current, edges = square_cycle()
     keep = time < 240e-6
     msb, lsb, short = logic(time, edges)
-    en, power = enable(time, edges)
+    en, powers = enable(time, edges)
     write_wrdata(tmp_path / "cycle.txt", time[keep], current[keep], 0 * current[keep], msb[keep], lsb[keep], short[keep],
-                 en[keep], power[keep])
+                 en[keep], *[power[keep] for power in powers])
     with pytest.raises(MeasurementError):
         post.cycle(str(tmp_path), 1.8, 63)
 
@@ -98,15 +134,15 @@ def test_cycle_missing_file_fails(tmp_path):
 def test_cycle_glitch_at_next_edge_is_guarded(tmp_path):
     time, current, edges = square_cycle(step=0.01e-6)
     msb, lsb, short = logic(time, edges)
-    en, power = enable(time, edges)
+    en, powers = enable(time, edges)
     # a glitch 50 ns before the short edge lies in the guard; one at 300 ns does not
     near = (time > edges[3] - 60e-9) & (time < edges[3] - 40e-9)
     glitched = current + np.where(near, 20 * LSB, 0.0)
-    write_wrdata(tmp_path / "cycle.txt", time, glitched, 0 * time, msb, lsb, short, en, power)
+    write_wrdata(tmp_path / "cycle.txt", time, glitched, 0 * time, msb, lsb, short, en, *powers)
     assert post.cycle(str(tmp_path), 1.8, 63)["settle_lsb"][0] < 0.05
     far = (time > edges[3] - 310e-9) & (time < edges[3] - 290e-9)
     glitched = current + np.where(far, 20 * LSB, 0.0)
-    write_wrdata(tmp_path / "cycle.txt", time, glitched, 0 * time, msb, lsb, short, en, power)
+    write_wrdata(tmp_path / "cycle.txt", time, glitched, 0 * time, msb, lsb, short, en, *powers)
     assert post.cycle(str(tmp_path), 1.8, 63)["settle_lsb"][0] > 5
 
 
