@@ -22,9 +22,10 @@ standby bench: supply and reference currents in standby after a pulse and from p
 * ----------------------------------------------------------------
 * After a pulse
 * ----------------------------------------------------------------
-* code 127 with SHORT low from the running operating point, then code
-* 64 with SHORT high, then EN low, so every node of the follower starts
-* standby from its full-scale anodic level
+* code 127 with SHORT low from the running operating point for 10 us,
+* then one clock at code 64 with SHORT high, then EN low, as the sequencer
+* ends a full-scale anodic phase. The nodes that EN does not clamp start
+* standby from where that clock left them.
 vdda   vdda   0 {vdd}
 vrefha refha  0 {vrefh}
 rrefha refha  vrefha {rsrc}
@@ -47,12 +48,15 @@ rshrta shrta  shorta {rsrc}
 vena   ensa   0 pwl(0 {vdd} {tsleep} {vdd} {tsleep+tedge} 0)
 rena   ensa   ena {rsrc}
 
+* The electrode returns to the channel's own VMID, so the charge that the
+* pulse left on it flows back through the switch without reaching vmida.
+vmida  mida   0 {vdd/2}
 rela   eleca  einta 1k
-cela   einta  mid   100n
-rleaka einta  mid   1meg
+cela   einta  mida  100n
+rleaka einta  mida  1meg
 .ic v(einta)={vdd/2}
 
-xa     vdda 0 vrefha vrefla vrxa mid eleca c6a c5a c4a c3a c2a c1a c0a shorta ena duira_channel
+xa     vdda 0 vrefha vrefla vrxa mida eleca c6a c5a c4a c3a c2a c1a c0a shorta ena duira_channel
 
 * ----------------------------------------------------------------
 * From power-up
@@ -77,24 +81,23 @@ rc1c   lowc   c1c {rsrc}
 rc0c   lowc   c0c {rsrc}
 renc   lowc   enc {rsrc}
 
+vmidc  midc   0 {vdd/2}
 relc   elecc  eintc 1k
-celc   eintc  mid   100n
-rleakc eintc  mid   1meg
+celc   eintc  midc  100n
+rleakc eintc  midc  1meg
 .ic v(eintc)={vdd/2}
 
-xc     vddc 0 vrefhc vreflc vrxc mid elecc c6c c5c c4c c3c c2c c1c c0c shortc enc duira_channel
+xc     vddc 0 vrefhc vreflc vrxc midc elecc c6c c5c c4c c3c c2c c1c c0c shortc enc duira_channel
 
 * ----------------------------------------------------------------
-* Shared
+* Saved
 * ----------------------------------------------------------------
-vmids  mid    0 {vdd/2}
-
-.save v(ena) v(vddc) i(vdda) i(vrefha) i(vrefla) i(vrxa) i(vddc) i(vrefhc) i(vreflc) i(vrxc)
+.save v(ena) v(vddc) i(vdda) i(vrefha) i(vrefla) i(vrxa) i(vmida) i(vddc) i(vrefhc) i(vreflc) i(vrxc) i(vmidc)
 
 .control
 set num_threads=1
 tran 20n 51u 0 200n
-wrdata standby.txt v(ena) v(vddc) i(vdda) i(vrefha) i(vrefla) i(vrxa) i(vddc) i(vrefhc) i(vreflc) i(vrxc)
+wrdata standby.txt v(ena) v(vddc) i(vdda) i(vrefha) i(vrefla) i(vrxa) i(vmida) i(vddc) i(vrefhc) i(vreflc) i(vrxc) i(vmidc)
 rusage time
 .endc
 .end

@@ -70,3 +70,28 @@ explains. Each planted fault reruns its row at every corner: the model
 fault the model bench, the logic fault the logic bench and the circuit
 fault the follower bench. The faults check of the channel took 102 s of
 wall time in the CI run; its CPU time was not split out.
+
+3 Benches of the standby repairs
+--------------------------------
+
+The leak bench now runs four channels for 2 ms at a 10 us step bound, so
+that it reads the ELEC current after a pulse and from power-up once the
+floating nodes of the core have settled. The
+standby bench gained VMID and the cycle bench the power of VRX and VMID,
+which leave their run times as they were. The table gives the analysis
+time that ngspice reported, from ``signoff sim signoff/duira.toml BENCH
+--corner C`` on one thread with the drawn core extracted, while other
+runs shared the machine.
+
+==========  =======  =======  =======  ======================================
+Bench       tt       slow     fast     Note
+==========  =======  =======  =======  ======================================
+leak        102 s    104 s    103 s    2 ms, four channels
+standby     31 s     47 s     33 s     two channels, 51 us
+cycle       125 s                      nominal run only, --samples 0
+==========  =======  =======  =======  ======================================
+
+The three leak runs take 113 to 118 s of user time each, where the old
+deck (40 us, two channels) took 20 s at tt, so they add about
+4.8 CPU-minutes to CI. The wake after a 20 ms sleep (``make wake-sleep``)
+runs outside CI and took 96 s at tt, 77 s at slow and 72 s at fast.

@@ -223,13 +223,13 @@ def startup(folder, vdd, design=5e-6, amp=63, drive_design=100e-6):
 # Standby and wake
 # ----------------------------------------------------------------
 
-STANDBY_SOURCES = ("vdd", "vrefh", "vrefl", "vrx")
+STANDBY_SOURCES = ("vdd", "vrefh", "vrefl", "vrx", "vmid")
 
 
 def standby(folder, vdd, window=20e-6, running=10e-6):
     """Largest mean current in standby, after a pulse and from power-up.
 
-    Each of the four sources of both channels is averaged over the last
+    Each of the five sources of both channels is averaged over the last
     window of the run, which must start after EN has fallen. The channel
     after the pulse must have drawn more than running from VDD just
     before EN fell, so a pulse that never ran is not taken for standby.
@@ -290,12 +290,61 @@ def wake(folder, vdd, amp=63, drive_design=100e-6, shortest=20e-6, guard=0.1e-6)
 
 
 # ----------------------------------------------------------------
+# Leakage
+# ----------------------------------------------------------------
+
+LEAK_CURRENTS = ("low_pulse", "high_pulse", "low_up", "high_up")
+
+
+def leak(folder, vdd, span=0.5e-3, band=1e-9, drift=0.05, drift_floor=0.01e-9, driven=50e-6):
+    """Steady ELEC current in standby, and its settling after a pulse.
+
+    Each of the four currents (ELEC low and high, after a pulse and from
+    power-up) is averaged over the last span of the run, and must differ
+    from its mean over the span before by no more than drift of itself or
+    drift_floor, so that a current still moving is not taken as steady.
+    The settling time runs from EN falling to the pulse's currents staying
+    within band, the whole window if they never do.
+    """
+    time, trace = read(os.path.join(folder, "leak.txt"), ["en", "vddup"] + list(LEAK_CURRENTS))
+    falls = measure.crossings(time, trace["en"], vdd / 2, rising=False)
+    rises = measure.crossings(time, trace["en"], vdd / 2, rising=True)
+    if falls.size != 1 or rises.size != 0:
+        raise MeasurementError(f"expected EN to fall once after the pulse, found {falls.size} falls and {rises.size} rises")
+    fall, stop = falls[0], time[-1]
+    start = stop - 2 * span
+    if start <= fall:
+        raise MeasurementError("the windows start before EN falls")
+    if np.min(trace["vddup"][time >= start]) < 0.99 * vdd:
+        raise MeasurementError("the powered-up supply is below 99 % in the windows")
+    for name in ("low_pulse", "high_pulse"):
+        if np.max(np.abs(trace[name][time < fall])) < driven:
+            raise MeasurementError(f"{name}: the pulse never drove the electrode")
+
+    steady = {}
+    for name in LEAK_CURRENTS:
+        last = measure.mean_between(time, trace[name], stop - span, stop)
+        before = measure.mean_between(time, trace[name], start, stop - span)
+        if abs(last - before) > max(drift * abs(last), drift_floor):
+            raise MeasurementError(f"{name}: {before:.3g} A then {last:.3g} A, not steady")
+        steady[name] = abs(last)
+
+    settle = max(measure.band_entry(time, trace[name], fall, stop, band) for name in ("low_pulse", "high_pulse"))
+    return {
+        "leak_na": [max(steady.values()) * 1e9],
+        "leak_pulse_na": [max(steady["low_pulse"], steady["high_pulse"]) * 1e9],
+        "leak_up_na": [max(steady["low_up"], steady["high_up"]) * 1e9],
+        "leak_settle_us": [settle * 1e6],
+    }
+
+
+# ----------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m duira.post")
-    parser.add_argument("bench", choices=["cycle", "inl", "compliance", "startup", "standby", "wake"])
+    parser.add_argument("bench", choices=["cycle", "inl", "compliance", "startup", "standby", "wake", "leak"])
     parser.add_argument("--vdd", type=float, default=None)
     parser.add_argument("--amp", type=int, default=63)
     parser.add_argument("--tstep", type=float, default=2e-6)
@@ -317,6 +366,8 @@ def main(argv=None):
             figures = standby(folder, vdd)
         elif args.bench == "wake":
             figures = wake(folder, vdd, amp=args.amp)
+        elif args.bench == "leak":
+            figures = leak(folder, vdd)
         else:
             figures = startup(folder, vdd, amp=args.amp)
     except MeasurementError as error:

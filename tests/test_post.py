@@ -306,7 +306,7 @@ def test_startup_running_point_far_from_design_fails(tmp_path):
 # Standby
 # ----------------------------------------------------------------
 
-def standby_files(folder, pulse_tails=(0.0, 0.0, 0.0, 0.0), up_tails=(0.0, 0.0, 0.0, 0.0),
+def standby_files(folder, pulse_tails=(0.0, 0.0, 0.0, 0.0, 0.0), up_tails=(0.0, 0.0, 0.0, 0.0, 0.0),
                   running=300e-6, fall=11e-6, stop=51e-6, vdd=1.8):
     time = np.linspace(0, stop, 5101)
     en = np.where(time < fall, vdd, 0.0)
@@ -321,7 +321,7 @@ def standby_files(folder, pulse_tails=(0.0, 0.0, 0.0, 0.0), up_tails=(0.0, 0.0, 
 
 
 def test_standby_known_currents(tmp_path):
-    standby_files(tmp_path, pulse_tails=(-0.4e-6, 0.1e-6, -0.2e-6, 0.0), up_tails=(-0.3e-6, 0.0, 0.0, 0.05e-6))
+    standby_files(tmp_path, pulse_tails=(-0.4e-6, 0.1e-6, -0.2e-6, 0.0, 0.0), up_tails=(-0.3e-6, 0.0, 0.0, 0.05e-6, 0.0))
     figures = post.standby(str(tmp_path), 1.8)
     assert figures["after_pulse_ua"][0] == pytest.approx(0.4, rel=1e-2)
     assert figures["power_up_ua"][0] == pytest.approx(0.3, rel=1e-3)
@@ -330,16 +330,24 @@ def test_standby_known_currents(tmp_path):
 
 def test_standby_worst_in_both_orders(tmp_path):
     # a reference source drawing more than VDD, first after the pulse and then from power-up
-    standby_files(tmp_path, pulse_tails=(-0.2e-6, 0.0, 0.0, 0.0), up_tails=(0.0, 0.0, 0.0, -0.7e-6))
+    standby_files(tmp_path, pulse_tails=(-0.2e-6, 0.0, 0.0, 0.0, 0.0), up_tails=(0.0, 0.0, 0.0, -0.7e-6, 0.0))
     assert post.standby(str(tmp_path), 1.8)["standby_ua"][0] == pytest.approx(0.7, rel=1e-3)
-    standby_files(tmp_path, pulse_tails=(0.0, 0.0, 0.7e-6, 0.0), up_tails=(-0.2e-6, 0.0, 0.0, 0.0))
+    standby_files(tmp_path, pulse_tails=(0.0, 0.0, 0.7e-6, 0.0, 0.0), up_tails=(-0.2e-6, 0.0, 0.0, 0.0, 0.0))
     assert post.standby(str(tmp_path), 1.8)["standby_ua"][0] == pytest.approx(0.7, rel=1e-3)
 
 
 def test_standby_held_node_shows(tmp_path):
     # a current that has not decayed by the window is averaged, not skipped
-    standby_files(tmp_path, pulse_tails=(-5e-6, 0.0, 0.0, 0.0))
+    standby_files(tmp_path, pulse_tails=(-5e-6, 0.0, 0.0, 0.0, 0.0))
     assert post.standby(str(tmp_path), 1.8)["standby_ua"][0] == pytest.approx(5.0, rel=1e-3)
+
+
+def test_standby_counts_vmid(tmp_path):
+    # VMID, the fifth source, drawing more than the others in either case
+    standby_files(tmp_path, pulse_tails=(-0.1e-6, 0.0, 0.0, 0.0, -0.6e-6))
+    assert post.standby(str(tmp_path), 1.8)["standby_ua"][0] == pytest.approx(0.6, rel=1e-2)
+    standby_files(tmp_path, up_tails=(0.0, 0.0, 0.0, 0.0, 0.9e-6))
+    assert post.standby(str(tmp_path), 1.8)["standby_ua"][0] == pytest.approx(0.9, rel=1e-3)
 
 
 def test_standby_without_pulse_fails(tmp_path):
@@ -442,3 +450,57 @@ def test_wake_missing_file_fails(tmp_path):
     (tmp_path / "wake.txt").unlink()
     with pytest.raises(MeasurementError):
         post.wake(str(tmp_path), 1.8)
+
+
+# ----------------------------------------------------------------
+# Leakage
+# ----------------------------------------------------------------
+
+def test_leak_steady_currents_and_settling(tmp_path):
+    # tests/cases/leak.txt: EN falls at 11.5 us; after the pulse the low
+    # electrode's current stays under 1 nA from 26.67 us, the high one's
+    # from 19.83 us; from power-up the high one rises to 0.5 nA by 1 ms
+    shutil.copyfile(CASES / "leak.txt", tmp_path / "leak.txt")
+    figures = post.leak(str(tmp_path), 1.8)
+    assert figures["leak_pulse_na"][0] == pytest.approx(0.31, rel=1e-9)
+    assert figures["leak_up_na"][0] == pytest.approx(0.5, rel=1e-9)
+    assert figures["leak_na"][0] == pytest.approx(0.5, rel=1e-9)
+    assert figures["leak_settle_us"][0] == pytest.approx(26.0 + 2 / 3 - 11.5, abs=1e-6)
+
+
+def leak_case(folder, change):
+    columns = ["en", "vddup"] + list(post.LEAK_CURRENTS)
+    time, trace = read(CASES / "leak.txt", columns)
+    change(time, trace)
+    write_wrdata(folder / "leak.txt", time, *[trace[name] for name in columns])
+
+
+def test_leak_still_moving_fails(tmp_path):
+    def rising(time, trace):
+        trace["high_up"] = trace["high_up"] + np.where(time > 1e-3, (time - 1e-3) * 0.1e-6, 0.0)
+    leak_case(tmp_path, rising)
+    with pytest.raises(MeasurementError, match="not steady"):
+        post.leak(str(tmp_path), 1.8)
+
+
+def test_leak_without_pulse_or_sleep_fails(tmp_path):
+    def idle(time, trace):
+        trace["high_pulse"] = np.where(time < 11e-6, 1e-9, trace["high_pulse"])
+    leak_case(tmp_path, idle)
+    with pytest.raises(MeasurementError, match="never drove"):
+        post.leak(str(tmp_path), 1.8)
+
+    def awake(time, trace):
+        trace["en"] = np.full_like(time, 1.8)
+    leak_case(tmp_path, awake)
+    with pytest.raises(MeasurementError):
+        post.leak(str(tmp_path), 1.8)
+
+
+def test_leak_above_band_is_given_the_window(tmp_path):
+    def stuck(time, trace):
+        trace["low_pulse"] = np.where(time > 11e-6, -2e-9, trace["low_pulse"])
+    leak_case(tmp_path, stuck)
+    figures = post.leak(str(tmp_path), 1.8)
+    assert figures["leak_na"][0] == pytest.approx(2.0, rel=1e-9)
+    assert figures["leak_settle_us"][0] == pytest.approx(2000 - 11.5, rel=1e-9)
