@@ -114,12 +114,28 @@ model-plots: layout
 	$(SIGNOFF) sim signoff/duira.toml model --corner tt --out build/model-plots
 	cp $(MODEL_TT)/model_inl.png $(MODEL_TT)/model_charge.png $(MODEL_TT)/model_drift.png doc/plots/
 
+# wake after a 20 ms sleep at a 10 us step bound, extracted core, outside CI
+.PHONY: wake-sleep
+wake-sleep: layout
+	$(SIGNOFF) sim benches/sleep.toml wake_sleep --corner tt --out build/wake-sleep
+
 # ----------------------------------------------------------------
 # Datasheet
 # ----------------------------------------------------------------
-# doc/datasheet.rst, its curves and the README's results table, from the
-# whole sign-off run (make test) and make margins
+# doc/datasheet.rst, its curves and the README's generated blocks, from
+# the whole sign-off run (make test) and make margins. Either run is made
+# first if its results are missing; the open items are read from
+# signoff/pending as it stands, so generate after the last change to it.
+
+RUN_VALUES  := build/signoff/duira/spec/values.csv
+MARGINS_LOG := build/margins/fast/spec/margins/fast/run.log
+
+$(RUN_VALUES):
+	$(MAKE) test
+
+$(MARGINS_LOG):
+	$(MAKE) margins
 
 .PHONY: datasheet
-datasheet:
+datasheet: $(RUN_VALUES) $(MARGINS_LOG)
 	$(PYTHON) -m duira.datasheet --run build/signoff/duira --margins build/margins

@@ -109,10 +109,15 @@ xnox   nox  GN   VSS  VSS sky130_fd_pr__nfet_01v8     w=100 l=4.5 ad=29 as=29 pd
 * ----------------------------------------------------------------
 * Standby
 * ----------------------------------------------------------------
-* EN low holds every gate of the second stage, the class-AB control and
-* the fold sources at the rail that turns it off, and discharges the
-* compensation capacitors, so nothing is left floating after a pulse.
-* Long clamps, for little leakage into push and pull when active.
+* EN low holds each gate of the second stage, the class-AB control and
+* the fold sources at the rail that turns its devices off, and discharges
+* the compensation capacitors through the push and pull clamps.
+* d1, d2, tail, sm and the cascode sources pox, nox, poz and noz are not
+* clamped, since every device on them is then off. Floating, the cascode
+* sources hold their cascodes off at negative Vgs. Clamped, the cascodes
+* would sit at Vgs = 0 and pass their off-current into X, RX and ELEC.
+* The clamps are 0.5 um long, above the minimum, to leak less into push
+* and pull when active.
 xien   enb  EN   VSS  VSS sky130_fd_pr__nfet_01v8     w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 xiep   enb  EN   VDD  VDD sky130_fd_pr__pfet_01v8     w=2 l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
 * matched pair on push and pull

@@ -4,9 +4,12 @@
 
 import argparse
 import csv
+import datetime
+import functools
 import os
 import re
 import shutil
+import subprocess
 import sys
 import tomllib
 
@@ -27,8 +30,8 @@ CORNER_TEXT = {
     "slow": "ss, 1.7 V, 0 °C, high R and C",
     "fast": "ff, 1.9 V, 85 °C, low R and C",
 }
-# benches of the whole channel, which simulate the drawn core's extraction
-CHANNEL_BENCHES = {"cycle", "inl", "compliance", "loop", "idle", "noise", "startup"}
+# the channel's top, whose benches simulate the drawn core's extraction
+CHANNEL_INCLUDE = re.compile(r"^\.include\s+cells/duira_channel\.sp\s*$", re.IGNORECASE | re.MULTILINE)
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)$", re.IGNORECASE)
 
 
@@ -82,6 +85,21 @@ def run_folder(run, bench, corner):
     if not os.path.isdir(folder):
         raise MeasurementError(f"no run of bench {bench} at {corner} in {run}")
     return folder
+
+
+@functools.cache
+def channel_benches(root):
+    """Benches of the channel configuration whose deck includes the channel's top."""
+    with open(os.path.join(root, "signoff", "duira.toml"), "rb") as handle:
+        benches = tomllib.load(handle).get("bench", [])
+    found = set()
+    for bench in benches:
+        if "deck" not in bench:
+            continue
+        with open(os.path.join(root, bench["deck"])) as handle:
+            if CHANNEL_INCLUDE.search(handle.read()):
+                found.add(bench["name"])
+    return frozenset(found)
 
 
 def read_pending(root):
@@ -185,7 +203,7 @@ def limit_text(row):
     return f"at least {row['min']:g} {unit}".strip()
 
 
-def source_text(row, netlists):
+def source_text(row, netlists, root="."):
     name = row["name"]
     if row["figure"].startswith("model."):
         return "model, parameters from block runs (extracted core)"
@@ -196,7 +214,7 @@ def source_text(row, netlists):
     if not netlists:
         return "not run"
     bench = row["figure"].split(".")[0]
-    text = "extracted core, other blocks schematic" if bench in CHANNEL_BENCHES else "schematic"
+    text = "extracted core, other blocks schematic" if bench in channel_benches(root) else "schematic"
     if name == "noise":
         text += ", estimated from .noise"
     return text
@@ -253,6 +271,33 @@ def characteristics(rows, values, allowances, nominal=None):
             source_text(row, {netlist for _, _, netlist, _ in found}),
         ])
     return table
+
+
+SETTLE_EDGES = ("Cathodic edge, code 64 to 1", "Gap edge, code 1 to 64", "Anodic edge, code 64 to 127",
+                "Short edge, code 127 to 64 with SHORT closing")
+SAMPLE_FOLDER = re.compile(r"^(?P<corner>\w+)_sample_(?P<index>\d+)$")
+
+
+def settle_times(run, bench="cycle"):
+    """Settling time to 1 LSB after each edge, nominal and the largest over the samples, by corner."""
+    found = {}
+    root = os.path.join(run, "spec", bench)
+    names = os.listdir(root) if os.path.isdir(root) else []
+    for corner in CORNERS:
+        nominal = bench_figures(run_folder(run, bench, corner)).get("settle_us")
+        samples = [bench_figures(os.path.join(root, name)).get("settle_us") for name in sorted(names)
+                   if (match := SAMPLE_FOLDER.match(name)) and match["corner"] == corner]
+        if not nominal or len(nominal) != len(SETTLE_EDGES):
+            raise MeasurementError(f"{bench} bench printed no settle_us for each edge at {corner}")
+        if not samples or any(not sample or len(sample) != len(SETTLE_EDGES) for sample in samples):
+            raise MeasurementError(f"{bench} bench's samples at {corner} printed no settle_us for each edge")
+        found[corner] = (nominal, [max(sample[index] for sample in samples) for index in range(len(SETTLE_EDGES))])
+    return found
+
+
+def settle_table(times):
+    return [[edge] + [f"{number(times[corner][0][index])} / {number(times[corner][1][index])}" for corner in CORNERS]
+            for index, edge in enumerate(SETTLE_EDGES)]
 
 
 MARGIN_DEVICES = [
@@ -337,7 +382,8 @@ def modes(run):
                for bench in ("standby", "wake", "leak")}
     cycle = bench_figures(run_folder(run, "cycle", "tt"))
     idle = bench_figures(run_folder(run, "idle", "tt"))
-    for name in ("pulse_nj", "standby_uw", "pulse_power_uw"):
+    parts = [f"pulse_{source}_nj" for source in post.POWER_SOURCES]
+    for name in ["pulse_nj", "standby_uw", "pulse_power_uw"] + parts:
         if name not in cycle:
             raise MeasurementError(f"cycle bench printed no {name} at tt")
     if "power_uw" not in idle:
@@ -357,9 +403,11 @@ def modes(run):
               "corner and the idle and cycle benches at tt, with the CCII core extracted.", ""]
     table = []
     for text, bench, name in (
-        ("Standby current, largest of VDD, VREFH, VREFL and VRX (uA)", "standby", "standby_ua"),
+        ("Standby current, largest of VDD, VREFH, VREFL, VRX and VMID (uA)", "standby", "standby_ua"),
         ("Wake time to 1 LSB at codes 1 and 127 (us)", "wake", "wake_us"),
-        ("ELEC leakage in standby, SHORT low (nA)", "leak", "leak_na"),
+        ("ELEC leakage in standby with SHORT low, steady, after a pulse (nA)", "leak", "leak_pulse_na"),
+        ("Same, from power-up (nA)", "leak", "leak_up_na"),
+        ("Time from EN falling after a pulse to the ELEC leakage staying under 1 nA (us)", "leak", "leak_settle_us"),
     ):
         cells = []
         for found in figures[bench]:
@@ -370,10 +418,17 @@ def modes(run):
     table.append(["Active power from VDD at code 64 (uW)", number(idle["power_uw"][0]), "", ""])
     table.append(["Standby power, 6 to 11 us after EN falls (uW)", number(standby), "", ""])
     table.append(["Energy of one full-scale pulse above standby (nJ)", number(energy), "", ""])
+    for source in post.POWER_SOURCES:
+        table.append([f"Same, from {source.upper()} (nJ)", number(cycle[f"pulse_{source}_nj"][0]), "", ""])
     lines += list_table(["Figure"] + CORNERS, table)
-    lines += ["The average power at full scale is the standby power plus the pulse",
-              "energy times the pulse rate, from VDD and by the string between the",
-              "references (cycle bench at tt, extracted core).", ""]
+    lines += ["The leakage is the mean over the last 0.5 ms of a 2 ms run, checked",
+              "to have stopped moving (leak bench). The standby and pulse powers count",
+              "the power that each source of the channel delivers (VDD, VREFH, VREFL,",
+              "VRX and VMID), instant by instant, and credit none that a source sinks,",
+              "since VRX and VMID are made from VDD on a chip and a sinking reference",
+              "returns nothing to it. The average power at full scale is the standby",
+              "power plus the pulse energy times the pulse rate (cycle bench at tt,",
+              "extracted core); the pulse_power_uw row is its value at 50 Hz.", ""]
     lines += list_table(["Pulse rate (Hz)", "Average power (uW)"],
                         [[str(rate), number(standby + energy * 1e-3 * rate)] for rate in PULSE_RATES])
     return lines
@@ -382,6 +437,7 @@ def modes(run):
 def document(root, run, margins_run, out, label):
     rows = load_rows(root)
     values = load_values(run)
+    label = run_text(root, run, label)
     margins = {corner: bench_figures(os.path.join(margins_run, corner, "spec", "margins", corner)) for corner in CORNERS}
     model = {corner: bench_figures(run_folder(run, "model", corner)) for corner in CORNERS}
     noise = bench_figures(run_folder(run, "noise", "tt"))
@@ -488,6 +544,13 @@ def document(root, run, margins_run, out, label):
               "The CCII core is simulated from its capacitance-only extraction in every",
               "channel bench, and the bias, DAC and switch as schematics.", ""]
     lines += list_table(header, characteristics(binding, values, ALLOWANCES, nominal), [22, 10, 7, 9, 7, 10, 9, 7, 12])
+    lines += ["The settle row reads the largest error from 2 us after each edge. The",
+              "table below gives the time after each edge for the current to stay",
+              "within 1 LSB of its final value (cycle bench, extracted core), from the",
+              "run without mismatch and the largest over the mismatch samples at each",
+              "corner.", ""]
+    lines += list_table(["Time to 1 LSB, nominal / worst sample (us)"] + CORNERS, settle_table(settle_times(run)),
+                        [40, 15, 15, 15])
     lines += ["Stretch rows are printed and gate nothing.", ""]
     lines += list_table(header, characteristics(stretch, values, ALLOWANCES, nominal), [22, 10, 7, 9, 7, 10, 9, 7, 12])
 
@@ -618,8 +681,42 @@ def document(root, run, margins_run, out, label):
     return "\n".join(lines)
 
 
-README_START = "<!-- results: generated by duira/datasheet.py from the whole sign-off run -->"
-README_END = "<!-- end of results -->"
+README_BLOCKS = {
+    "results": "<!-- results: generated by duira/datasheet.py from the whole sign-off run -->",
+    "run": "<!-- run: generated by duira/datasheet.py -->",
+    "open": "<!-- open items: generated by duira/datasheet.py from signoff/pending -->",
+}
+README_END = "<!-- end of {} -->"
+# files that generation rewrites, left out of the tree's state
+GENERATED = ("README.md", "doc/datasheet.rst", "doc/plots/")
+
+
+def tree_text(root):
+    """Short commit of the tree, and whether its sources differ from it."""
+    try:
+        commit = subprocess.run(["git", "-C", root, "rev-parse", "--short", "HEAD"], capture_output=True,
+                                text=True, check=True).stdout.strip()
+        status = subprocess.run(["git", "-C", root, "status", "--porcelain", "--untracked-files=no"],
+                                capture_output=True, text=True, check=True).stdout.splitlines()
+    except (OSError, subprocess.CalledProcessError):
+        return "a tree outside git"
+    changed = [line[3:] for line in status if not line[3:].startswith(GENERATED)]
+    return f"{commit}" + (" with uncommitted changes" if changed else "")
+
+
+def run_text(root, run, label):
+    """Words that name the run: the command, the tree and the day its values were written."""
+    path = os.path.join(run, "spec", "values.csv")
+    day = datetime.datetime.fromtimestamp(os.path.getmtime(path), datetime.timezone.utc).strftime("%Y-%m-%d")
+    return f"{label}, tree {tree_text(root)}, {day}"
+
+
+def open_items_text(root):
+    keys = [key for key, _ in read_pending(root)]
+    if not keys:
+        return "Nothing stands open in signoff/pending."
+    return ("These items stand open in signoff/pending, which CI prints at its end, with their reasons in the "
+            "datasheet's section 9: " + ", ".join(f"`{key}`" for key in keys) + ".")
 
 
 def readme_table(root, run):
@@ -632,22 +729,29 @@ def readme_table(root, run):
         for corner in CORNERS:
             numbers = [value for where, value, _, _ in found if where == corner]
             cells.append(span([numbers]) if numbers else "")
-        source = source_text(row, {netlist for _, _, netlist, _ in found})
+        source = source_text(row, {netlist for _, _, netlist, _ in found}, root)
         lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) + f" | {source} |")
     return lines
 
 
-def update_readme(root, run):
+def replace_block(text, name, lines):
+    start, end = README_BLOCKS[name], README_END.format(name)
+    if start not in text or end not in text:
+        raise MeasurementError(f"README.md has no {name} block")
+    head, rest = text.split(start, 1)
+    _, tail = rest.split(end, 1)
+    return head + "\n".join([start] + lines + [end]) + tail
+
+
+def update_readme(root, run, label):
     path = os.path.join(root, "README.md")
     with open(path) as handle:
         text = handle.read()
-    if README_START not in text or README_END not in text:
-        raise MeasurementError("README.md has no results block")
-    head, rest = text.split(README_START, 1)
-    _, tail = rest.split(README_END, 1)
-    block = "\n".join([README_START] + readme_table(root, run) + [README_END])
+    text = replace_block(text, "results", readme_table(root, run))
+    text = replace_block(text, "run", [f"The present figures come from {run_text(root, run, label)}."])
+    text = replace_block(text, "open", [open_items_text(root)])
     with open(path, "w") as handle:
-        handle.write(head + block + tail)
+        handle.write(text)
 
 
 def main(argv=None):
@@ -662,7 +766,7 @@ def main(argv=None):
         text = document(".", args.run, args.margins, args.out, args.label)
         with open(os.path.join(args.out, "datasheet.rst"), "w") as handle:
             handle.write(text + "\n")
-        update_readme(".", args.run)
+        update_readme(".", args.run, args.label)
     except (MeasurementError, OSError, KeyError, ValueError) as error:
         print(f"datasheet failed: {error}", file=sys.stderr)
         return 1

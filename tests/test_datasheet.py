@@ -2,10 +2,14 @@
 # test_datasheet.py  datasheet inputs read from a run
 # ----------------------------------------------------------------
 
+import pathlib
+
 import pytest
 
 from duira import datasheet
 from duira.wrdata import MeasurementError
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
 def test_bench_figures_reads_every_printed_value(tmp_path):
@@ -69,3 +73,48 @@ def test_logic_rows_name_no_corner():
     table = datasheet.characteristics([row], {"logic_slack": [("tt", 0.2523, "", "tt")]}, {})
     assert "tt" not in table[0][1] and "libraries" in table[0][1]
     assert table[0][3] == "0.252"
+
+
+def test_source_follows_what_the_bench_includes():
+    channel = datasheet.channel_benches(str(ROOT))
+    assert {"standby", "wake", "leak", "cycle", "inl"} <= channel
+    assert not {"follower", "classab", "short", "dac_rout"} & channel
+    row = {"name": "standby_leak_na", "figure": "leak.leak_na", "max": 1.0, "unit": "nA"}
+    assert datasheet.source_text(row, {"extracted"}, str(ROOT)).startswith("extracted core")
+    row = {"name": "quiescent", "figure": "follower.iq_ua", "min": 3.0, "max": 30.0, "unit": "uA"}
+    assert datasheet.source_text(row, {"schematic"}, str(ROOT)) == "schematic"
+
+
+def test_settle_times_nominal_and_worst_sample(tmp_path):
+    for corner in datasheet.CORNERS:
+        for folder, times in ((corner, [0.8, 0.6, 0.9, 1.0]), (f"{corner}_sample_1", [0.7, 0.5, 1.4, 1.1]),
+                              (f"{corner}_sample_2", [0.9, 0.6, 1.2, 1.0])):
+            path = tmp_path / "spec" / "cycle" / folder
+            path.mkdir(parents=True)
+            (path / "post.log").write_text("".join(f"settle_us = {value}\n" for value in times))
+    times = datasheet.settle_times(str(tmp_path))
+    assert times["slow"] == ([0.8, 0.6, 0.9, 1.0], [0.9, 0.6, 1.4, 1.1])
+    assert datasheet.settle_table(times)[2][1:] == ["0.9 / 1.4"] * 3
+    (tmp_path / "spec" / "cycle" / "fast_sample_2" / "post.log").write_text("settle_us = 1.0\n")
+    with pytest.raises(MeasurementError):
+        datasheet.settle_times(str(tmp_path))
+
+
+def test_readme_blocks_and_open_items_come_from_pending_at_generation(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "pending").write_text("first_item     one reason\nsecond_item    another\n")
+    text = datasheet.open_items_text(str(tmp_path))
+    assert "`first_item`, `second_item`" in text
+    (tmp_path / "signoff" / "pending").write_text("")
+    assert datasheet.open_items_text(str(tmp_path)).startswith("Nothing stands open")
+    readme = "head\n" + datasheet.README_BLOCKS["open"] + "\nold words\n<!-- end of open -->\ntail\n"
+    assert datasheet.replace_block(readme, "open", ["new words"]) == \
+        "head\n" + datasheet.README_BLOCKS["open"] + "\nnew words\n<!-- end of open -->\ntail\n"
+    with pytest.raises(MeasurementError):
+        datasheet.replace_block("no blocks here\n", "run", ["words"])
+
+
+def test_committed_readme_names_every_pending_item():
+    text = (ROOT / "README.md").read_text()
+    block = text.split(datasheet.README_BLOCKS["open"], 1)[1].split("<!-- end of open -->", 1)[0]
+    assert block.strip() == datasheet.open_items_text(str(ROOT))

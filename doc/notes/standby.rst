@@ -11,11 +11,21 @@ references alike.
 - The bias holds its core at the zero-current state and every bias line
   at the rail that turns its devices off. Its start-up is gated by EN, so
   it acts on every rise of EN as on a supply ramp.
-- The follower clamps every gate of its second stage, its class-AB
+- The follower clamps each gate of its second stage, its class-AB
   control and its fold sources, and discharges both compensation
   capacitors through the push and pull clamps. The output devices and
-  their Z copies are held off through GP, GN, VCPO and VCNO. X is left
-  unclamped, since RX holds it at VRX with no current.
+  their Z copies are held off through GP, GN, VCPO and VCNO. The clamps
+  are 0.5 um long, above the minimum, to leak less into push and pull
+  when active. X is left unclamped, since RX holds it at VRX with no
+  current.
+- Some nodes of the follower are not clamped, by design: the pair's
+  drains and tail (d1, d2, tail), the selector's source sm and the
+  cascode sources pox, nox, poz and noz. Every device on them is off in
+  standby, so they float and drift on leakage. Floating, the cascode
+  sources hold their cascodes off at negative Vgs. Clamped, the cascodes
+  would sit at Vgs = 0 and pass their off-current into X and RX (pox,
+  nox) or into ELEC (poz, noz). Their drift sets how long the ELEC
+  leakage takes to settle (section 3).
 - The DAC opens its string at both ends. Its bit buffers and decoders
   stay powered and hold code 64, on pfets 0.35 um long that leak little.
 - The shorting switch needs no bias, so SHORT still ties ELEC to VMID in
@@ -75,10 +85,13 @@ extracted CCII core.
   moves to code 64 with SHORT high at 10 us and has EN lowered 1 us
   later, one clock after SHORT, as the sequencer does it. The other
   powers up in 1 us with EN low, code 64 and SHORT high. Both carry the
-  electrode model. Each current from VDD, VREFH, VREFL and VRX is
-  averaged over the last 20 us of the 51 us run, and the figure is the
-  largest of the eight. A node left unclamped that holds its level on a
-  compensation capacitor keeps its current through that window.
+  electrode model, returned to the channel's own VMID source, so the
+  charge that the pulse left on the electrode flows back through the
+  closed switch without passing that source. Each current from VDD,
+  VREFH, VREFL, VRX and VMID is averaged over the last 20 us of the
+  51 us run, and the figure is the largest of the ten. A gate left
+  unclamped that holds its level on a compensation capacitor keeps its
+  current through that window.
 - wake (wake_us, at most 15 us). Codes 1 and 127 each drive 1 kOhm to
   mid-supply. The reference currents come from an operating point with
   EN high. The transient powers up with EN low, raises EN at 5 us,
@@ -87,10 +100,19 @@ extracted CCII core.
   enters its 1 LSB band for good. A current that is not in its band when
   the window ends is given the whole window (about 25 us), so a bias that
   never starts fails. The second rise shows the start-up acting after a
-  sleep.
-- leak (standby_leak_na, at most 1 nA). EN and SHORT are low at code 64,
-  and ELEC is held at 0.5 V and at VDD - 0.5 V through 1 kOhm. The
-  current is averaged over the last 20 us of a 40 us run.
+  sleep of 10 us. A wake after a sleep of 20 ms, a period at 50 Hz, is
+  run outside CI (section 5).
+- leak (standby_leak_na, at most 1 nA). Four channels run in one deck,
+  with SHORT low throughout and ELEC held at 0.5 V and at VDD - 0.5 V
+  through 1 kOhm. Two start at code 127 from their running operating
+  point, move to code 64 at 10 us and have EN lowered 1 us later. The
+  other two power up in 1 us with EN low at code 64. The run lasts 2 ms
+  at a step bound of 10 us. Each ELEC current is averaged over the last
+  0.5 ms, and must lie within 5 % of itself or 0.01 nA (1 % of the
+  limit) of its mean over the 0.5 ms before, otherwise the bench gives
+  no figure and the row fails. The figure is the largest of the four.
+  The bench also prints the time from EN falling to both currents after
+  the pulse staying under 1 nA.
 
 4 Failures met
 --------------
@@ -114,26 +136,81 @@ standby. The standby bench then read 0.0837 uA at fast, as with the header
 
 Middle tap offset. Section 2 gives the cause and the fix.
 
+Leakage read too early. The leak bench first powered up in standby and
+read the ELEC current over 20 to 40 us, while the floating nodes of
+section 1 still moved, and it never ran after a pulse. It gave 0.181 nA
+at fast (CI run of 6642594), where the present deck run to 20 ms reads
+0.268 and 0.309 nA at the two electrode levels, steady within 0.1 % from
+1 ms on, after a pulse and from power-up alike. After a full-scale
+anodic phase with SHORT open the current falls roughly as 1/t, at tt
+8.0 nA 1 us after EN falls, 1.2 nA after 9 us and 0.16 nA after 89 us.
+The bench now runs both cases and reads the last 0.5 ms of 2 ms, with a
+check that the current has stopped moving (section 3).
+
 5 Results
 ---------
 
-The table gives each row's figure at the three corners from the CI run
-of 6642594 (``signoff run signoff/duira.toml`` on a clean clone), with
-the capacitance-only extraction of the redrawn CCII core and the bias,
-DAC and shorting switch as schematics.
+The table gives each row's figure at the three corners, with the
+capacitance-only extraction of the redrawn CCII core and the bias, DAC
+and shorting switch as schematics. The standby and leak figures come
+from ``signoff sim signoff/duira.toml BENCH --corner C`` on the tree of
+the leak and VMID repairs. The wake bench
+did not change, and its figures come from the CI run of 6642594
+(``signoff run signoff/duira.toml`` on a clean clone).
 
-=====================  =======  =====  =======  =======  =======
-Row                    Bench    Limit  tt       slow     fast
-=====================  =======  =====  =======  =======  =======
-standby_ua (uA)        standby  1      0.00124  0.00122  0.0837
-wake_us (us)           wake     15     8.31     11.8     5.69
-standby_leak_na (nA)   leak     1      0.0223   0.00601  0.181
-=====================  =======  =====  =======  =======  =======
+======================  =======  =====  =======  =======  =======
+Row                     Bench    Limit  tt       slow     fast
+======================  =======  =====  =======  =======  =======
+standby_ua (uA)         standby  1      0.00124  0.00122  0.0837
+wake_us (us)            wake     15     8.31     11.8     5.69
+standby_leak_na (nA)    leak     1      0.0163   0.0126   0.309
+======================  =======  =====  =======  =======  =======
 
 At the fast corner the standby current is leakage from VDD, 84 nA in both
-ways. The two wakes differ by less than 0.1 us at every corner (slow:
-10.8 and 11.8 us for codes 1 and 127 after power-up, 10.8 and 11.8 us
-after the sleep).
+ways. VMID carries at most 0.73 nA, after the pulse at fast. The two wakes
+differ by less than 0.1 us at every corner (slow: 10.8 and 11.8 us for
+codes 1 and 127 after power-up, 10.8 and 11.8 us after the sleep).
+
+The leak bench's figures split as below (nA for the currents, us for the
+time to 1 nA).
+
+=================================================  =======  =======  =======
+Figure                                             tt       slow     fast
+=================================================  =======  =======  =======
+Steady ELEC current after a pulse                  0.0163   0.0126   0.309
+Steady ELEC current from power-up                  0.0102   0.0102   0.308
+Time from EN falling to under 1 nA, after a pulse  15.5     12.0     18.9
+=================================================  =======  =======  =======
+
+Only the fast corner's figure is steady in full within the 2 ms. At tt
+and slow the current still falls by a few pA in the last millisecond,
+within the check's 0.01 nA. The same deck run by hand to 20 ms (its
+tran line changed, ``signoff sim`` with a copy of the configuration)
+reads 0.0096 nA at tt, where the current has settled from about 10 ms,
+and 0.0107 nA at slow. The 2 ms figure therefore lies above the settled
+value, and the 20 ms run at fast reads the same 0.309 nA as the 2 ms
+one.
+
+A wake after a 20 ms sleep, a period at 50 Hz, was run outside CI with
+``make wake-sleep`` (benches/sleep.toml and benches/wake_sleep.sp, the
+wake bench with its second rise moved to 20.03 ms and the step bounded
+at 10 us, extracted core). The table gives the wake times for codes 1
+and 127. The first rise, after power-up, gauges the coarse step against
+the wake bench's 100 ns bound (8.31, 11.8 and 5.69 us at tt, slow and
+fast, the later of the two codes). The tt run is the one that the make
+target repeats; slow and fast were run by hand with ``signoff sim
+benches/sleep.toml wake_sleep --corner C``.
+
+=========  ==========================  ===========================
+Corner     After power-up (us)         After the 20 ms sleep (us)
+=========  ==========================  ===========================
+tt         7.56 and 8.38               7.54 and 8.31
+slow       10.78 and 12.12             10.76 and 12.10
+fast       5.17 and 5.75               5.19 and 5.84
+=========  ==========================  ===========================
+
+The long sleep moves the wake by under 0.1 us at every corner, so the
+10 us sleep of the wake bench stands for it.
 
 6 Planted fault
 ---------------
