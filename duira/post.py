@@ -20,9 +20,13 @@ def _folder():
 # Cycle
 # ----------------------------------------------------------------
 
+# sources of the channel in the cycle bench, each written as the power it delivers
+POWER_SOURCES = ("vdd", "vrefh", "vrefl", "vrx", "vmid")
+CYCLE_COLUMNS = ["ielec", "imid", "msb", "lsb", "short", "en"] + [f"p_{source}" for source in POWER_SOURCES]
+
+
 def cycle(folder, vdd, amp, short_span=12e-6, period=20e-3, standby_span=5e-6):
-    names = ["ielec", "imid", "msb", "lsb", "short", "en", "power"]
-    time, trace = read(os.path.join(folder, "cycle.txt"), names)
+    time, trace = read(os.path.join(folder, "cycle.txt"), CYCLE_COLUMNS)
     cathodic, gap, anodic, shorted = measure.phase_edges(time, trace["msb"], trace["lsb"], trace["short"], vdd)
     end = shorted + short_span
     if end > time[-1] * (1 + 1e-9):
@@ -39,26 +43,37 @@ def cycle(folder, vdd, amp, short_span=12e-6, period=20e-3, standby_span=5e-6):
         measure.settle_lsb(time, elec, [cathodic, gap, anodic], [gap, anodic, shorted], lsb),
         measure.settle_lsb(time, drive, [shorted], [end], lsb),
     )
+    # time to stay within 1 LSB after the cathodic, gap, anodic and short edges
+    settle_times = measure.settle_times(time, elec, [cathodic, gap, anodic], [gap, anodic, shorted], lsb) \
+        + measure.settle_times(time, drive, [shorted], [end], lsb)
     charge = measure.net_charge_pct(time, elec, cathodic, gap, shorted)
-    energy, standby, average = pulse_power(time, trace["en"], trace["power"], vdd, cathodic, shorted, period, standby_span)
-    return {
+    powers = {source: trace[f"p_{source}"] for source in POWER_SOURCES}
+    energies, standby, average = pulse_power(time, trace["en"], powers, vdd, cathodic, shorted, period, standby_span)
+    figures = {
         "fs_ua": [anodic_ua * 1e6, cathodic_ua * 1e6],
         "settle_lsb": [settle],
+        "settle_us": [value * 1e6 for value in settle_times],
         "charge_pct": [charge],
         "lsb_ua": [lsb * 1e6],
         "cathodic_us": [(gap - cathodic) * 1e6],
         "anodic_us": [(shorted - anodic) * 1e6],
-        "pulse_nj": [energy * 1e9],
-        "standby_uw": [standby * 1e6],
-        "pulse_power_uw": [average * 1e6],
+        "pulse_nj": [sum(energies.values()) * 1e9],
     }
+    for source in POWER_SOURCES:
+        figures[f"pulse_{source}_nj"] = [energies[source] * 1e9]
+    figures["standby_uw"] = [standby * 1e6]
+    figures["pulse_power_uw"] = [average * 1e6]
+    return figures
 
 
-def pulse_power(time, en, power, vdd, cathodic, shorted, period, standby_span):
-    """Energy of one pulse above standby, standby power, and average power at one pulse a period.
+def pulse_power(time, en, powers, vdd, cathodic, shorted, period, standby_span):
+    """Energy of one pulse above standby by source, standby power, and average power at one pulse a period.
 
-    The pulse's energy is taken from EN rising to the end of the run, less
-    the standby power over that span; the standby power is the mean over the
+    powers holds the power that each source delivers, which is negative
+    while it sinks. Only delivered power is counted, instant by instant,
+    since a sinking source returns nothing to the supply on a chip. The
+    pulse's energy is taken from EN rising to the end of the run, less the
+    standby power over that span; the standby power is the mean over the
     run's last standby_span.
     """
     rises = measure.crossings(time, en, vdd / 2, rising=True)
@@ -70,10 +85,14 @@ def pulse_power(time, en, power, vdd, cathodic, shorted, period, standby_span):
     start, end = rises[0], time[-1]
     if end - falls[0] < 2 * standby_span:
         raise MeasurementError("the run stops too soon after EN falls to read the standby power")
-    standby = measure.mean_between(time, power, end - standby_span, end)
-    energy = measure.integral_between(time, power, start, end) - standby * (end - start)
-    average = standby + energy / period
-    return energy, standby, average
+    energies, standby = {}, 0.0
+    for source, power in powers.items():
+        delivered = np.maximum(np.asarray(power, dtype=float), 0.0)
+        idle = measure.mean_between(time, delivered, end - standby_span, end)
+        energies[source] = measure.integral_between(time, delivered, start, end) - idle * (end - start)
+        standby += idle
+    average = standby + sum(energies.values()) / period
+    return energies, standby, average
 
 
 # ----------------------------------------------------------------
@@ -204,13 +223,13 @@ def startup(folder, vdd, design=5e-6, amp=63, drive_design=100e-6):
 # Standby and wake
 # ----------------------------------------------------------------
 
-STANDBY_SOURCES = ("vdd", "vrefh", "vrefl", "vrx")
+STANDBY_SOURCES = ("vdd", "vrefh", "vrefl", "vrx", "vmid")
 
 
 def standby(folder, vdd, window=20e-6, running=10e-6):
     """Largest mean current in standby, after a pulse and from power-up.
 
-    Each of the four sources of both channels is averaged over the last
+    Each of the five sources of both channels is averaged over the last
     window of the run, which must start after EN has fallen. The channel
     after the pulse must have drawn more than running from VDD just
     before EN fell, so a pulse that never ran is not taken for standby.
@@ -271,12 +290,61 @@ def wake(folder, vdd, amp=63, drive_design=100e-6, shortest=20e-6, guard=0.1e-6)
 
 
 # ----------------------------------------------------------------
+# Leakage
+# ----------------------------------------------------------------
+
+LEAK_CURRENTS = ("low_pulse", "high_pulse", "low_up", "high_up")
+
+
+def leak(folder, vdd, span=0.5e-3, band=1e-9, drift=0.05, drift_floor=0.01e-9, driven=50e-6):
+    """Steady ELEC current in standby, and its settling after a pulse.
+
+    Each of the four currents (ELEC low and high, after a pulse and from
+    power-up) is averaged over the last span of the run, and must differ
+    from its mean over the span before by no more than drift of itself or
+    drift_floor, so that a current still moving is not taken as steady.
+    The settling time runs from EN falling to the pulse's currents staying
+    within band, the whole window if they never do.
+    """
+    time, trace = read(os.path.join(folder, "leak.txt"), ["en", "vddup"] + list(LEAK_CURRENTS))
+    falls = measure.crossings(time, trace["en"], vdd / 2, rising=False)
+    rises = measure.crossings(time, trace["en"], vdd / 2, rising=True)
+    if falls.size != 1 or rises.size != 0:
+        raise MeasurementError(f"expected EN to fall once after the pulse, found {falls.size} falls and {rises.size} rises")
+    fall, stop = falls[0], time[-1]
+    start = stop - 2 * span
+    if start <= fall:
+        raise MeasurementError("the windows start before EN falls")
+    if np.min(trace["vddup"][time >= start]) < 0.99 * vdd:
+        raise MeasurementError("the powered-up supply is below 99 % in the windows")
+    for name in ("low_pulse", "high_pulse"):
+        if np.max(np.abs(trace[name][time < fall])) < driven:
+            raise MeasurementError(f"{name}: the pulse never drove the electrode")
+
+    steady = {}
+    for name in LEAK_CURRENTS:
+        last = measure.mean_between(time, trace[name], stop - span, stop)
+        before = measure.mean_between(time, trace[name], start, stop - span)
+        if abs(last - before) > max(drift * abs(last), drift_floor):
+            raise MeasurementError(f"{name}: {before:.3g} A then {last:.3g} A, not steady")
+        steady[name] = abs(last)
+
+    settle = max(measure.band_entry(time, trace[name], fall, stop, band) for name in ("low_pulse", "high_pulse"))
+    return {
+        "leak_na": [max(steady.values()) * 1e9],
+        "leak_pulse_na": [max(steady["low_pulse"], steady["high_pulse"]) * 1e9],
+        "leak_up_na": [max(steady["low_up"], steady["high_up"]) * 1e9],
+        "leak_settle_us": [settle * 1e6],
+    }
+
+
+# ----------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m duira.post")
-    parser.add_argument("bench", choices=["cycle", "inl", "compliance", "startup", "standby", "wake"])
+    parser.add_argument("bench", choices=["cycle", "inl", "compliance", "startup", "standby", "wake", "leak"])
     parser.add_argument("--vdd", type=float, default=None)
     parser.add_argument("--amp", type=int, default=63)
     parser.add_argument("--tstep", type=float, default=2e-6)
@@ -298,6 +366,8 @@ def main(argv=None):
             figures = standby(folder, vdd)
         elif args.bench == "wake":
             figures = wake(folder, vdd, amp=args.amp)
+        elif args.bench == "leak":
+            figures = leak(folder, vdd)
         else:
             figures = startup(folder, vdd, amp=args.amp)
     except MeasurementError as error:

@@ -2,12 +2,17 @@
 # test_post.py  bench post-processing on written files
 # ----------------------------------------------------------------
 
+import pathlib
+import shutil
+
 import numpy as np
 import pytest
 
 from duira import post
-from duira.wrdata import MeasurementError
+from duira.wrdata import MeasurementError, read
 from test_measure import LSB, logic, square_cycle
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 
 def write_wrdata(path, scale, *columns):
@@ -26,18 +31,23 @@ STANDBY_POWER = 0.5e-6
 
 
 def enable(time, edges, vdd=1.8):
-    """EN high from before the cathodic phase to one clock after the short."""
+    """EN high from before the cathodic phase to one clock after the short.
+
+    VDD delivers the power; VREFL sinks the string current throughout,
+    which must not be credited, and the other sources stay idle.
+    """
     en = np.where((time >= EN_RISE) & (time < edges[3] + 1e-6), vdd, 0.0)
     power = np.where(en > 0, ACTIVE_POWER, STANDBY_POWER)
-    return en, power
+    sink = np.where(en > 0, -15e-6, -1e-9)
+    return en, [power, 0 * time, sink, 0 * time, 0 * time]
 
 
 def cycle_files(folder, cathodic=-95e-6, anodic=96e-6, short_leak=0.0):
     time, current, edges = square_cycle(cathodic=cathodic, anodic=anodic)
     msb, lsb, short = logic(time, edges)
-    en, power = enable(time, edges)
+    en, powers = enable(time, edges)
     switch = np.where(time >= edges[3], short_leak, 0.0)
-    write_wrdata(folder / "cycle.txt", time, current - switch, switch, msb, lsb, short, en, power)
+    write_wrdata(folder / "cycle.txt", time, current - switch, switch, msb, lsb, short, en, *powers)
 
 
 def test_cycle_figures(tmp_path):
@@ -63,11 +73,37 @@ def test_cycle_pulse_power(tmp_path):
     assert figures["pulse_power_uw"][0] == pytest.approx(average * 1e6, rel=2e-3)
 
 
+def test_pulse_power_counts_delivered_energy_only():
+    # tests/cases/pulse_power.txt: EN high from 1.5 to 11.5 us, VREFL always
+    # sinking, VRX and VMID delivering to 7.5 us and sinking after it
+    columns = ["en"] + [f"p_{source}" for source in post.POWER_SOURCES]
+    time, trace = read(CASES / "pulse_power.txt", columns)
+    powers = {source: trace[f"p_{source}"] for source in post.POWER_SOURCES}
+    energies, standby, average = post.pulse_power(time, trace["en"], powers, 1.8, 5e-6, 10e-6, 20e-3, 4e-6)
+    expected = {"vdd": 977.625e-12, "vrefh": 493.75e-12, "vrefl": 0.0, "vrx": 13.75e-12, "vmid": 55e-12}
+    for source, energy in expected.items():
+        assert energies[source] == pytest.approx(energy, abs=1e-16)
+    assert standby == pytest.approx(1e-6, rel=1e-9)
+    assert average == pytest.approx(1e-6 + 1540.125e-12 / 20e-3, rel=1e-9)
+
+
+def test_cycle_prints_settle_time_after_each_edge(tmp_path):
+    # first-order edges: the 95 uA cathodic step falls within 1 LSB after
+    # tau ln(95 uA / LSB); the logic's edges lie within one 50 ns sample of it
+    tau = 0.2e-6
+    cycle_files(tmp_path)
+    figures = post.cycle(str(tmp_path), 1.8, 63)
+    lsb = figures["lsb_ua"][0] * 1e-6
+    assert len(figures["settle_us"]) == 4
+    assert figures["settle_us"][0] == pytest.approx(tau * np.log(95e-6 / lsb) * 1e6, abs=0.05)
+    assert max(figures["settle_us"]) < 1.0
+
+
 def test_cycle_without_enable_edges_fails(tmp_path):
     time, current, edges = square_cycle()
     msb, lsb, short = logic(time, edges)
-    en, power = enable(time, edges)
-    write_wrdata(tmp_path / "cycle.txt", time, current, 0 * time, msb, lsb, short, 0 * en + 1.8, power)
+    en, powers = enable(time, edges)
+    write_wrdata(tmp_path / "cycle.txt", time, current, 0 * time, msb, lsb, short, 0 * en + 1.8, *powers)
     with pytest.raises(MeasurementError):
         post.cycle(str(tmp_path), 1.8, 63)
 
@@ -83,9 +119,9 @@ def test_cycle_short_run_fails(tmp_path):
     time, current, edges = square_cycle()
     keep = time < 240e-6
     msb, lsb, short = logic(time, edges)
-    en, power = enable(time, edges)
+    en, powers = enable(time, edges)
     write_wrdata(tmp_path / "cycle.txt", time[keep], current[keep], 0 * current[keep], msb[keep], lsb[keep], short[keep],
-                 en[keep], power[keep])
+                 en[keep], *[power[keep] for power in powers])
     with pytest.raises(MeasurementError):
         post.cycle(str(tmp_path), 1.8, 63)
 
@@ -98,15 +134,15 @@ def test_cycle_missing_file_fails(tmp_path):
 def test_cycle_glitch_at_next_edge_is_guarded(tmp_path):
     time, current, edges = square_cycle(step=0.01e-6)
     msb, lsb, short = logic(time, edges)
-    en, power = enable(time, edges)
+    en, powers = enable(time, edges)
     # a glitch 50 ns before the short edge lies in the guard; one at 300 ns does not
     near = (time > edges[3] - 60e-9) & (time < edges[3] - 40e-9)
     glitched = current + np.where(near, 20 * LSB, 0.0)
-    write_wrdata(tmp_path / "cycle.txt", time, glitched, 0 * time, msb, lsb, short, en, power)
+    write_wrdata(tmp_path / "cycle.txt", time, glitched, 0 * time, msb, lsb, short, en, *powers)
     assert post.cycle(str(tmp_path), 1.8, 63)["settle_lsb"][0] < 0.05
     far = (time > edges[3] - 310e-9) & (time < edges[3] - 290e-9)
     glitched = current + np.where(far, 20 * LSB, 0.0)
-    write_wrdata(tmp_path / "cycle.txt", time, glitched, 0 * time, msb, lsb, short, en, power)
+    write_wrdata(tmp_path / "cycle.txt", time, glitched, 0 * time, msb, lsb, short, en, *powers)
     assert post.cycle(str(tmp_path), 1.8, 63)["settle_lsb"][0] > 5
 
 
@@ -270,7 +306,7 @@ def test_startup_running_point_far_from_design_fails(tmp_path):
 # Standby
 # ----------------------------------------------------------------
 
-def standby_files(folder, pulse_tails=(0.0, 0.0, 0.0, 0.0), up_tails=(0.0, 0.0, 0.0, 0.0),
+def standby_files(folder, pulse_tails=(0.0, 0.0, 0.0, 0.0, 0.0), up_tails=(0.0, 0.0, 0.0, 0.0, 0.0),
                   running=300e-6, fall=11e-6, stop=51e-6, vdd=1.8):
     time = np.linspace(0, stop, 5101)
     en = np.where(time < fall, vdd, 0.0)
@@ -285,7 +321,7 @@ def standby_files(folder, pulse_tails=(0.0, 0.0, 0.0, 0.0), up_tails=(0.0, 0.0, 
 
 
 def test_standby_known_currents(tmp_path):
-    standby_files(tmp_path, pulse_tails=(-0.4e-6, 0.1e-6, -0.2e-6, 0.0), up_tails=(-0.3e-6, 0.0, 0.0, 0.05e-6))
+    standby_files(tmp_path, pulse_tails=(-0.4e-6, 0.1e-6, -0.2e-6, 0.0, 0.0), up_tails=(-0.3e-6, 0.0, 0.0, 0.05e-6, 0.0))
     figures = post.standby(str(tmp_path), 1.8)
     assert figures["after_pulse_ua"][0] == pytest.approx(0.4, rel=1e-2)
     assert figures["power_up_ua"][0] == pytest.approx(0.3, rel=1e-3)
@@ -294,16 +330,24 @@ def test_standby_known_currents(tmp_path):
 
 def test_standby_worst_in_both_orders(tmp_path):
     # a reference source drawing more than VDD, first after the pulse and then from power-up
-    standby_files(tmp_path, pulse_tails=(-0.2e-6, 0.0, 0.0, 0.0), up_tails=(0.0, 0.0, 0.0, -0.7e-6))
+    standby_files(tmp_path, pulse_tails=(-0.2e-6, 0.0, 0.0, 0.0, 0.0), up_tails=(0.0, 0.0, 0.0, -0.7e-6, 0.0))
     assert post.standby(str(tmp_path), 1.8)["standby_ua"][0] == pytest.approx(0.7, rel=1e-3)
-    standby_files(tmp_path, pulse_tails=(0.0, 0.0, 0.7e-6, 0.0), up_tails=(-0.2e-6, 0.0, 0.0, 0.0))
+    standby_files(tmp_path, pulse_tails=(0.0, 0.0, 0.7e-6, 0.0, 0.0), up_tails=(-0.2e-6, 0.0, 0.0, 0.0, 0.0))
     assert post.standby(str(tmp_path), 1.8)["standby_ua"][0] == pytest.approx(0.7, rel=1e-3)
 
 
 def test_standby_held_node_shows(tmp_path):
     # a current that has not decayed by the window is averaged, not skipped
-    standby_files(tmp_path, pulse_tails=(-5e-6, 0.0, 0.0, 0.0))
+    standby_files(tmp_path, pulse_tails=(-5e-6, 0.0, 0.0, 0.0, 0.0))
     assert post.standby(str(tmp_path), 1.8)["standby_ua"][0] == pytest.approx(5.0, rel=1e-3)
+
+
+def test_standby_counts_vmid(tmp_path):
+    # VMID, the fifth source, drawing more than the others in either case
+    standby_files(tmp_path, pulse_tails=(-0.1e-6, 0.0, 0.0, 0.0, -0.6e-6))
+    assert post.standby(str(tmp_path), 1.8)["standby_ua"][0] == pytest.approx(0.6, rel=1e-2)
+    standby_files(tmp_path, up_tails=(0.0, 0.0, 0.0, 0.0, 0.9e-6))
+    assert post.standby(str(tmp_path), 1.8)["standby_ua"][0] == pytest.approx(0.9, rel=1e-3)
 
 
 def test_standby_without_pulse_fails(tmp_path):
@@ -406,3 +450,57 @@ def test_wake_missing_file_fails(tmp_path):
     (tmp_path / "wake.txt").unlink()
     with pytest.raises(MeasurementError):
         post.wake(str(tmp_path), 1.8)
+
+
+# ----------------------------------------------------------------
+# Leakage
+# ----------------------------------------------------------------
+
+def test_leak_steady_currents_and_settling(tmp_path):
+    # tests/cases/leak.txt: EN falls at 11.5 us; after the pulse the low
+    # electrode's current stays under 1 nA from 26.67 us, the high one's
+    # from 19.83 us; from power-up the high one rises to 0.5 nA by 1 ms
+    shutil.copyfile(CASES / "leak.txt", tmp_path / "leak.txt")
+    figures = post.leak(str(tmp_path), 1.8)
+    assert figures["leak_pulse_na"][0] == pytest.approx(0.31, rel=1e-9)
+    assert figures["leak_up_na"][0] == pytest.approx(0.5, rel=1e-9)
+    assert figures["leak_na"][0] == pytest.approx(0.5, rel=1e-9)
+    assert figures["leak_settle_us"][0] == pytest.approx(26.0 + 2 / 3 - 11.5, abs=1e-6)
+
+
+def leak_case(folder, change):
+    columns = ["en", "vddup"] + list(post.LEAK_CURRENTS)
+    time, trace = read(CASES / "leak.txt", columns)
+    change(time, trace)
+    write_wrdata(folder / "leak.txt", time, *[trace[name] for name in columns])
+
+
+def test_leak_still_moving_fails(tmp_path):
+    def rising(time, trace):
+        trace["high_up"] = trace["high_up"] + np.where(time > 1e-3, (time - 1e-3) * 0.1e-6, 0.0)
+    leak_case(tmp_path, rising)
+    with pytest.raises(MeasurementError, match="not steady"):
+        post.leak(str(tmp_path), 1.8)
+
+
+def test_leak_without_pulse_or_sleep_fails(tmp_path):
+    def idle(time, trace):
+        trace["high_pulse"] = np.where(time < 11e-6, 1e-9, trace["high_pulse"])
+    leak_case(tmp_path, idle)
+    with pytest.raises(MeasurementError, match="never drove"):
+        post.leak(str(tmp_path), 1.8)
+
+    def awake(time, trace):
+        trace["en"] = np.full_like(time, 1.8)
+    leak_case(tmp_path, awake)
+    with pytest.raises(MeasurementError):
+        post.leak(str(tmp_path), 1.8)
+
+
+def test_leak_above_band_is_given_the_window(tmp_path):
+    def stuck(time, trace):
+        trace["low_pulse"] = np.where(time > 11e-6, -2e-9, trace["low_pulse"])
+    leak_case(tmp_path, stuck)
+    figures = post.leak(str(tmp_path), 1.8)
+    assert figures["leak_na"][0] == pytest.approx(2.0, rel=1e-9)
+    assert figures["leak_settle_us"][0] == pytest.approx(2000 - 11.5, rel=1e-9)
