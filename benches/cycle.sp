@@ -5,14 +5,18 @@ cycle bench: one full-scale biphasic cycle driven by the sequencer
 * ----------------------------------------------------------------
 .include cells/duira_channel.sp
 .include benches/sequencer.sp
+.include benches/cycle_marks.inc
 
 * ----------------------------------------------------------------
 * Options
 * ----------------------------------------------------------------
-* KLU with a pivot threshold of 0.1 against its 0.001. In standby the
-* conductances span twelve decades, and the loose threshold kept pivots
-* that gave ten to thirty Newton iterations a step, depending only on
-* the order of the sources in the deck.
+* KLU with a pivot threshold of 0.1 in place of 0.001. In standby the
+* conductances span twelve decades, and at 0.001 KLU kept pivots that
+* took ten to thirty Newton iterations a step, or not, by the mere order
+* of the sources in the deck.
+* The clock is digital, so its edges set no breakpoints. The marks of
+* cycle_marks.inc set the steps that the sequencer's events and the
+* settle row need, and 100 ns bounds the rest.
 .options method=gear klu pivrel=0.1
 
 * ----------------------------------------------------------------
@@ -67,8 +71,7 @@ velec  elec   eload 0
 rel    eload  eint 1k
 cel    eint   mid 100n
 rleak  eint   mid 1meg
-* The electrode starts discharged. The operating point sees SHORT half
-* on before the sequencer has reset, and would otherwise charge it.
+* the electrode starts discharged
 .ic v(eint)={vdd/2}
 * switch return
 vmidm  vmid   mid 0

@@ -44,7 +44,7 @@ xargs -P "$jobs" -I{} sh -c 'cd {} && ngspice -b run.sp > run.log 2>&1' < "$out/
 # measurements
 while read -r ref; do
   vdd="$(sed -n 's/^\.param vdd=//p' "$ref/run.sp" | head -n 1)"
-  ( cd "$ref" && SIGNOFF_DIR="$ref" SIGNOFF_VDD="$vdd" python3 -m duira.post cycle --amp 63 > post.log )
+  ( cd "$ref" && SIGNOFF_DIR="$ref" SIGNOFF_VDD="$vdd" PYTHONPATH="$root" python3 -m duira.post cycle --amp 63 > post.log )
 done < "$out/reference/list"
 
 python3 -m duira.solvercheck "$out" --corner "$corner"

@@ -13,3 +13,10 @@ def test_dac_netlist_is_current():
     generator = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(generator)
     assert (ROOT / "cells" / "duira_dac.sp").read_text() == generator.netlist()
+
+
+def test_cycle_marks_are_current():
+    spec = importlib.util.spec_from_file_location("gen_cycle_marks", ROOT / "benches" / "gen_cycle_marks.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    assert (ROOT / "benches" / "cycle_marks.inc").read_text() == generator.netlist()
