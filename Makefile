@@ -64,6 +64,13 @@ spread: rtl
 	$(SIGNOFF) sim signoff/duira.toml cycle --corner tt --samples 30 -j 2 --schematic --out $(SPREAD)
 	$(PYTHON) -m duira.spread $(SPREAD)/spec/cycle --corner tt
 
+# whole-channel mismatch draws at tt and slow beside the model's, outside CI
+.PHONY: draws
+draws: layout
+	@for corner in tt slow; do \
+	  $(SIGNOFF) sim benches/draws/draws.toml draws --corner $$corner --out build/draws/$$corner || exit 1; \
+	done
+
 # crossing runs, outside CI: each bench of benches/crossing.toml at each crossing
 CROSSINGS := ss_hot ff_cold_low ss_rlow ff_rhigh sf fs
 CROSS_BENCHES := follower classab dac_rout short startup loop cycle standby wake leak

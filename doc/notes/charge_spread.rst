@@ -183,3 +183,168 @@ tt          0.003 / -0.021              0.005 / -0.027
 slow        0.000 / -0.041              0.000 / -0.056
 fast        0.006 / -0.018              0.008 / -0.022
 ==========  ==========================  ==========================
+
+7 Whole-channel draws
+---------------------
+
+The model rebuilds the spread from block draws, so `make draws`
+(benches/draws/draws.toml, outside CI) checks it against draws of the
+whole channel. Each of 96 channels sits in a deck of its own, with the
+drawn core's capacitance-only extraction, the schematic bias, DAC and
+shorting switch, the kit's mismatch switch set and its own seed (101 to
+196). The operating points are taken at DC with ELEC held at mid-supply
+at codes 1, 64 and 127, and each is checked: a deck whose operating point
+falls back to a transient, or whose channel drives less than 40 uA at
+full scale, copies it with more than 5 % error, leaves more than 5 uA at
+code 64 or sits more than 20 mV off the DAC, voids the run. A draw's net
+charge comes from its three ELEC currents over the cycle's 100, 20 and
+100 us, as in the model. Its X part (follower offset and string) is the
+charge that its X currents alone would move through the nominal
+channel's Z to X ratios, and its Z part (the copies' gain errors and the
+class-AB copies' code-64 current) is the rest. The same run repeats the
+model bench's decks with their seeds, so the model's figures below are
+those of the sign-off run, and splits the model's Monte Carlo alike
+(offset and string alone, then the copies alone). Every interval is the
+90 % chi-square interval of a sigma from 96 draws.
+
+The table gives the figures at tt (`make draws`, run build/draws/tt,
+draws on the extracted core, model from the model bench's decks).
+
+===================================  =========================  =========================
+Figure at tt                         Draws, extracted core      Model
+===================================  =========================  =========================
+Charge sigma (%)                     0.699 (0.625 to 0.795)     0.588 (0.526 to 0.668)
+Three-sigma charge (%)               2.10 (1.88 to 2.39)        1.80 (1.62 to 2.04)
+Charge mean (%)                      0.006                      0.040
+X part sigma (%)                     0.520 (0.465 to 0.591)     0.454 (0.406 to 0.516)
+Z part sigma (%)                     0.400 (0.358 to 0.455)     0.435 (0.389 to 0.495)
+Offset sigma at code 64 (mV)         0.573 (0.512 to 0.651)     0.506 (0.452 to 0.575)
+===================================  =========================  =========================
+
+The next table gives the same figures at slow (`make draws`, run
+build/draws/slow).
+
+===================================  =========================  =========================
+Figure at slow                       Draws, extracted core      Model
+===================================  =========================  =========================
+Charge sigma (%)                     0.724 (0.647 to 0.823)     0.602 (0.538 to 0.684)
+Three-sigma charge (%)               2.28 (2.05 to 2.57)        1.94 (1.75 to 2.19)
+Charge mean (%)                      0.105                      0.139
+X part sigma (%)                     0.511 (0.457 to 0.581)     0.438 (0.392 to 0.498)
+Z part sigma (%)                     0.447 (0.400 to 0.508)     0.470 (0.420 to 0.534)
+Offset sigma at code 64 (mV)         0.562 (0.503 to 0.639)     0.488 (0.437 to 0.555)
+===================================  =========================  =========================
+
+The draws spread 19 % more than the model at tt and 20 % more at slow.
+The intervals overlap, and an F test of the two variances (96 draws
+each) gives p = 0.09 at tt and 0.07 at slow. The two corners take the
+same seeds, so they are not independent evidence. At tt the draws'
+variance exceeds the model's by 0.143 square percent, of which the X
+part gives 0.065, the correlation of the two parts 0.108 and the Z part
+-0.029.
+The offset sigma is 0.585, 0.573 and 0.565 mV at codes 1, 64 and 127 at
+tt (0.576, 0.562 and 0.553 mV at slow) against the model's 0.506 mV
+(p = 0.25), and the string adds 0.193 mV of tap sigma at code 64 at both
+corners. The draws' X and Z parts correlate at +0.14 at both corners,
+while the model's total and parts imply -0.13 at tt and -0.12 at slow,
+from the covariance that its fit finds between the offset and the
+copies. With 96 draws either correlation lies within about 1.4 standard
+errors of zero. The Z part agrees with the model within its interval,
+and the charge is Gaussian (Shapiro-Wilk p = 0.21 at tt, 0.16 at slow).
+The held-out draws of the design review (Review of the standby work,
+R6-2), with other seeds, gave 0.629 % at tt and the same offset sigma.
+
+The stretch row charge_3sigma, judged on the model, gives 1.80 % (90 %
+interval 1.62 to 2.04) at tt and 1.94 % (1.75 to 2.19) at slow, and
+holds. The whole channel gives 2.10 % (1.88 to 2.39) at tt and 2.28 %
+(2.05 to 2.57) at slow, over the row's 2 %, and at slow its whole
+interval lies above it. On these draws the model reads the three-sigma
+charge about 0.3 % low at both corners. The difference is not
+significant at the 5 % level on 96 draws each, yet it takes the whole
+channel over the row, so the row's figure is to be read with the draws'
+beside it.
+
+A draw costs about 14 s of CPU with the kit loaded (13 s of analysis on
+average). Four channels in one deck took 32 s a draw, because every
+operating point goes through dynamic gmin stepping and the matrix grows
+with the channels, so the bench runs one channel a deck, three decks at
+a time. `make draws` took 3054 s of CPU (51 CPU-minutes) and 19 minutes
+for both corners on the shared machine, of which the model's decks take
+about 2 CPU-minutes a corner.
+
+8 Cycle sample 9
+----------------
+
+Sample 9 of the charge row (`signoff sim signoff/duira.toml cycle
+--samples 10`, extracted core) gives -2.46, -2.53 and -2.32 % at tt,
+slow and fast, against -0.92 to 1.44 % for the other nine. The sign-off
+tool seeds sample K with `.option seed=K` and the kit's mismatch switch
+set, and the kit draws each device's threshold in netlist order, so
+`python3 -m duira.draws sample RUN.sp --seed 9 --out FOLDER` turns a
+cycle sample's deck into operating points at codes 1, 64 and 127 with
+every device line in its place. The sequencer's outputs are left open
+and the codes and EN forced, and the electrode's capacitor is shorted.
+At tt this gives -96.42, -0.706 and 94.39 uA, the cycle's plateau
+currents, so the sample is a DC draw. Its net charge from these
+currents is -2.25 %, against 0.04 % without mismatch, which is
+-3.2 sigma of the whole-channel draws at tt (section 7).
+
+The table sets its X offset (X against the DAC output) and its code-64 Z
+current apart at each corner (runs build/sample9-tt, -slow and -fast
+of `python3 -m duira.draws sample` on the first sample's deck of each
+corner with --seed 9, slow and fast with --points, extracted core). The code-64 Z current is the X current, which the
+offset and the string set, plus the residual that the copies leave.
+
+===================================  ==========  ==========  ==========
+Sample 9 at DC, code 64              tt          slow        fast
+===================================  ==========  ==========  ==========
+X offset (mV)                        -1.403      -1.393      -1.410
+Tap against nominal (mV)             +0.106      +0.106      +0.106
+X current (uA)                       -0.510      -0.447      -0.576
+Z current less X current (nA)        -196        -177        -238
+Z current (uA)                       -0.706      -0.624      -0.815
+Net charge at DC (%)                 -2.25       -2.25       -2.17
+===================================  ==========  ==========  ==========
+
+Without mismatch the offset is under 3 uV and the residual 3 to 6 nA.
+At tt the offset lies at -2.45 sigma of the whole channel's 0.573 mV and
+the residual at -2.2 sigma of its 92 nA (the draws of section 7), both
+in the same direction, while the tap lies at +0.55 sigma.
+
+The devices behind them were found at tt by reading each transistor's
+threshold shift (the kit's delvto) in the sample's deck and in the same
+deck without mismatch, and by raising the threshold of each group of
+parallel fingers of the core and the bias by 1 mV in the nominal deck,
+one group at a time (89 groups). A group's share is its mean shift times
+that sensitivity. The table lists the shares that matter.
+
+==============================  ===========  ==========  ============  ===========
+Device (fingers)                Shift (mV)   Offset      Residual      Charge
+                                             (mV)        (nA)          (%)
+==============================  ===========  ==========  ============  ===========
+Fold source xp2 (4)             -0.679       -0.559      0             -0.508
+Input device xm1, on Y (8)      +0.372       -0.371      0             -0.334
+Input device xm2, on XS (8)     -0.291       -0.290      0             -0.264
+Fold source xp1 (4)             +0.213       -0.175      0             -0.158
+Branch sink xns2 (4)            -0.243       -0.117      0             -0.107
+Branch sink xns1 (4)            -0.219       +0.105      0             +0.095
+Z source copy xpoz (8)          -0.461       0           -113          -0.503
+Z sink copy xnoz (8)            -0.258       0           -78           -0.348
+Sink output device xnox (8)     +0.225       0           -68           -0.297
+Source output device xpox (8)   -0.036       0           +9            +0.039
+Sum of all 89 groups                         -1.405      -252          -2.386
+Rest                                         -0.000      +51           +0.091
+==============================  ===========  ==========  ============  ===========
+
+The offset is the follower's first stage alone: the XS-side fold source
+xp2 and the two input devices give 1.22 mV of the 1.40 mV, and the rest
+comes from xp1 and the branch sinks. The residual is the copies: the Z
+source copy xpoz and the Z sink copy xnoz, and the sink output device
+xnox that they copy against. The shares explain the offset to 0.4 uV.
+The residual's rest of +51 nA is not linear in the shifts: the sample's
+own class-AB draw sets the output devices' code-64 current to 12.1 and
+12.6 uA against 16.4 uA nominal, 25 % less, and the copies' errors scale
+with it (0.25 times 252 nA is 63 nA). No device is extreme: the largest
+shifts are -2.2 (xpoz), -2.0 (xp2) and +1.8 (xm1) times their own sigma,
+the kit's threshold mismatch over the fingers' area. Every large share
+pulls the charge the same way, and that puts the sample past -3 sigma.

@@ -118,7 +118,7 @@ make datasheet
 
 `make layout` draws the CCII core to build/layout/duira_ccii.gds with KLayout's Python module ($PYTHON_EXE); `make test` does it first. `klayout -zz -r layout/plot_layout.py` draws doc/plots/duira_ccii_layout.png from it.
 
-`make logic` runs the sequencer's self-checking bench and reset test in Icarus, and `make flow` routes the sequencer with the stock OpenROAD flow on sky130hd into build/flow; both are benches of the sign-off run as well. `make cycle-plot` runs one full-scale cycle at tt and plots it, and `make model-plots` runs the model bench at tt and copies its histograms and drift plot to doc/plots. Block benches outside CI run with `make blocks` (bias start-up, DAC step, sequencer drive) or `signoff sim signoff/duira.toml BENCH --corner CORNER`. Three design runs stay outside CI: `make zcopy-rc` (the Z copy row with wire resistance), `make spread` (30 fixed-seed mismatch samples of the cycle at tt, schematic, with their charge spread) and `make crossing` (each block's shortest bench, the loop, start-up and the cycle at the six crossings of benches/crossing.toml).
+`make logic` runs the sequencer's self-checking bench and reset test in Icarus, and `make flow` routes the sequencer with the stock OpenROAD flow on sky130hd into build/flow; both are benches of the sign-off run as well. `make cycle-plot` runs one full-scale cycle at tt and plots it, and `make model-plots` runs the model bench at tt and copies its histograms and drift plot to doc/plots. Block benches outside CI run with `make blocks` (bias start-up, DAC step, sequencer drive) or `signoff sim signoff/duira.toml BENCH --corner CORNER`. Four design runs stay outside CI: `make zcopy-rc` (the Z copy row with wire resistance), `make spread` (30 fixed-seed mismatch samples of the cycle at tt, schematic, with their charge spread), `make crossing` (each block's shortest bench, the loop, start-up and the cycle at the six crossings of benches/crossing.toml) and `make draws` (96 mismatch draws of the whole channel at DC at tt and slow, extracted core, set beside the model's charge spread).
 
 ## 4 Documents
 
