@@ -64,10 +64,11 @@ spread: rtl
 	$(SIGNOFF) sim signoff/duira.toml cycle --corner tt --samples 30 -j 2 --schematic --out $(SPREAD)
 	$(PYTHON) -m duira.spread $(SPREAD)/spec/cycle --corner tt
 
-# crossing runs, outside CI: each bench of benches/crossing.toml at each crossing
+# crossing runs, outside CI: each bench of benches/crossing.toml at each
+# crossing, on the drawn core's extraction
 CROSSINGS := ss_hot ff_cold_low ss_rlow ff_rhigh sf fs
-CROSS_BENCHES := follower classab dac_rout short startup loop cycle standby wake leak
-crossing: rtl
+CROSS_BENCHES := follower classab dac_rout short startup loop inl compliance cycle standby wake leak
+crossing: rtl layout
 	@for corner in $(CROSSINGS); do \
 	  for bench in $(CROSS_BENCHES); do \
 	    $(SIGNOFF) sim benches/crossing.toml $$bench --corner $$corner --samples 0 \
