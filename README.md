@@ -91,18 +91,22 @@ The drawn core, 182 x 264 um: the rows of matched devices on the left in common 
 
 ### Crossing runs
 
-Each block's shortest bench, the loop, start-up, the cycle with the sequencer's enable, and the standby, wake and leak benches ran once at each crossing that the ranges allow (`make crossing`, benches/crossing.toml, on the schematic, no mismatch), on the tree of 4ddcab2 with the output-mirror redraw's sizes. Every row was met. The largest full-scale current is at ss with low resistors, the least at ff with high resistors, and the slowest wake at fs.
+Each block's shortest bench, the loop, start-up, the inl and compliance benches, the cycle with the sequencer's enable, and the standby, wake and leak benches ran once at each crossing that the ranges allow (`make crossing`, benches/crossing.toml, no mismatch), on the tree of f560d6f. As in the sign-off run, every channel bench simulates the drawn core's capacitance-only extraction, with the bias, the DAC and the shorting switch as schematics. The quiescent, class-AB, DAC Rout and short figures come from block benches on the schematic. The cycle bench ran as it stands on this tree, with the default solver. The 72 runs took 5001 s of one process, 12 to 16 min a crossing, and the six crossings were run by hand as two parallel jobs of three crossings with separate run folders. Every row was met.
 
-| Crossing | Quiescent (uA) | Class-AB overshoot (%) / settling (us) | DAC Rout (kOhm) | Short (Ohm) | Start-up (us) | Phase margin (deg) | Full scale (uA) | Settle (LSB) | Charge (%) | Standby (uA) | Wake (us) | Leak (nA) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss, 1.7 V, 85 °C, high R and C | 14.3 to 14.5 | 0.329 / 1.40 | 12.8 | 120 | 1.16 | 68.5 | 82.1 to 82.4 | 0.0128 | 0.139 | 0.00201 | 8.48 | 0.108 |
-| ff, 1.7 V, 0 °C, low R and C | 17.2 to 17.5 | 1.09 / 1.01 | 9.96 | 52.8 | 6.34 | 61.8 | 112 | 0.00603 | 0.0575 | 0.00133 | 7.95 | 0.0805 |
-| ss, 1.7 V, 0 °C, low R and C | 21.7 to 22.0 | 0 / 1.45 | 16.8 | 157 | 6.43 | 63.2 | 113 | 0.00950 | 0.0653 | 0.000384 | 8.75 | 0.0539 |
-| ff, 1.9 V, 85 °C, high R and C | 17.3 to 17.4 | 0.00232 / 1.58 | 9.81 | 37.6 | 3.93 | 73.6 | 81.6 | 0.0129 | -0.176 | 0.0838 | 7.38 | 0.185 |
-| sf, 1.7 V, 0 °C | 16.1 to 16.3 | 0 / 1.48 | 13.8 | 58.0 | 6.93 | 66.6 | 96.6 to 96.7 | 0.0117 | -0.0697 | 0.000338 | 9.45 | 0.0235 |
-| fs, 1.7 V, 0 °C | 12.8 to 13.0 | 2.27 / 1.19 | 12.3 | 148 | 1.55 | 64.9 | 96.6 to 96.8 | 0.0530 | -0.0173 | 0.000870 | 10.4 | 0.0915 |
+The table gives each row's figures at each crossing, as a range where the bench gives several.
 
-The standby rows at sf, fs and ss with low resistors first ended "not measured": their figures, under 0.001 uA, fell below the sign-off tool's guess at a wrong unit. The standby bench now carries `as_printed = ["standby_ua"]`, and those three reruns met the row.
+| Crossing | Quiescent (uA) | Class-AB overshoot (%) / settling (us) | DAC Rout (kOhm) | Short (Ohm) | Start-up (us) | Phase margin (deg) | INL (LSB) | Compliance (%) | Full scale (uA) | Settle (LSB) | Charge (%) | Standby (uA) | Wake (us) | Leak (nA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.7 V, 85 °C, high R and C | 14.3 to 14.5 | 0.329 / 1.40 | 12.8 | 120 | 1.22 | 67.1 | -0.167 to 0 | 0.0677 | 82.1 to 82.4 | 0.0206 | 0.166 | 0.00185 | 8.68 | 0.171 |
+| ff, 1.7 V, 0 °C, low R and C | 17.2 to 17.5 | 1.09 / 1.01 | 9.96 | 52.8 | 7.20 | 60.8 | -0.111 to 0 | 0.0487 | 112 | 0.00677 | 0.0718 | 0.00142 | 8.15 | 0.00376 |
+| ss, 1.7 V, 0 °C, low R and C | 21.7 to 22.0 | 0 / 1.45 | 16.8 | 157 | 7.89 | 63.2 | -0.116 to 0 | 0.0586 | 113 | 0.0270 | 0.132 | 0.00127 | 8.13 | 0.00635 |
+| ff, 1.9 V, 85 °C, high R and C | 17.3 to 17.4 | 0.00232 / 1.58 | 9.81 | 37.6 | 4.02 | 71.6 | -0.0207 to 0.0244 | 0.0790 | 81.6 | 0.0129 | -0.171 | 0.0837 | 7.67 | 0.181 |
+| sf, 1.7 V, 0 °C | 16.1 to 16.3 | 0 / 1.48 | 13.8 | 58.0 | 8.63 | 66.4 | -0.0680 to 0 | 0.0546 | 96.6 to 96.7 | 0.0183 | -0.0519 | 0.00123 | 9.82 | 0.0304 |
+| fs, 1.7 V, 0 °C | 12.8 to 13.0 | 2.27 / 1.19 | 12.3 | 148 | 1.66 | 63.6 | -0.0959 to 0 | 0.0520 | 96.6 to 96.8 | 0.0359 | 0.0330 | 0.00113 | 9.99 | 0.00631 |
+
+The least phase margin is at ff, 1.7 V, 0 °C, the largest full-scale current at ss with low resistors and the least at ff with high resistors, and the slowest wake at fs. The INL bows below its endpoint line near code 103 at every crossing at 1.7 V, most at ss, 85 °C, because the X side's source cascode leaves saturation over the top codes (note 'INL bow at ss, 1.7 V, 85 °C after the output-device resize').
+
+The standby rows at sf, fs and ss with low resistors first ended "not measured" in an earlier run: their figures, under 0.001 uA, fell below the sign-off tool's guess at a wrong unit. The standby bench now carries `as_printed = ["standby_ua"]`.
 
 ## 3 Use
 
