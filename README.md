@@ -101,18 +101,18 @@ The drawn core, 182 x 264 um: the rows of matched devices on the left in common 
 
 ### Crossing runs
 
-Each block's shortest bench, the loop, start-up, the inl and compliance benches, the cycle with the sequencer's enable, and the standby, wake and leak benches ran once at each crossing that the ranges allow (`make crossing`, benches/crossing.toml, no mismatch), on the tree of f560d6f. As in the sign-off run, every channel bench simulates the drawn core's capacitance-only extraction, with the bias, the DAC and the shorting switch as schematics. The quiescent, class-AB, DAC Rout and short figures come from block benches on the schematic. The cycle bench ran as it stands on this tree, with the default solver. The 72 runs took 5001 s of one process, 12 to 16 min a crossing, and the six crossings were run by hand as two parallel jobs of three crossings with separate run folders. Every row was met.
+Each block's shortest bench, the loop, start-up, the inl and compliance benches, the cycle with the sequencer's enable, and the standby, wake and leak benches ran once at each crossing that the ranges allow (`make crossing`, benches/crossing.toml, no mismatch), on the tree of f560d6f. As in the sign-off run, every channel bench simulates the drawn core's capacitance-only extraction, with the bias, the DAC and the shorting switch as schematics. The quiescent, class-AB, DAC Rout and short figures come from block benches on the schematic. The 72 runs took 5001 s of one process, 12 to 16 min a crossing, and the six crossings were run by hand as two parallel jobs of three crossings with separate run folders. The cycle and leak benches were then run again at every crossing on the tree of a4f5199, with the cycle bench's KLU, digital clock and time-step marks and the leak bench's steady reading after a pulse and from power-up, and the table gives those runs' full-scale, settle, charge and leak figures. The reruns took 55 to 71 s of analysis a cycle and 93 to 128 s a leak run. Every row was met.
 
 The table gives each row's figures at each crossing, as a range where the bench gives several.
 
 | Crossing | Quiescent (uA) | Class-AB overshoot (%) / settling (us) | DAC Rout (kOhm) | Short (Ohm) | Start-up (us) | Phase margin (deg) | INL (LSB) | Compliance (%) | Full scale (uA) | Settle (LSB) | Charge (%) | Standby (uA) | Wake (us) | Leak (nA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss, 1.7 V, 85 °C, high R and C | 14.3 to 14.5 | 0.329 / 1.40 | 12.8 | 120 | 1.22 | 67.1 | -0.167 to 0 | 0.0677 | 82.1 to 82.4 | 0.0206 | 0.166 | 0.00185 | 8.68 | 0.171 |
-| ff, 1.7 V, 0 °C, low R and C | 17.2 to 17.5 | 1.09 / 1.01 | 9.96 | 52.8 | 7.20 | 60.8 | -0.111 to 0 | 0.0487 | 112 | 0.00677 | 0.0718 | 0.00142 | 8.15 | 0.00376 |
-| ss, 1.7 V, 0 °C, low R and C | 21.7 to 22.0 | 0 / 1.45 | 16.8 | 157 | 7.89 | 63.2 | -0.116 to 0 | 0.0586 | 113 | 0.0270 | 0.132 | 0.00127 | 8.13 | 0.00635 |
-| ff, 1.9 V, 85 °C, high R and C | 17.3 to 17.4 | 0.00232 / 1.58 | 9.81 | 37.6 | 4.02 | 71.6 | -0.0207 to 0.0244 | 0.0790 | 81.6 | 0.0129 | -0.171 | 0.0837 | 7.67 | 0.181 |
-| sf, 1.7 V, 0 °C | 16.1 to 16.3 | 0 / 1.48 | 13.8 | 58.0 | 8.63 | 66.4 | -0.0680 to 0 | 0.0546 | 96.6 to 96.7 | 0.0183 | -0.0519 | 0.00123 | 9.82 | 0.0304 |
-| fs, 1.7 V, 0 °C | 12.8 to 13.0 | 2.27 / 1.19 | 12.3 | 148 | 1.66 | 63.6 | -0.0959 to 0 | 0.0520 | 96.6 to 96.8 | 0.0359 | 0.0330 | 0.00113 | 9.99 | 0.00631 |
+| ss, 1.7 V, 85 °C, high R and C | 14.3 to 14.5 | 0.329 / 1.40 | 12.8 | 120 | 1.22 | 67.1 | -0.167 to 0 | 0.0677 | 82.1 to 82.4 | 0.0120 | 0.168 | 0.00185 | 8.68 | 0.206 |
+| ff, 1.7 V, 0 °C, low R and C | 17.2 to 17.5 | 1.09 / 1.01 | 9.96 | 52.8 | 7.20 | 60.8 | -0.111 to 0 | 0.0487 | 112 | 0.00776 | 0.0734 | 0.00142 | 8.15 | 0.0112 |
+| ss, 1.7 V, 0 °C, low R and C | 21.7 to 22.0 | 0 / 1.45 | 16.8 | 157 | 7.89 | 63.2 | -0.116 to 0 | 0.0586 | 113 | 0.0282 | 0.133 | 0.00127 | 8.13 | 0.0126 |
+| ff, 1.9 V, 85 °C, high R and C | 17.3 to 17.4 | 0.00232 / 1.58 | 9.81 | 37.6 | 4.02 | 71.6 | -0.0207 to 0.0244 | 0.0790 | 81.6 | 0.0130 | -0.169 | 0.0837 | 7.67 | 0.309 |
+| sf, 1.7 V, 0 °C | 16.1 to 16.3 | 0 / 1.48 | 13.8 | 58.0 | 8.63 | 66.4 | -0.0680 to 0 | 0.0546 | 96.6 to 96.7 | 0.0158 | -0.0499 | 0.00123 | 9.82 | 0.0118 |
+| fs, 1.7 V, 0 °C | 12.8 to 13.0 | 2.27 / 1.19 | 12.3 | 148 | 1.66 | 63.6 | -0.0959 to 0 | 0.0520 | 96.6 to 96.8 | 0.0226 | 0.0342 | 0.00113 | 9.99 | 0.0115 |
 
 The least phase margin is at ff, 1.7 V, 0 °C, the largest full-scale current at ss with low resistors and the least at ff with high resistors, and the slowest wake at fs. The INL bows below its endpoint line near code 103 at every crossing at 1.7 V, most at ss, 85 °C, because the X side's source cascode leaves saturation over the top codes (note 'INL bow at ss, 1.7 V, 85 °C after the output-device resize').
 
@@ -131,7 +131,7 @@ The first needs apt and pip rights (it calls apt through sudo when not run as ro
 
 `make layout` draws the CCII core to build/layout/duira_ccii.gds with KLayout's Python module ($PYTHON_EXE); `make test` does it first. `klayout -zz -r layout/plot_layout.py` draws doc/plots/duira_ccii_layout.png from it.
 
-`make logic` runs the sequencer's self-checking bench and reset test in Icarus, and `make flow` routes the sequencer with the stock OpenROAD flow on sky130hd into build/flow; both are benches of the sign-off run as well. `make cycle-plot` runs one full-scale cycle at tt and plots it, and `make model-plots` runs the model bench at tt and copies its histograms and drift plot to doc/plots. Block benches outside CI run with `make blocks` (bias start-up, DAC step, sequencer drive) or `signoff sim signoff/duira.toml BENCH --corner CORNER`. Four design runs stay outside CI: `make zcopy-rc` (the Z copy row with wire resistance), `make spread` (30 fixed-seed mismatch samples of the cycle at tt, schematic, with their charge spread), `make crossing` (each block's shortest bench, the loop, start-up and the cycle at the six crossings of benches/crossing.toml) and `make draws` (96 mismatch draws of the whole channel at DC at tt and slow, extracted core, set beside the model's charge spread).
+`make logic` runs the sequencer's self-checking bench and reset test in Icarus, and `make flow` routes the sequencer with the stock OpenROAD flow on sky130hd into build/flow; both are benches of the sign-off run as well. `make cycle-plot` runs one full-scale cycle at tt and plots it, and `make model-plots` runs the model bench at tt and copies its histograms and drift plot to doc/plots. Block benches outside CI run with `make blocks` (bias start-up, DAC step, sequencer drive) or `signoff sim signoff/duira.toml BENCH --corner CORNER`. Five design runs stay outside CI: `make zcopy-rc` (the Z copy row with wire resistance), `make spread` (30 fixed-seed mismatch samples of the cycle at tt, schematic, with their charge spread), `make crossing` (each block's shortest bench, the loop, start-up, inl, compliance, the cycle and the standby, wake and leak benches at the six crossings of benches/crossing.toml, on the drawn core's extraction) `make draws` (96 mismatch draws of the whole channel at DC at tt and slow, extracted core, set beside the model's charge spread) and `make solver-check` (the cycle bench's nominal run and ten samples at slow against the default solver with a 20 ns bound on the step).
 
 `make wake-sleep` wakes the channel after a 20 ms sleep, a period at 50 Hz, at tt on the extracted core and outside CI (benches/sleep.toml); its figures are in the note on standby.
 
