@@ -94,11 +94,20 @@ the schematic, from scratch copies of the cells and of the sign-off
 configuration. The cycle bench took the sequencer's EN, which the
 sequencer now drives, and the default solver, because KLU stalled on it
 once EN switched. The logic rows do not see the cells and were not
-rerun. Note that with the sequencer's EN the settling of mismatch
-samples at slow reached 0.30 and 0.71 LSB in two of ten samples of
-attempt 3 (the row judges the nominal run, 0.033 LSB); the wake phase,
-not the sizing, is the suspect, since with EN tied high the worst
-sample at slow settles to 0.19 LSB on the extracted core.
+rerun. With the sequencer's EN the settling of mismatch samples at
+slow reached 0.30 and 0.71 LSB in two of ten samples of attempt 3 (the
+row judges the nominal run, 0.033 LSB). An earlier version of this note
+blamed the wake. The cause is the ring after the anodic edge (code 64
+to 127), where the push path takes the full-scale current, 140 us after
+the wake, and the bench's 100 ns step bound, which overstated it. In
+the kept design at slow, sample 3 of the cycle bench (`make
+solver-check`, tree of a4f5199, extracted core) is 6.20 LSB high 1.2 us
+after the anodic edge, 0.64 LSB low at 1.8 us and 0.33 LSB low at 2.0 us,
+where the settle row starts, while the first edge after the wake is
+within 0.04 LSB at 2.0 us. The time to stay within 1 LSB is 1.27, 1.14,
+1.49 and 1.02 us after the cathodic, gap, anodic and short edges. With
+the earlier 100 ns bound and no marks the same sample read 0.45 to
+0.49 LSB (note on the cycle with EN, section 4).
 
 ======================================  ============================  ============================
 Row (schematic)                         Attempt 2, tt / slow / fast   Attempt 3, tt / slow / fast
@@ -292,8 +301,9 @@ currents is -2.25 %, against 0.04 % without mismatch, which is
 The table sets its X offset (X against the DAC output) and its code-64 Z
 current apart at each corner (runs build/sample9-tt, -slow and -fast
 of `python3 -m duira.draws sample` on the first sample's deck of each
-corner with --seed 9, slow and fast with --points, extracted core). The code-64 Z current is the X current, which the
-offset and the string set, plus the residual that the copies leave.
+corner with --seed 9, slow and fast with --points, extracted core). The
+code-64 Z current is the X current, which the offset and the string
+set, plus the residual that the copies leave.
 
 ===================================  ==========  ==========  ==========
 Sample 9 at DC, code 64              tt          slow        fast
