@@ -15,7 +15,9 @@ inl bench: output current at every code, electrode held at three levels
 * ----------------------------------------------------------------
 * Options
 * ----------------------------------------------------------------
-.options method=gear klu
+* KLU with a pivot threshold of 0.1, as in the cycle bench, which gave
+* the same figures in a sixth less time at tt
+.options method=gear klu pivrel=0.1
 
 * ----------------------------------------------------------------
 * Force

@@ -8,7 +8,9 @@ leak bench: electrode current in standby with SHORT open, after a pulse and from
 * ----------------------------------------------------------------
 * Options
 * ----------------------------------------------------------------
-.options method=gear
+* KLU with a pivot threshold of 0.1: at its 0.001 the sleeping
+* channel can stall it (note on the cycle with EN, section 4)
+.options method=gear klu pivrel=0.1
 
 * ----------------------------------------------------------------
 * Parameters

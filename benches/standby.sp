@@ -8,7 +8,9 @@ standby bench: supply and reference currents in standby after a pulse and from p
 * ----------------------------------------------------------------
 * Options
 * ----------------------------------------------------------------
-.options method=gear
+* KLU with a pivot threshold of 0.1: at its 0.001 the sleeping
+* channel can stall it (note on the cycle with EN, section 4)
+.options method=gear klu pivrel=0.1
 
 * ----------------------------------------------------------------
 * Parameters

@@ -8,7 +8,9 @@ wake bench: drive current after EN rises, codes 1 and 127
 * ----------------------------------------------------------------
 * Options
 * ----------------------------------------------------------------
-.options method=gear
+* KLU with a pivot threshold of 0.1: at its 0.001 the sleeping
+* channel can stall it (note on the cycle with EN, section 4)
+.options method=gear klu pivrel=0.1
 
 * ----------------------------------------------------------------
 * Parameters

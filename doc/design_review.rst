@@ -642,3 +642,120 @@ and their outcome in this work:
      - Not built in this work: only the CCII core is drawn, and the wire
        loads stay estimated in the top.
      - not built here; the drawn-blocks work order
+
+9 Review of the standby work
+----------------------------
+
+The standby mode, the sequencer's enable, the model's spread and the
+datasheet were read again, with CI run on a clean clone, 96 held-out
+draws of the whole channel and crossing runs on the extracted core. The
+table gives each finding with its failing case, fix and covering run.
+Channel figures are on the extracted core with the bias, DAC and switch
+as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or outcome
+     - Covered by
+   * - R6-1
+     - The cycle bench's cost was blamed on KLU pivoting on nodes held by
+       leakage, yet under KLU the deck stalled in standby before any
+       wake while the wake bench ran clean; CI took 108.5 CPU-minutes.
+     - serious
+     - Split at slow: one sc_hd driver on one code input, from a supply
+       declared ahead of the channel's, starts the stall, and the same
+       driver from a supply declared last does not, so the cause is
+       KLU's pivot threshold of 0.001 on a matrix spanning twelve
+       decades. The bench runs KLU with pivrel = 0.1. The clock reaches
+       the cosimulated sequencer as a digital node, since its analog
+       edges set two thirds of the time points, and generated marks put
+       a breakpoint 5 ns ahead of every clock edge, which ended the
+       Icarus time reversals of the first digital-clock runs, and a
+       25 ns grid through each settle window. The sequencer and its
+       sc_hd drivers stay. A cycle run takes 52 to 78 s of analysis
+       against 106 to 159 s. Against the default solver at a 20 ns bound,
+       nominal and ten samples at slow, settle, charge and full scale
+       agree within 0.00012 LSB, 0.00005 % and 0.00001 %. The old bench's
+       100 ns bound had overstated the settling of ringing samples (slow
+       sample 3, 0.45 to 0.49 LSB against 0.331).
+     - make solver-check; the recorded CI cost (Duira simulation cost,
+       section 1); note 'Cycle bench with the sequencer's enable',
+       section 4
+   * - R6-2
+     - The model's charge spread was never set against draws of the
+       whole channel.
+     - minor
+     - `make draws` runs 96 whole-channel draws at DC at tt and slow
+       beside the model's own decks. Three sigma is 2.10 % (90 % interval
+       1.88 to 2.39) at tt and 2.28 % (2.05 to 2.57) at slow, against the
+       model's 1.80 % (1.62 to 2.04) and 1.94 % (1.75 to 2.19); sigma is
+       19 and 20 % above the model's, not significant at 5 % (F test p =
+       0.09 and 0.07). The stretch row judges the model and holds, so it
+       has no pending row; the note and the datasheet give the draws'
+       figures beside it.
+     - make draws; note 'Charge spread from the model', section 7
+   * - R6-3
+     - Cycle sample 9 sits near -3.2 sigma and no note named its cause.
+     - minor
+     - A DC draw: -1.40 mV of X offset, from the XS-side fold source xp2
+       (-0.56 mV) and the input devices (-0.66 mV), and -196 nA of code-64
+       Z current past the X current, from the Z copies xpoz and xnoz and
+       the sink output device xnox, at tt. No device lies past 2.2 sigma;
+       every large share pulls the same way.
+     - note 'Charge spread from the model', section 8
+   * - R6-4
+     - The leak row read 20 to 40 us after power-up, while floating nodes
+       still moved, and never after a pulse.
+     - minor
+     - The leak bench runs four channels for 2 ms, two after a full-scale
+       pulse with SHORT open and two from power-up, and reads the mean of
+       the last 0.5 ms, which must hold within 5 % or 0.01 nA of the
+       0.5 ms before. 0.0163, 0.0126 and 0.309 nA at tt, slow and fast;
+       under 1 nA 15.5, 12.0 and 18.9 us after EN falls.
+     - standby_leak_na row; tests/test_post.py; note 'Standby between
+       pulses'
+   * - R6-5
+     - The pulse power left out VRX and VMID and credited VREFL's sinking.
+     - minor
+     - Every source's delivered energy is counted and none that a source
+       sinks: 150 nJ a pulse at tt (VDD 126, VREFH 5.38, VRX 10.0, VMID
+       8.59 nJ) and 7.51 uW at 50 Hz.
+     - pulse_power_uw row; tests/test_post.py; the datasheet
+   * - R6-6
+     - The settle figure reads the phase of the anodic edge's ring, and
+       the charge-spread note blamed the wake.
+     - minor
+     - The cycle post prints the time to stay within 1 LSB after each
+       edge, and the datasheet gives it beside the settle row, nominal
+       and for the worst sample. The note names the anodic edge's ring.
+     - the datasheet; note 'Charge spread from the model', section 5
+   * - R6-7
+     - Comments, labels and README sentences no longer held.
+     - minor
+     - The standby bench's comment says what its after-pulse case does,
+       and VMID is counted. A wake after a 20 ms sleep is recorded
+       (`make wake-sleep`). The follower and the standby note name the
+       nodes that float by design. The datasheet labels by what each
+       bench includes. The README's run and open-items sentences are
+       generated, the datasheet after the pending list is final, and the
+       Use section opens with ./setup-and-test, which .ci/run calls, and
+       make datasheet.
+     - tests/test_datasheet.py; standby_ua row; note 'Standby between
+       pulses'
+   * - R6-8
+     - INL at ss, 1.7 V, 85 °C grew to -0.167 LSB after the output-device
+       resize, and the crossing runs saw neither INL nor the drawn core.
+     - minor
+     - benches/crossing.toml takes the drawn core's layout and
+       extraction, and the inl and compliance benches and rows. The bow
+       comes from the X side's source cascode xpcx leaving saturation over
+       the top twenty codes at 1.7 V, since its gate diode xbp keeps five
+       times the output device's current density. Every row is met at
+       the six crossings.
+     - make crossing and its table in the README; note 'INL bow at ss,
+       1.7 V, 85 °C after the output-device resize'

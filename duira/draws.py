@@ -5,7 +5,6 @@
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -482,29 +481,8 @@ def main(argv=None):
             return 1
     parser = argparse.ArgumentParser(prog="python3 -m duira.draws", description="whole-channel mismatch draws")
     parser.parse_args(argv)
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        vrx = float(os.environ["SIGNOFF_VRX"])
-        rsrc = float(os.environ["SIGNOFF_RSRC"])
-    except (KeyError, ValueError) as error:
-        print(f"draws: environment incomplete: {error}", file=sys.stderr)
-        return 1
-
-    try:
-        figures = evaluate(Bench(folder, header, netlist, os.getcwd()), vdd, vrx, rsrc)
-    except (MeasurementError, OSError, subprocess.TimeoutExpired, np.linalg.LinAlgError) as error:
-        print(f"draws: {error}", file=sys.stderr)
-        return 1
-    for name, values in figures.items():
-        for value in np.atleast_1d(values):
-            print(f"{name} = {value:.6g}")
-    used = sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
-               for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
-    print(f"draws: {used:.0f} s of CPU", file=sys.stderr)
-    return 0
+    return modelbench.run_command_bench(
+        "draws", lambda bench, corner, vdd, vrx, rsrc: evaluate(bench, vdd, vrx, rsrc))
 
 
 if __name__ == "__main__":

@@ -368,6 +368,11 @@ def crossover_lsb(core, channel, codes=(56, 60, 64, 68, 72)):
 def main(argv=None):
     argparse.ArgumentParser(prog="python3 -m duira.modelbench", description="channel model bench").parse_args(argv)
 
+    return run_command_bench("model bench", evaluate)
+
+
+def run_command_bench(title, evaluate_bench):
+    """Run a command bench in the sign-off tool's environment and print its figures and CPU time."""
     try:
         folder = os.environ["SIGNOFF_DIR"]
         header = os.environ["SIGNOFF_HEADER"]
@@ -377,20 +382,20 @@ def main(argv=None):
         vrx = float(os.environ["SIGNOFF_VRX"])
         rsrc = float(os.environ["SIGNOFF_RSRC"])
     except (KeyError, ValueError) as error:
-        print(f"model bench: environment incomplete: {error}", file=sys.stderr)
+        print(f"{title}: environment incomplete: {error}", file=sys.stderr)
         return 1
 
     try:
-        figures = evaluate(Bench(folder, header, netlist, os.getcwd()), corner, vdd, vrx, rsrc)
+        figures = evaluate_bench(Bench(folder, header, netlist, os.getcwd()), corner, vdd, vrx, rsrc)
     except (MeasurementError, OSError, subprocess.TimeoutExpired, np.linalg.LinAlgError) as error:
-        print(f"model bench: {error}", file=sys.stderr)
+        print(f"{title}: {error}", file=sys.stderr)
         return 1
     for name, values in figures.items():
         for value in np.atleast_1d(values):
             print(f"{name} = {value:.6g}")
     used = sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
                for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
-    print(f"model bench: {used:.0f} s of CPU", file=sys.stderr)
+    print(f"{title}: {used:.0f} s of CPU", file=sys.stderr)
     return 0
 
 
