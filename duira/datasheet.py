@@ -180,6 +180,12 @@ def plot_noise(run, output):
 # ----------------------------------------------------------------
 
 def number(value):
+    # Below 1e-12 in its table's unit a figure prints as 0: the INL's
+    # endpoints are zero by definition and come out as round-off near
+    # 1e-14, and the model's residual electrode voltage at 50 Hz has
+    # decayed to below 1e-77 of its unit, which no bench resolves.
+    if abs(value) < 1e-12:
+        return "0"
     return f"{value:.3g}"
 
 

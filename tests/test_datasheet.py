@@ -118,3 +118,11 @@ def test_committed_readme_names_every_pending_item():
     text = (ROOT / "README.md").read_text()
     block = text.split(datasheet.README_BLOCKS["open"], 1)[1].split("<!-- end of open -->", 1)[0]
     assert block.strip() == datasheet.open_items_text(str(ROOT))
+
+
+def test_number_prints_round_off_as_zero():
+    from duira.datasheet import number
+    assert number(9.96e-15) == "0"
+    assert number(-3.4e-13) == "0"
+    assert number(0.000342) == "0.000342"
+    assert number(-0.0613) == "-0.0613"
