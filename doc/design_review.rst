@@ -677,11 +677,14 @@ as schematics.
        a breakpoint 5 ns ahead of every clock edge, which ended the
        Icarus time reversals of the first digital-clock runs, and a
        25 ns grid through each settle window. The sequencer and its
-       sc_hd drivers stay. A cycle run takes 52 to 78 s of analysis
-       against 106 to 159 s. Against the default solver at a 20 ns bound,
-       nominal and ten samples at slow, settle, charge and full scale
-       agree within 0.00012 LSB, 0.00005 % and 0.00001 %. The old bench's
-       100 ns bound had overstated the settling of ringing samples (slow
+       sc_hd drivers stay, and the inl, standby, wake and leak benches
+       take the same solver settings. In CI (1099f0f, clean clone) a
+       cycle run took 67 to 131 s of analysis against 108 to 154 s, and
+       the whole run 82.0 CPU-minutes against the review's 108.5.
+       Against the default solver at a 20 ns bound, nominal and ten
+       samples at slow, settle, charge and full scale agree within
+       0.00012 LSB, 0.00005 % and 0.00001 %. The old bench's 100 ns
+       bound had overstated the settling of ringing samples (slow
        sample 3, 0.45 to 0.49 LSB against 0.331).
      - make solver-check; the recorded CI cost (Duira simulation cost,
        section 1); note 'Cycle bench with the sequencer's enable',

@@ -5,49 +5,52 @@ Duira simulation cost
 --------------------
 
 Each ngspice run has one thread. The table gives the analysis time that
-ngspice reported for each long bench in the CI run of 6642594 (`.ci/run`
-on a clean clone with an empty HOME, 2026-12-24, 8 cores), where the drawn
-core is simulated from its extraction. The model bench gives its own CPU
-time and the flow its wall time. The plan's budget is 2 CPU-minutes a
-bench and 3 CPU-minutes a corner for the model bench.
+ngspice reported for each long bench in the CI run of 1099f0f (`.ci/run`
+on a clean clone with an empty HOME, 2026-12-25, 8 cores, the sign-off
+tool running eight jobs at a time), where the drawn core is simulated
+from its extraction. The model bench gives its own CPU time and the flow
+its wall time. The plan's budget is 2 CPU-minutes a bench and
+3 CPU-minutes a corner for the model bench.
 
 ==============  =====================  ==============================================
 Bench           Time a run             Note
 ==============  =====================  ==============================================
-cycle           108 to 154 s           33 runs, 4238 s in all (three corners, ten
-                                       mismatch samples at each)
-inl             197 to 235 s           transient staircase, three levels of 127 codes
-model           131 to 174 s           block runs, 96 core draws, electrode
+cycle           67 to 131 s            33 runs, 2909 s in all (three corners, ten
+                                       mismatch samples at each), KLU at a pivot
+                                       threshold of 0.1, digital clock and marks
+inl             332 to 352 s           transient staircase, three levels of 127
+                                       codes, KLU at a pivot threshold of 0.1
+model           123 to 149 s (CPU)     block runs, 96 core draws, electrode
                                        transient; run again by the bit-order fault
-standby         40 to 54 s             two channels, after a pulse and from power-up
-wake            44 to 50 s             two rises of EN
-compliance      13 to 18 s             transient staircase, 2 x 25 levels
-startup         11 to 19 s             both ramps
-flow            119 s (wall)           stock OpenROAD flow, NUM_CORES = 2
+leak            30 to 35 s             four channels, 2 ms
+standby         28 to 30 s             two channels, after a pulse and from power-up
+startup         27 to 28 s             both ramps
+wake            21 to 23 s             two rises of EN
+compliance      17 to 18 s             transient staircase, 2 x 25 levels
+flow            105 s (wall)           stock OpenROAD flow, NUM_CORES = 2
 ==============  =====================  ==============================================
 
-The loop, idle, noise, leak, logic and block benches print no run time;
-each took under a minute of wall time. The whole CI run took 17 min 25 s
-of wall time and 118.0 CPU-minutes (6935 s user and 147 s system, from
-/usr/bin/time around .ci/run), against the 100 CPU-minutes that CI's
-machine of 2 cores allows. A second run, of 4ddcab2 (the same circuits
-and benches, with the design review's new tables), pinned to two cores
-with taskset so that the sign-off tool ran two jobs at a time, took
-56 min 20 s of wall time and 110.9 CPU-minutes (6528 s user and 128 s
-system), its 33 cycle runs 3911 s in all (83 to 159 s each). Both runs
-ended SIGNOFF PASS on both configurations, and the datasheet is generated
-from the second.
+The loop, idle, noise, logic and block benches print no run time; each
+took under a minute of wall time. The spec check took 724 s of wall time
+and the faults check 85 s. The whole CI run took 14 min 13 s of wall
+time and 82.0 CPU-minutes (4758 s user and 163 s system, from
+/usr/bin/time around .ci/run), against the budget of 100 CPU-minutes.
+It ended SIGNOFF PASS on both configurations, and the datasheet and the
+README's tables are generated from it.
 
-The cycle bench is the cause. Its runs cost 54 to 84 s before standby
-and 108 to 154 s now. The sequencer's 20 us wake, the standby spans before
-the start and after the short, and the default solver in place of KLU
-(which took ten to twenty Newton iterations a step after each wake; note
-'Cycle bench with the sequencer's enable') each add to it, and 33 runs
-multiply it. Cuts that were tried and not taken: a 250 ns step bound
-(6 % fewer steps), 20 or 50 ns clock edges (8 to 12 %), the trapezoidal
-method (none), and device bypass (18 % less time, but settle moved from
-0.010 to 0.116 LSB at tt, an error of the bypass, not of the circuit).
-The budget stays missed and stands in signoff/pending.
+The inl bench took 332 to 352 s a run here against 145 s alone at tt:
+eight runs at a time share the machine's memory bandwidth, and every
+bench's time in this table is longer than the same bench run alone.
+
+Earlier runs, kept for the record: the CI run of 6642594 took 17 min 25 s
+and 118.0 CPU-minutes (6935 s user, 147 s system), its 33 cycle runs
+108 to 154 s each under the default solver, which the bench had taken in
+place of KLU on a wrong cause (note 'Cycle bench with the sequencer's
+enable', section 2). A run of 4ddcab2 pinned to two cores took
+110.9 CPU-minutes, and the run of f378c58, with the cycle bench repaired
+but the inl, standby, wake and leak benches still on their old solver
+settings, 98.4 CPU-minutes (5750 s user, 154 s system). The repair of the
+cycle bench is in the same note, section 4.
 
 2 Changes against the last run
 ------------------------------
@@ -88,10 +91,16 @@ Bench       tt       slow     fast     Note
 ==========  =======  =======  =======  ======================================
 leak        102 s    104 s    103 s    2 ms, four channels
 standby     31 s     47 s     33 s     two channels, 51 us
-cycle       125 s                      nominal run only, --samples 0
+cycle       125 s                      nominal run only, --samples 0,
+                                       default solver, before the repair
 ==========  =======  =======  =======  ======================================
 
 The three leak runs take 113 to 118 s of user time each, where the old
 deck (40 us, two channels) took 20 s at tt, so they add about
 4.8 CPU-minutes to CI. The wake after a 20 ms sleep (``make wake-sleep``)
 runs outside CI and took 96 s at tt, 77 s at slow and 72 s at fast.
+The leak, standby, wake and inl benches have since taken KLU at a pivot
+threshold of 0.1, as the cycle bench did. In the CI run of 1099f0f the
+inl and standby_ua figures print as before to three digits, and the wake
+time moved from 8.31 to 8.38 us at tt and from 5.69 to 5.70 us at fast;
+section 1 gives the benches' times in CI.

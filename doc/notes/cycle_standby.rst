@@ -147,8 +147,8 @@ extracted core) gave the figures below. The bench took 52 to 70 s of
 analysis a run, six runs at a time, and the reference 227 to 264 s.
 
 ==============  ===================  =====================  ==========================
-Run             Settle (LSB),        Charge (%),            Full scale (uA),
-                bench / reference    bench / reference      bench and reference
+Run             Settle (LSB),        Charge (%),            Full scale (uA), anodic,
+                bench / reference    bench / reference      cathodic; same in both
 ==============  ===================  =====================  ==========================
 Nominal         0.03611 / 0.03611    -0.06902 / -0.06907    85.808, 85.686
 Sample 1        0.04636 / 0.04636    0.00723 / 0.00722      85.896, 85.769
@@ -171,3 +171,9 @@ the 20 ns bound, same seeds) differed from the bench by at most
 0.0046 LSB of settling (sample 3, 0.3354 LSB) and 0.0006 % of charge
 over the nominal run and samples 1 to 4, 6, 7, 9 and 10, the runs whose
 figures were kept from it.
+
+In the CI run of 1099f0f (`.ci/run` on a clean clone, 2026-12-25), with
+eight sign-off jobs sharing eight cores, the 33 cycle runs took 67 to
+131 s of analysis each and 2909 s in all, against 4238 s in the CI run
+of 6642594 with the default solver, and the whole run took
+82.0 CPU-minutes (Duira simulation cost, section 1).
