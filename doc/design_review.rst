@@ -698,9 +698,11 @@ as schematics.
        1.88 to 2.39) at tt and 2.28 % (2.05 to 2.57) at slow, against the
        model's 1.80 % (1.62 to 2.04) and 1.94 % (1.75 to 2.19); sigma is
        19 and 20 % above the model's, not significant at 5 % (F test p =
-       0.09 and 0.07). The stretch row judges the model and holds, so it
-       has no pending row; the note and the datasheet give the draws'
-       figures beside it.
+       0.09 and 0.07). The row is met on the model but not by the whole
+       channel, whose slow interval lies wholly above 2 %, so it stands
+       in the pending list as channel_charge_3sigma with the draws'
+       figures and the three attempts; the note and the datasheet give
+       the draws beside the model, each with its interval.
      - make draws; note 'Charge spread from the model', section 7
    * - R6-3
      - Cycle sample 9 sits near -3.2 sigma and no note named its cause.

@@ -621,13 +621,29 @@ def document(root, run, margins_run, out, label):
                      [" / ".join(number(value / ELECTRODE_SHUNT * 1e9) for value in found)
                       for found in model_values(model, f"drift_{rate}_mv")])
     lines += list_table(["Figure (model)"] + CORNERS, table)
+    lines += ["A 0 in this table stands for a figure below 1e-12 of its unit: at 50 Hz",
+              "the residual has decayed to below 1e-77 mV between pulses.", ""]
     # whole-channel draws run outside CI, so their figures are typed in with their run
     lines += ["The stretch row charge_3sigma judges the model's figure above. Draws of the",
-              "whole channel (`make draws` on the tree of e8a8287, 96 draws at DC at tt",
-              "and slow, extracted core, outside CI) give 2.10 % (90 % interval 1.88 to",
-              "2.39) at tt and 2.28 % (2.05 to 2.57) at slow, over the row's 2 %. Their",
-              "sigma lies 19 and 20 % above the model's, which is not significant at",
-              "the 5 % level on 96 draws (note 'Charge spread from the model', section 7).", ""]
+              "whole channel (`make draws` on the tree of e8a8287, 96 draws at DC at",
+              "codes 1, 64 and 127 with ELEC at mid-supply, extracted core, outside CI)",
+              "give the figures below beside the model's, each with the 90 % interval",
+              "of a sigma from 96 draws (note 'Charge spread from the model', section",
+              "7). The whole channel is over the row's 2 % at tt and slow, and at slow",
+              "its whole interval lies above it, so the row stands open in the pending",
+              "list (section 9). Fast was not drawn.", ""]
+    lines += list_table(
+        ["Figure", "tt, whole channel", "tt, model", "slow, whole channel", "slow, model"],
+        [["Charge, mean plus three sigma in magnitude (%)",
+          "2.10 (1.88 to 2.39)", "1.80 (1.62 to 2.04)", "2.28 (2.05 to 2.57)", "1.94 (1.75 to 2.19)"],
+         ["Charge, sigma (%)",
+          "0.699 (0.625 to 0.795)", "0.588 (0.526 to 0.668)", "0.724 (0.647 to 0.823)", "0.602 (0.538 to 0.684)"],
+         ["Charge, mean (%)", "0.006", "0.040", "0.105", "0.139"],
+         ["Follower offset sigma at code 64 (mV)",
+          "0.573 (0.512 to 0.651)", "0.506 (0.452 to 0.575)", "0.562 (0.503 to 0.639)", "0.488 (0.437 to 0.555)"]])
+    lines += ["The model's INL under mismatch, mirror sigmas and electrode drift have no",
+              "whole-channel draws beside them: the draws are operating points at three",
+              "codes, and a whole-channel drift would need 1,000 pulses a draw.", ""]
     lines += ["The channel's mean output current is the whole current leaving ELEC over",
               "a period, into the electrode and through the closed switch into VMID.",
               "The electrode's DC current is the residual electrode voltage over its",

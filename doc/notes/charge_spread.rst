@@ -178,7 +178,8 @@ idle_power, tt (uW)                     207.0
 noise, tt (nA)                          8.75
 ======================================  ==========================
 
-Every binding row holds, and charge_3sigma is met at every corner. The
+Every binding row holds, and charge_3sigma is met on the model at every
+corner; draws of the whole channel put it over the row (section 7). The
 upper end of its 90 % interval still lies above 2 %, so 96 draws cannot
 rule out a true figure over the row at any corner. The planted bit-order
 slip still fails model_fs (1.63 % at tt on a patched copy of the tree).
@@ -270,8 +271,9 @@ holds. The whole channel gives 2.10 % (1.88 to 2.39) at tt and 2.28 %
 interval lies above it. On these draws the model reads the three-sigma
 charge about 0.3 % low at both corners. The difference is not
 significant at the 5 % level on 96 draws each, yet it takes the whole
-channel over the row, so the row's figure is to be read with the draws'
-beside it.
+channel over the row. The row is therefore open in the pending list as
+channel_charge_3sigma, with the draws' figures and the three attempts of
+sections 2 to 4; a further sizing attempt belongs to a later issue.
 
 A draw costs about 14 s of CPU with the kit loaded (13 s of analysis on
 average). Four channels in one deck took 32 s a draw, because every

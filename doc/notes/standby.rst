@@ -152,17 +152,19 @@ check that the current has stopped moving (section 3).
 
 The table gives each row's figure at the three corners, with the
 capacitance-only extraction of the redrawn CCII core and the bias, DAC
-and shorting switch as schematics. The standby and leak figures come
-from ``signoff sim signoff/duira.toml BENCH --corner C`` on the tree of
-the leak and VMID repairs. The wake bench
-did not change, and its figures come from the CI run of 6642594
-(``signoff run signoff/duira.toml`` on a clean clone).
+and shorting switch as schematics. The figures come from the CI run of
+1099f0f (``.ci/run`` on a clean clone, 2026-12-25), where the three
+benches run KLU at a pivot threshold of 0.1. The standby and leak
+figures are those that ``signoff sim signoff/duira.toml BENCH --corner
+C`` gave on the tree of the leak and VMID repairs, before that solver
+change; the wake bench gave 8.31, 11.8 and 5.69 us in the CI run of
+6642594, under the default solver.
 
 ======================  =======  =====  =======  =======  =======
 Row                     Bench    Limit  tt       slow     fast
 ======================  =======  =====  =======  =======  =======
 standby_ua (uA)         standby  1      0.00124  0.00122  0.0837
-wake_us (us)            wake     15     8.31     11.8     5.69
+wake_us (us)            wake     15     8.38     11.8     5.70
 standby_leak_na (nA)    leak     1      0.0163   0.0126   0.309
 ======================  =======  =====  =======  =======  =======
 
@@ -197,7 +199,8 @@ wake bench with its second rise moved to 20.03 ms and the step bounded
 at 10 us, extracted core). The table gives the wake times for codes 1
 and 127. The first rise, after power-up, gauges the coarse step against
 the wake bench's 100 ns bound (8.31, 11.8 and 5.69 us at tt, slow and
-fast, the later of the two codes). The tt run is the one that the make
+fast, the later of the two codes, in the CI run of 6642594 under the
+default solver; 8.38, 11.8 and 5.70 us in that of 1099f0f under KLU). The tt run is the one that the make
 target repeats; slow and fast were run by hand with ``signoff sim
 benches/sleep.toml wake_sleep --corner C``.
 
