@@ -680,7 +680,8 @@ as schematics.
        sc_hd drivers stay, and the inl, standby, wake and leak benches
        take the same solver settings. In CI (1099f0f, clean clone) a
        cycle run took 67 to 131 s of analysis against 108 to 154 s, and
-       the whole run 82.0 CPU-minutes against the review's 108.5.
+       the whole run 82.0 CPU-minutes against the review's 108.5; the
+       last CI run (c64de43) took 63.6.
        Against the default solver at a 20 ns bound, nominal and ten
        samples at slow, settle, charge and full scale agree within
        0.00012 LSB, 0.00005 % and 0.00001 %. The old bench's 100 ns

@@ -35,12 +35,26 @@ took under a minute of wall time. The spec check took 724 s of wall time
 and the faults check 85 s. The whole CI run took 14 min 13 s of wall
 time and 82.0 CPU-minutes (4758 s user and 163 s system, from
 /usr/bin/time around .ci/run), against the budget of 100 CPU-minutes.
-It ended SIGNOFF PASS on both configurations, and the datasheet and the
-README's tables are generated from it.
+It ended SIGNOFF PASS on both configurations.
 
-The inl bench took 332 to 352 s a run here against 145 s alone at tt:
-eight runs at a time share the machine's memory bandwidth, and every
-bench's time in this table is longer than the same bench run alone.
+The last CI run, of c64de43 (the same circuits and benches as 1099f0f;
+the pending list, the datasheet's generator and the docs had changed),
+took 9 min 31 s of wall time and 63.6 CPU-minutes (3697 s user and
+122 s system, from /usr/bin/time around .ci/run on a clean clone with an
+empty HOME, 2026-12-25) and ended SIGNOFF PASS on both configurations.
+Its 33 cycle runs took 39 to 67 s of analysis each, 1736 s in all, the
+inl runs 174 to 183 s, the leak runs 35 to 43 s, and the model bench 90
+to 116 s of CPU a corner; the flow took 91 s. Every figure that the
+datasheet prints, to three digits, is the same in both runs, and the
+datasheet and the README's tables are generated from the second. The
+same work took 29 % more CPU time in the first run, so the machine's
+speed varies by that much from run to run, and the budget's margin is
+read from the slower run, 82.0 CPU-minutes.
+
+The inl bench took 332 to 352 s a run in the CI run of 1099f0f and 174
+to 183 s in that of c64de43, against 145 s alone at tt: eight runs at a
+time share the machine, and every bench's time in the table is longer
+than the same bench run alone.
 
 Earlier runs, kept for the record: the CI run of 6642594 took 17 min 25 s
 and 118.0 CPU-minutes (6935 s user, 147 s system), its 33 cycle runs

@@ -176,4 +176,6 @@ In the CI run of 1099f0f (`.ci/run` on a clean clone, 2026-12-25), with
 eight sign-off jobs sharing eight cores, the 33 cycle runs took 67 to
 131 s of analysis each and 2909 s in all, against 4238 s in the CI run
 of 6642594 with the default solver, and the whole run took
-82.0 CPU-minutes (Duira simulation cost, section 1).
+82.0 CPU-minutes. The last CI run, of c64de43, with the same benches,
+took 39 to 67 s a cycle run and 63.6 CPU-minutes in all (Duira
+simulation cost, section 1).
