@@ -25,8 +25,24 @@ build/rtl/duira_sequencer.vvp: rtl/duira_sequencer.sv
 dac:
 	$(PYTHON) cells/gen_dac.py
 
+# every drawn block's GDS, and its LEF abstract from Magic
+BLOCKS  := duira_ccii
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
 layout:
-	$(or $(PYTHON_EXE),$(PYTHON)) layout/duira_ccii.py
+	@for block in $(BLOCKS); do \
+	  $(or $(PYTHON_EXE),$(PYTHON)) layout/$$block.py build/layout/$$block.gds || exit 1; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl $$block > build/layout/$$block.lef.log 2>&1 \
+	    || { cat build/layout/$$block.lef.log; exit 1; }; \
+	  test -s build/layout/$$block.lef || { echo "no LEF of $$block"; exit 1; }; \
+	done
+
+# layout plots of the drawn blocks, outside CI
+.PHONY: layout-plots
+layout-plots: layout
+	@for block in $(BLOCKS); do \
+	  klayout -zz -rd cell=$$block -r layout/plot_layout.py || exit 1; \
+	done
 
 # ----------------------------------------------------------------
 # Tests

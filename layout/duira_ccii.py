@@ -5,7 +5,9 @@
 import math
 import os
 import sys
-import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from common import TAP, WELL, Canvas, ring as tap_ring, snap
 
 # ----------------------------------------------------------------
 # Devices
@@ -102,18 +104,8 @@ PORTS = ["VDD", "VSS", "Y", "X", "XS", "Z", "VBN", "VBP", "VCN", "VCP", "EN"]
 ELEC = "Z"
 
 # ----------------------------------------------------------------
-# Layers and rules (um)
+# Rules (um)
 # ----------------------------------------------------------------
-
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
-    "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
-    "lvtn": (125, 44), "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20),
-    "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
-    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
-    "rpm": (86, 20), "polyres": (66, 13),
-    "met3_pin": (70, 16), "met3_label": (70, 5),
-}
 
 STRIP = 0.6       # source or drain strip between gates
 TRACK = 1.0       # least met2 track pitch over a row
@@ -122,8 +114,6 @@ LEVEL = 0.7       # gate strap pitch above a row
 COLUMN = 1.0      # met3 column pitch in the channel
 RAIL = 3.0        # supply column width
 RING = 0.6        # clearance inside a guard ring
-TAP = 0.6         # guard ring width
-WELL = 0.5        # n-well beyond an n+ tap
 COLLECTOR = 1.1   # between a ring and its collecting ring
 RES_RING = 1.0    # clearance inside a resistor's ring
 RES_GAP = 0.6     # between stacked resistors
@@ -132,29 +122,8 @@ ROW_GAP = 2.0
 ISLAND_GAP = 1.0
 SEARCH_LIMIT = 50000
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("duira_ccii")
-index = {name: layout.layer(*numbers) for name, numbers in LAYERS.items()}
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def box(layer, x0, y0, x1, y1):
-    top.shapes(index[layer]).insert(db.DBox(snap(x0), snap(y0), snap(x1), snap(y1)))
-
-
-def cuts(layer, x0, y0, x1, y1, size, pitch):
-    """Fill a box with square cuts, centred."""
-    nx = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
-    ny = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
-    sx = snap(x0 + (x1 - x0 - size - (nx - 1) * pitch) / 2)
-    sy = snap(y0 + (y1 - y0 - size - (ny - 1) * pitch) / 2)
-    for i in range(nx):
-        for j in range(ny):
-            box(layer, sx + i * pitch, sy + j * pitch, sx + i * pitch + size, sy + j * pitch + size)
+canvas = Canvas("duira_ccii")
+box, cuts = canvas.box, canvas.cuts
 
 
 def orders(counts):
@@ -308,33 +277,15 @@ def ring(tap, ix0, iy0, ix1, iy1, well="full"):
     collecting ring around an NMOS row, along the ring alone.
     Returns the outer box.
     """
-    rail, implant = ("VDD", "nsdm") if tap == "n" else ("VSS", "psdm")
-    ox0, oy0, ox1, oy1 = ix0 - TAP, iy0 - TAP, ix1 + TAP, iy1 + TAP
-    sides = [(ox0, oy0, ox1, iy0), (ox0, iy1, ox1, oy1), (ox0, iy0, ix0, iy1), (ix1, iy0, ox1, iy1)]
-    for side in sides:
-        box("tap", *side)
-        box("li1", *side)
-        box("met1", *side)
-        box(implant, side[0] - 0.125, side[1] - 0.125, side[2] + 0.125, side[3] + 0.125)
-        cuts("licon", side[0] + 0.2, side[1] + 0.2, side[2] - 0.2, side[3] - 0.2, 0.17, 0.5)
-        cuts("mcon", side[0] + 0.2, side[1] + 0.2, side[2] - 0.2, side[3] - 0.2, 0.17, 0.5)
+    rail = "VDD" if tap == "n" else "VSS"
+    sides, outer = tap_ring(canvas, tap, ix0, iy0, ix1, iy1, well)
 
     # rail straps on met2, which passes over an outer ring's met1
     for side in sides[:2]:
         cuts("via1", side[0] + 0.2, side[1] + 0.2, side[2] - 0.2, side[3] - 0.2, 0.15, 0.5)
         box("met2", column[rail][0] - 0.05, side[1], side[2], side[3])
         drop(rail, side[1], side[3], "met2")
-
-    if tap == "p":
-        return ox0, oy0, ox1, oy1
-    wx0, wy0, wx1, wy1 = ox0 - WELL, oy0 - WELL, ox1 + WELL, oy1 + WELL
-    if well == "full":
-        box("nwell", wx0, wy0, wx1, wy1)
-    else:
-        hx0, hy0, hx1, hy1 = ix0 + WELL, iy0 + WELL, ix1 - WELL, iy1 - WELL
-        for part in ((wx0, wy0, wx1, hy0), (wx0, hy1, wx1, wy1), (wx0, hy0, hx0, hy1), (hx1, hy0, wx1, hy1)):
-            box("nwell", *part)
-    return wx0, wy0, wx1, wy1
+    return outer
 
 
 def rings(model, ix0, iy0, ix1, iy1, collect):
@@ -523,10 +474,6 @@ for net, heights in drops.items():
     left, right = column[net]
     box("met3", left, min(low, high - 1.7) - 0.3, right, high + 0.3)
     if net in PORTS:
-        box("met3_pin", left, high - 1.7, right, high + 0.3)
-        text = db.DText(net, db.DTrans((left + right) / 2, high - 0.7))
-        top.shapes(index["met3_label"]).insert(text)
+        canvas.pin(net, "met3", left, high - 1.7, right, high + 0.3)
 
-output = sys.argv[1] if len(sys.argv) > 1 else "build/layout/duira_ccii.gds"
-os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
-layout.write(output)
+canvas.write(sys.argv[1] if len(sys.argv) > 1 else "build/layout/duira_ccii.gds")

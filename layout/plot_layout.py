@@ -1,13 +1,13 @@
 # ----------------------------------------------------------------
-# plot_layout.py  PNG of the drawn CCII core
+# plot_layout.py  PNG of a drawn block
 # ----------------------------------------------------------------
-# Run as: klayout -zz -r layout/plot_layout.py
+# Run as: klayout -zz -rd cell=duira_ccii -r layout/plot_layout.py
 
 import os
 import pya
 
-GDS = "build/layout/duira_ccii.gds"
-PNG = "doc/plots/duira_ccii_layout.png"
+GDS = f"build/layout/{cell}.gds"
+PNG = f"doc/plots/{cell}_layout.png"
 LYP = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 # layers drawn, lowest first

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------
-# test_layout.py  guard rings of the drawn CCII core
+# test_layout.py  guard rings of the drawn blocks
 # ----------------------------------------------------------------
 
 import os
@@ -11,7 +11,6 @@ import klayout.db as db
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "layout" / "duira_ccii.py"
 
 LAYERS = {
     "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -19,24 +18,49 @@ LAYERS = {
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "nwell": (64, 20),
 }
-LABEL = (70, 5)
-ELEC = "Z"
+LABELS = [(68, 5), (69, 5), (70, 5)]
 
 # largest step between contacts along a ring side, and from its ends (um)
 CONTACT_STEP = 1.0
-# one a row, the resistors' included, and two collecting rings
-MINIMUM_RINGS = 14
+
+# Each block: its ELEC net (None where ELEC does not reach it), the
+# fewest rings it must hold, and the rails that its n+ and p+ rings may
+# reach.
+BLOCKS = {
+    # one a row, the resistors' included, and two collecting rings
+    "duira_ccii": {"elec": "Z", "rings": 14, "n": {"VDD"}, "p": {"VSS"}},
+}
 
 
 # ----------------------------------------------------------------
 # Build and read
 # ----------------------------------------------------------------
 
-@pytest.fixture(scope="module")
-def core(tmp_path_factory):
-    gds = tmp_path_factory.mktemp("layout") / "duira_ccii.gds"
+BUILT = {}
+
+
+def build(name, folder):
+    """Draw a block and read back its layers and connectivity, once a session."""
+    if name not in BUILT:
+        BUILT[name] = draw(name, folder)
+    return BUILT[name]
+
+
+@pytest.fixture(scope="module", params=sorted(BLOCKS))
+def block(request, tmp_path_factory):
+    return build(request.param, tmp_path_factory.mktemp("layout"))
+
+
+@pytest.fixture(scope="module", params=sorted(name for name in BLOCKS if BLOCKS[name]["elec"]))
+def elec_block(request, tmp_path_factory):
+    return build(request.param, tmp_path_factory.mktemp("layout"))
+
+
+def draw(name, folder):
+    gds = folder / f"{name}.gds"
     python = os.environ.get("PYTHON_EXE") or sys.executable
-    result = subprocess.run([python, str(SCRIPT), str(gds)], cwd=ROOT, capture_output=True, text=True)
+    script = ROOT / "layout" / f"{name}.py"
+    result = subprocess.run([python, str(script), str(gds)], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert gds.is_file(), "the layout script wrote no GDS"
 
@@ -51,7 +75,7 @@ def core(tmp_path_factory):
     poly = l2n.make_layer(layout.layer(*LAYERS["poly"]), "poly")
     source_drain = conductors["diff"] - poly
     l2n.register(source_drain, "source_drain")
-    labels = l2n.make_text_layer(layout.layer(*LABEL), "labels")
+    labels = [l2n.make_text_layer(layout.layer(*label), f"labels{number}") for number, label in enumerate(LABELS)]
     chain = [source_drain, conductors["licon"], conductors["li1"], conductors["mcon"], conductors["met1"],
              conductors["via1"], conductors["met2"], conductors["via2"], conductors["met3"]]
     for layer in chain + [conductors["tap"]]:
@@ -59,16 +83,18 @@ def core(tmp_path_factory):
     for lower, upper in zip(chain, chain[1:]):
         l2n.connect(lower, upper)
     l2n.connect(conductors["tap"], conductors["licon"])
-    l2n.connect(conductors["met3"], labels)
+    for metal, text in zip(("met1", "met2", "met3"), labels):
+        l2n.connect(conductors[metal], text)
     l2n.extract_netlist()
 
     # the layout must outlive the regions and the netlist drawn from it
-    return {"layout": layout, "regions": regions, "l2n": l2n, "tap": conductors["tap"], "source_drain": source_drain}
+    return {"name": name, **BLOCKS[name], "layout": layout, "regions": regions, "l2n": l2n,
+            "tap": conductors["tap"], "source_drain": source_drain}
 
 
-def rings_of(core):
+def rings_of(block):
     """Each tap ring as (polygon, hole box, kind, net name)."""
-    regions = core["regions"]
+    regions = block["regions"]
     rings = []
     for polygon in regions["tap"].merged().each():
         assert polygon.holes() == 1, f"tap at {polygon.bbox()} is not a closed ring"
@@ -77,9 +103,9 @@ def rings_of(core):
         kind = "n" if not (piece & regions["nsdm"]).is_empty() else "p"
         outer = polygon.bbox()
         probe = db.Point((outer.left + outer.right) // 2, (outer.bottom + hole.bottom) // 2)
-        net = core["l2n"].probe_net(core["tap"], probe)
+        net = block["l2n"].probe_net(block["tap"], probe)
         rings.append((polygon, hole, kind, net.expanded_name() if net else None))
-    assert len(rings) >= MINIMUM_RINGS, f"only {len(rings)} guard rings"
+    assert len(rings) >= block["rings"], f"only {len(rings)} guard rings"
     return rings
 
 
@@ -112,17 +138,17 @@ def largest_step(cuts, side, axis, dbu):
 # Tests
 # ----------------------------------------------------------------
 
-def test_every_tap_is_a_tied_ring(core):
-    for polygon, _, kind, net in rings_of(core):
-        assert net == ("VDD" if kind == "n" else "VSS"), f"ring at {polygon.bbox()} is on {net}"
+def test_every_tap_is_a_tied_ring(block):
+    for polygon, _, kind, net in rings_of(block):
+        assert net in block[kind], f"{kind}+ ring at {polygon.bbox()} is on {net}"
         if kind == "n":
-            assert (db.Region(polygon) - core["regions"]["nwell"]).is_empty(), f"n+ ring at {polygon.bbox()} out of n-well"
+            assert (db.Region(polygon) - block["regions"]["nwell"]).is_empty(), f"n+ ring at {polygon.bbox()} out of n-well"
 
 
-def test_every_ring_side_carries_metal_contacts(core):
-    regions = core["regions"]
+def test_every_ring_side_carries_metal_contacts(block):
+    regions = block["regions"]
     dbu = 0.001
-    for polygon, hole, _, _ in rings_of(core):
+    for polygon, hole, _, _ in rings_of(block):
         for side, axis in sides(polygon, hole):
             area = db.Region(side)
             where = f"ring side {side}"
@@ -135,19 +161,20 @@ def test_every_ring_side_carries_metal_contacts(core):
             assert largest_step(mcon, side, axis, dbu) <= CONTACT_STEP, f"{where}: mcon gap"
 
 
-def test_elec_diffusion_lies_in_two_rings(core):
-    l2n = core["l2n"]
-    circuit = l2n.netlist().circuit_by_name("duira_ccii")
-    net = circuit.net_by_name(ELEC)
+def test_elec_diffusion_lies_in_two_rings(elec_block):
+    block = elec_block
+    l2n = block["l2n"]
+    circuit = l2n.netlist().circuit_by_name(block["name"])
+    net = circuit.net_by_name(block["elec"])
     assert net is not None, "no ELEC net in the layout"
-    diffusion = l2n.shapes_of_net(net, core["source_drain"], True)
-    regions = core["regions"]
+    diffusion = l2n.shapes_of_net(net, block["source_drain"], True)
+    regions = block["regions"]
 
     # the drains of both the source and the sink copy
     assert not (diffusion & regions["psdm"]).is_empty()
     assert not (diffusion & regions["nsdm"]).is_empty()
 
-    rings = rings_of(core)
+    rings = rings_of(block)
     for piece in diffusion.each():
         around = [(kind, net) for _, hole, kind, net in rings if piece.bbox().inside(hole)]
         assert sorted(around) == [("n", "VDD"), ("p", "VSS")], f"ELEC diffusion at {piece.bbox()} lies in {around}"
