@@ -37,6 +37,12 @@ layout:
 	  test -s build/layout/$$block.lef || { echo "no LEF of $$block"; exit 1; }; \
 	done
 
+# behavioural view from a model bench run at tt
+.PHONY: view
+view: layout
+	$(SIGNOFF) sim signoff/duira.toml model --corner tt --out build/view
+	$(PYTHON) -m duira.behavioural build/view/spec/model/tt/channel.json --source "make view"
+
 # layout plots of the drawn blocks, outside CI
 .PHONY: layout-plots
 layout-plots: layout

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------
 
 import argparse
+import json
 import os
 import re
 import resource
@@ -202,6 +203,15 @@ def build_channel(taps_figures, core, vdd, vrx, rsrc):
     return model.Channel(vtap=taps, vrx=vrx, rx=rx, rsrc=rsrc, vos=core["vx_64"] - core["vy_64"],
                          loop_gain=loop_gain, gain_source=gain(127), gain_sink=gain(1),
                          gout_source=conductance(127), gout_sink=conductance(1), ve0=middle)
+
+
+def save_channel(path, channel, corner, vdd, rsw):
+    """The channel's parameters for the behavioural view."""
+    references = {name.lower(): float(os.environ[f"SIGNOFF_{name}"]) for name in ("VREFH", "VREFL")}
+    fields = {name: value.tolist() if isinstance(value, np.ndarray) else float(value)
+              for name, value in vars(channel).items()}
+    with open(path, "w") as handle:
+        json.dump({"corner": corner, "vdd": vdd, **references, "rsw": float(rsw), **fields}, handle, indent=1)
 
 
 def taps_rx(figures, key):
@@ -445,6 +455,7 @@ def evaluate(bench, corner, vdd, vrx, rsrc):
 
     taps_figures, core = results["taps"], results["core"]
     channel = build_channel(taps_figures, core, vdd, vrx, rsrc)
+    save_channel(os.path.join(bench.folder, "channel.json"), channel, corner, vdd, taps_figures["rsw"])
 
     # the model against the whole channel, apart from the fit's own point
     points = transistor_points(results["channel"], results["electrode"], vdd)
