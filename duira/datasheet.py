@@ -30,7 +30,7 @@ CORNER_TEXT = {
     "slow": "ss, 1.7 V, 0 °C, high R and C",
     "fast": "ff, 1.9 V, 85 °C, low R and C",
 }
-# the channel's top, whose benches simulate the drawn core's extraction
+# the channel's top, whose benches simulate the drawn blocks' extractions
 CHANNEL_INCLUDE = re.compile(r"^\.include\s+cells/duira_channel\.sp\s*$", re.IGNORECASE | re.MULTILINE)
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)$", re.IGNORECASE)
 
@@ -102,6 +102,28 @@ def channel_benches(root):
     return frozenset(found)
 
 
+BLOCK_NAMES = {"duira_ccii": "CCII core", "duira_dac": "DAC", "duira_bias": "bias",
+               "duira_short": "switch", "duira_rx": "RX"}
+
+
+def series(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+@functools.cache
+def extraction_text(root):
+    """What the channel benches simulate: each block's extraction or schematic."""
+    with open(os.path.join(root, "signoff", "duira.toml"), "rb") as handle:
+        cells = tomllib.load(handle).get("cell", [])
+    drawn = [BLOCK_NAMES.get(cell["name"], cell["name"]) for cell in cells if cell.get("layout")]
+    others = [BLOCK_NAMES.get(cell["name"], cell["name"]) for cell in cells if not cell.get("layout")]
+    if not drawn:
+        return "schematic"
+    if not others:
+        return "every block extracted"
+    return f"extracted {series(drawn)}, with the {series(others)} as schematic{'s' if len(others) > 1 else ''}"
+
+
 def read_pending(root):
     rows = []
     with open(os.path.join(root, "signoff", "pending")) as handle:
@@ -116,7 +138,7 @@ def read_pending(root):
 # Curves
 # ----------------------------------------------------------------
 
-def plot_inl(run, output, tstep):
+def plot_inl(run, output, tstep, extracted):
     figure, axis = plt.subplots(figsize=(7.0, 4.6))
     codes = np.arange(1, 128)
     for corner in CORNERS:
@@ -129,7 +151,7 @@ def plot_inl(run, output, tstep):
             axis.plot(codes, error, style, linewidth=0.9, label=label)
     axis.set_xlabel("code")
     axis.set_ylabel("INL (LSB)")
-    axis.set_title("INL, endpoint fit, extracted core")
+    axis.set_title(f"INL, endpoint fit, {extracted}")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7.5, ncol=3, loc="upper center", bbox_to_anchor=(0.5, -0.16))
     figure.tight_layout()
@@ -137,7 +159,7 @@ def plot_inl(run, output, tstep):
     plt.close(figure)
 
 
-def plot_compliance(run, output, tlevel=1e-6, tcode=4e-6, levels=25):
+def plot_compliance(run, output, extracted, tlevel=1e-6, tcode=4e-6, levels=25):
     figure, axis = plt.subplots(figsize=(6.5, 3.4))
     sweep = tcode + levels * tlevel
     for corner in CORNERS:
@@ -151,7 +173,7 @@ def plot_compliance(run, output, tlevel=1e-6, tcode=4e-6, levels=25):
     axis.set_xlabel("ELEC (V)")
     axis.set_ylabel("current change (%)")
     axis.set_ylim(-1.0, 0.5)
-    axis.set_title("Full-scale current against electrode voltage, extracted core")
+    axis.set_title(f"Full-scale current against electrode voltage, {extracted}")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7.5, ncol=3)
     figure.tight_layout()
@@ -159,7 +181,7 @@ def plot_compliance(run, output, tlevel=1e-6, tcode=4e-6, levels=25):
     plt.close(figure)
 
 
-def plot_noise(run, output):
+def plot_noise(run, output, extracted):
     figure, axis = plt.subplots(figsize=(6.5, 3.4))
     folder = run_folder(run, "noise", "tt")
     for code in (127, 1):
@@ -167,7 +189,7 @@ def plot_noise(run, output):
         axis.loglog(frequency, trace["density"] / 1e3 * 1e12, label=f"code {code}")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("output noise (pA/rtHz)")
-    axis.set_title("Output current noise at tt, estimated from .noise, extracted core")
+    axis.set_title(f"Output current noise at tt, estimated from .noise, {extracted}")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend()
     figure.tight_layout()
@@ -212,7 +234,7 @@ def limit_text(row):
 def source_text(row, netlists, root="."):
     name = row["name"]
     if row["figure"].startswith("model."):
-        return "model, parameters from block runs (extracted core)"
+        return f"model, parameters from block runs ({extraction_text(root)})"
     if row["figure"].startswith("logic."):
         return "RTL in Icarus"
     if row["figure"].startswith("flow."):
@@ -220,7 +242,7 @@ def source_text(row, netlists, root="."):
     if not netlists:
         return "not run"
     bench = row["figure"].split(".")[0]
-    text = "extracted core, other blocks schematic" if bench in channel_benches(root) else "schematic"
+    text = extraction_text(root) if bench in channel_benches(root) else "schematic"
     if name == "noise":
         text += ", estimated from .noise"
     return text
@@ -453,10 +475,11 @@ def document(root, run, margins_run, out, label):
     # curves
     plots = os.path.join(out, "plots")
     os.makedirs(plots, exist_ok=True)
-    plot_inl(run, os.path.join(plots, "inl_corners.png"), 1.5e-6)
-    plot_compliance(run, os.path.join(plots, "compliance.png"))
-    plot_noise(run, os.path.join(plots, "noise_tt.png"))
-    plot.cycle(run_folder(run, "cycle", "tt"), os.path.join(plots, "cycle_tt.png"), "Full-scale cycle, extracted core, tt")
+    extracted = extraction_text(root)
+    plot_inl(run, os.path.join(plots, "inl_corners.png"), 1.5e-6, extracted)
+    plot_compliance(run, os.path.join(plots, "compliance.png"), extracted)
+    plot_noise(run, os.path.join(plots, "noise_tt.png"), extracted)
+    plot.cycle(run_folder(run, "cycle", "tt"), os.path.join(plots, "cycle_tt.png"), f"Full-scale cycle, {extracted}, tt")
     for name in ("model_inl.png", "model_charge.png", "model_drift.png"):
         shutil.copyfile(os.path.join(run_folder(run, "model", "tt"), name), os.path.join(plots, name))
 
@@ -568,7 +591,8 @@ def document(root, run, margins_run, out, label):
     lines += ["6 Model", "-" * 7, "",
               "The model I = a (Vtap + Vos - VRX) / (RX + Rsrc) (1 - 1/A) + Gout (VE - VE0)",
               "takes its parameters from block runs of the model bench at each corner,",
-              "with the CCII core extracted. Its gains are fitted with Z at mid-supply, so",
+              f"with the blocks as the channel benches simulate them ({extracted}).",
+              "Its gains are fitted with Z at mid-supply, so",
               "it is scored away from that point: against operating points of the whole",
               "channel at codes 1 and 127 with ELEC at 0.5 V and at VDD - 0.5 V, and",
               "against the phase currents of a transient of the whole channel into the",
@@ -583,7 +607,7 @@ def document(root, run, margins_run, out, label):
         raise MeasurementError("the inl bench printed no inl_mid_lsb")
     lines += ["The table sets the model's INL with ELEC at mid-supply beside the inl",
               "bench's at the same level (endpoint fit, most positive and most negative).", ""]
-    lines += list_table(["Corner", "Model (LSB)", "inl bench, extracted core (LSB)"], [
+    lines += list_table(["Corner", "Model (LSB)", f"inl bench, {extracted} (LSB)"], [
         [corner, " / ".join(number(value) for value in inl_mid[index]), " / ".join(number(value) for value in inl_bench[index])]
         for index, corner in enumerate(CORNERS)])
     mismatch = [
@@ -649,7 +673,7 @@ def document(root, run, margins_run, out, label):
               "The electrode's DC current is the residual electrode voltage over its",
               "1 MOhm shunt, the part that a tissue would carry as a DC current.", ""]
     lines += [f"The noise bench gives {' and '.join(number(value) for value in noise['noise_na'])} nA at codes",
-              "127 and 1 at tt (whole channel, extracted core, estimated from .noise),",
+              f"127 and 1 at tt (whole channel, {extracted}, estimated from .noise),",
               "beside the model's sum of its block contributions above.", ""]
 
     # 7 Error budget
@@ -697,10 +721,10 @@ def document(root, run, margins_run, out, label):
     # 11 Curves
     lines += ["11 Curves", "-" * 9, ""]
     for name, caption in (
-        ("inl_corners.png", "INL against code at the three corners and electrode levels (inl bench, extracted core)."),
-        ("compliance.png", "Full-scale current against electrode voltage (compliance bench, extracted core)."),
-        ("cycle_tt.png", "Full-scale cycle at tt (cycle bench, extracted core, no mismatch)."),
-        ("noise_tt.png", "Output current noise density at tt (noise bench, extracted core, estimated from .noise)."),
+        ("inl_corners.png", f"INL against code at the three corners and electrode levels (inl bench, {extracted})."),
+        ("compliance.png", f"Full-scale current against electrode voltage (compliance bench, {extracted})."),
+        ("cycle_tt.png", f"Full-scale cycle at tt (cycle bench, {extracted}, no mismatch)."),
+        ("noise_tt.png", f"Output current noise density at tt (noise bench, {extracted}, estimated from .noise)."),
         ("model_inl.png", "INL histogram under mismatch at tt (model)."),
         ("model_charge.png", "Net charge histogram under mismatch at tt (model)."),
         ("model_drift.png", "Electrode voltage over 1,000 pulses at tt (model)."),

@@ -80,9 +80,21 @@ def test_source_follows_what_the_bench_includes():
     assert {"standby", "wake", "leak", "cycle", "inl"} <= channel
     assert not {"follower", "classab", "short", "dac_rout"} & channel
     row = {"name": "standby_leak_na", "figure": "leak.leak_na", "max": 1.0, "unit": "nA"}
-    assert datasheet.source_text(row, {"extracted"}, str(ROOT)).startswith("extracted core")
+    assert datasheet.source_text(row, {"extracted"}, str(ROOT)) == datasheet.extraction_text(str(ROOT))
     row = {"name": "quiescent", "figure": "follower.iq_ua", "min": 3.0, "max": 30.0, "unit": "uA"}
     assert datasheet.source_text(row, {"schematic"}, str(ROOT)) == "schematic"
+
+
+def test_extraction_text_names_the_drawn_blocks(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    cells = {"duira_bias": "", "duira_ccii": "build/layout/duira_ccii.gds", "duira_dac": ""}
+    toml = "".join(f'[[cell]]\nname = "{name}"\nlayout = "{layout}"\n' for name, layout in cells.items())
+    (tmp_path / "signoff" / "duira.toml").write_text(toml)
+    assert datasheet.extraction_text(str(tmp_path)) == "extracted CCII core, with the bias and DAC as schematics"
+    other = tmp_path / "all"
+    (other / "signoff").mkdir(parents=True)
+    (other / "signoff" / "duira.toml").write_text(toml.replace('layout = ""', 'layout = "x.gds"'))
+    assert datasheet.extraction_text(str(other)) == "every block extracted"
 
 
 def test_settle_times_nominal_and_worst_sample(tmp_path):
