@@ -6,6 +6,7 @@ import argparse
 import csv
 import datetime
 import functools
+import glob
 import os
 import re
 import shutil
@@ -122,6 +123,31 @@ def extraction_text(root):
     if not others:
         return "every block extracted"
     return f"extracted {series(drawn)}, with the {series(others)} as schematic{'s' if len(others) > 1 else ''}"
+
+
+LEF_SIZE = re.compile(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", re.MULTILINE)
+
+
+def drawn_blocks(root):
+    """Each configuration of kind analog: its cell, its one row and the LEF's size."""
+    blocks = []
+    for path in sorted(glob.glob(os.path.join(root, "signoff", "*.toml"))):
+        with open(path, "rb") as handle:
+            config = tomllib.load(handle)
+        if config.get("kind") != "analog":
+            continue
+        if len(config.get("cell", [])) != 1 or len(config.get("spec", [])) != 1:
+            raise MeasurementError(f"{path}: a drawn block's configuration needs one cell and one row")
+        cell, row = config["cell"][0], config["spec"][0]
+        if "lef" not in cell:
+            raise MeasurementError(f"{path}: {cell['name']} has no LEF")
+        with open(os.path.join(root, cell["lef"])) as handle:
+            size = LEF_SIZE.search(handle.read())
+        if not size:
+            raise MeasurementError(f"{cell['lef']}: no SIZE")
+        blocks.append({"config": config.get("name", os.path.basename(path)[:-5]), "cell": cell["name"],
+                       "row": row, "width": float(size[1]), "height": float(size[2])})
+    return blocks
 
 
 def read_pending(root):
@@ -376,8 +402,8 @@ ALLOWANCES = {
 }
 CHECKS_LEFT_OUT = [
     ("LVS of the routed sequencer", "the stock flow's make lvs fails as installed, so the routed netlist is not compared with its layout"),
-    ("Layout of the bias, the DAC and the shorting switch", "these blocks are simulated as schematics with estimated wire loads; only the CCII core is drawn"),
-    ("Wire resistance of the drawn core", "sign-off extracts capacitance only; make zcopy-rc runs the Z copy row with wire resistance outside CI"),
+    ("Drawn top", "no top is drawn, so the wiring between the blocks, with the X and XS tie at RX's terminal, is the integrator's; the channel benches put estimated loads of those wires in the top's netlist"),
+    ("Wire resistance of the drawn blocks", "sign-off extracts capacitance only; make zcopy-rc runs the core's Z copy row with wire resistance outside CI"),
     ("Drain-source margins on the layout", "the extraction renumbers and splits devices, so make margins reads them from the schematic"),
     ("Periodic noise of the clocked channel", "ngspice has no periodic noise analysis and its devices are silent in transient; the noise row is an estimate from .noise"),
     ("Crossings of the ranges", "make crossing runs outside CI, on the schematic; its figures are in the README and not in this datasheet"),
@@ -716,9 +742,17 @@ def document(root, run, margins_run, out, label):
 
     # 10 Checks left out
     lines += ["10 Checks left out", "-" * 18, "", "These checks were not run, for the reasons given.", ""]
-    lines += list_table(["Check", "Reason"], [list(item) for item in CHECKS_LEFT_OUT], [25, 75])
+    with open(os.path.join(root, "signoff", "duira.toml"), "rb") as handle:
+        undrawn = [BLOCK_NAMES.get(cell["name"], cell["name"]) for cell in tomllib.load(handle).get("cell", [])
+                   if not cell.get("layout")]
+    left_out = [list(item) for item in CHECKS_LEFT_OUT]
+    if undrawn:
+        left_out.insert(1, [f"Layout of the {series(undrawn)}",
+                            "these blocks are simulated as schematics with estimated wire loads"])
+    lines += list_table(["Check", "Reason"], left_out, [25, 75])
 
     # 11 Curves
+    blocks = drawn_blocks(root)
     lines += ["11 Curves", "-" * 9, ""]
     for name, caption in (
         ("inl_corners.png", f"INL against code at the three corners and electrode levels (inl bench, {extracted})."),
@@ -728,10 +762,54 @@ def document(root, run, margins_run, out, label):
         ("model_inl.png", "INL histogram under mismatch at tt (model)."),
         ("model_charge.png", "Net charge histogram under mismatch at tt (model)."),
         ("model_drift.png", "Electrode voltage over 1,000 pulses at tt (model)."),
-        ("duira_ccii_layout.png", "Layout of the CCII core (layout/duira_ccii.py)."),
-    ):
+    ) + tuple((f"{block['cell']}_layout.png",
+                f"Layout of the {BLOCK_NAMES.get(block['cell'], block['cell'])} (layout/{block['cell']}.py).")
+               for block in blocks):
         lines += [f".. figure:: plots/{name}", "", f"   {caption}", ""]
+
+    # 12 Drawn blocks
+    lines += handover(root, blocks)
     return "\n".join(lines)
+
+
+def handover(root, blocks):
+    lines = ["12 Drawn blocks and views", "-" * 25, "",
+             "The channel is handed over as the drawn blocks below, each with its GDS and",
+             "a LEF abstract written by Magic (make layout, into build/layout). No top is",
+             "drawn yet, so the wiring between the blocks is the integrator's, and so is",
+             "the tie of X and XS at RX's terminal, which keeps the follower's sense free",
+             "of the drop in the X wire. The channel benches simulate the blocks'",
+             "extractions with estimated loads of those wires, which the top's netlist",
+             "holds (cells/duira_channel.sp).", ""]
+    lines += ["Each block's own configuration checks DRC, LVS, extraction and its LEF, and",
+              "judges one row on that block alone at the three corners, in the same",
+              "make test as the channel. Size is the LEF's.", ""]
+    table = []
+    for block in blocks:
+        row = block["row"]
+        run = os.path.join(root, "build", "signoff", block["config"])
+        bench = row["figure"].split(".")[0]
+        found = []
+        for corner in CORNERS:
+            figures = bench_figures(run_folder(run, bench, corner))
+            name = row["figure"].split(".", 1)[1]
+            if name not in figures:
+                raise MeasurementError(f"{bench} of {block['config']} printed no {name} at {corner}")
+            found.append(" / ".join(number(value) for value in figures[name]))
+        table.append([block["cell"], f"{number(block['width'])} x {number(block['height'])}",
+                      f"{block['width'] * block['height']:,.0f}", f"{row['name']} ({row.get('unit', '')})",
+                      *found, limit_text(row)])
+    lines += list_table(["Block", "Size (um)", "Area (um2)", "Row", *CORNERS, "Limit"], table,
+                        [12, 14, 9, 20, 9, 9, 9, 14])
+    lines += ["views/duira_channel.sv is a behavioural SystemVerilog view of the channel",
+              "for an integrator's top-level simulation, with the top's ports. It gives",
+              "ELEC's current as a real number from the code, EN and SHORT with the",
+              "model's equation and parameters at tt (views/duira_channel_tt.json, from",
+              "a model bench run), at an electrode voltage set by its parameter VE. It",
+              "leaves out settling, noise, mismatch, leakage, the wake time and the",
+              "compliance window. tests/test_view.py runs it in Icarus against the model",
+              "at every code.", ""]
+    return lines
 
 
 README_BLOCKS = {

@@ -97,6 +97,26 @@ def test_extraction_text_names_the_drawn_blocks(tmp_path):
     assert datasheet.extraction_text(str(other)) == "every block extracted"
 
 
+def test_drawn_blocks_take_their_size_from_the_lef(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    config = ('kind = "analog"\nname = "short_drawn"\n[[cell]]\nname = "duira_short"\nlef = "short.lef"\n'
+              '[[spec]]\nname = "rsw"\nfigure = "short.rsw_ohm"\nmax = 250.0\nunit = "Ohm"\n')
+    (tmp_path / "signoff" / "duira_short.toml").write_text(config)
+    (tmp_path / "signoff" / "duira.toml").write_text('[[cell]]\nname = "duira_short"\n')
+    (tmp_path / "short.lef").write_text("MACRO duira_short\n  SIZE 20.500 BY 40.000 ;\nEND duira_short\n")
+    blocks = datasheet.drawn_blocks(str(tmp_path))
+    assert [(block["cell"], block["width"], block["height"]) for block in blocks] == [("duira_short", 20.5, 40.0)]
+    for corner, value in zip(datasheet.CORNERS, (41.0, 60.0, 30.0)):
+        folder = tmp_path / "build" / "signoff" / "short_drawn" / "spec" / "short" / corner
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"rsw_ohm = {value}\n")
+    text = "\n".join(datasheet.handover(str(tmp_path), blocks))
+    assert "20.5 x 40" in text and "820" in text and "60" in text
+    (tmp_path / "short.lef").write_text("MACRO duira_short\nEND duira_short\n")
+    with pytest.raises(MeasurementError):
+        datasheet.drawn_blocks(str(tmp_path))
+
+
 def test_settle_times_nominal_and_worst_sample(tmp_path):
     for corner in datasheet.CORNERS:
         for folder, times in ((corner, [0.8, 0.6, 0.9, 1.0]), (f"{corner}_sample_1", [0.7, 0.5, 1.4, 1.1]),
