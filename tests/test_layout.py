@@ -29,6 +29,10 @@ CONTACT_STEP = 1.0
 BLOCKS = {
     # one a row, the resistors' included, and two collecting rings
     "duira_ccii": {"elec": "Z", "rings": 14, "n": {"VDD"}, "p": {"VSS"}},
+    # the inverter's two rows, and the switch's rows in two rings each
+    "duira_short": {"elec": "ELEC", "rings": 6, "n": {"VDD"}, "p": {"VSS"}},
+    # one substrate ring around RX and its dummies
+    "duira_rx": {"elec": None, "rings": 1, "n": set(), "p": {"VSS"}},
 }
 
 
