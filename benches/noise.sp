@@ -74,15 +74,17 @@ foreach code 127 1
   let inoise = onoise_total/1k*1e9
 
   * RX floor: RX and its bench resistor
-  let rxbody = onoise_total_r.xch.xcore.xrx.rbody_thermal
-  let rxhead = onoise_total_r.xch.xcore.xrx.rhead_thermal
+  let rxbody = onoise_total_r.xch.xcore.xrx.x0.x0.rbody_thermal
+  let rxhead = onoise_total_r.xch.xcore.xrx.x0.x0.rhead_thermal
   let rxfloor = sqrt(rxbody^2 + rxhead^2 + onoise_total_rrx_thermal^2)/1k*1e9
 
   * The kit's width-specific res_high_po cells wrap the generic model,
   * whose resistors make thermal noise, so the string and the bias
   * resistor are already in the total and need no bench generators.
-  * Their shares are read by name and stop the run if they are missing
-  * or zero, as they would be under a kit whose models were silent.
+  * The string's share is read by name and stops the run if it is
+  * missing or zero, as it would be under a kit whose models were
+  * silent. The bias resistor is drawn, and its extracted instance takes
+  * a number from Magic, so its share is left in the total unread.
   let string = 0
   let segment = 0
   while segment < 128
@@ -94,17 +96,12 @@ foreach code 127 1
     let segment = segment + 1
   end
   let string = sqrt(string)/1k*1e9
-  let biasbody = 0
-  let biashead = 0
-  let biasbody = onoise_total_r.xch.xcore.xbias.xres.x0.rbody_thermal
-  let biashead = onoise_total_r.xch.xcore.xbias.xres.x0.rhead_thermal
-  let biasres = sqrt(biasbody^2 + biashead^2)/1k*1e9
-  if string le 0 or biasres le 0
-    echo "string or bias resistor silent in .noise"
+  if string le 0
+    echo "string silent in .noise"
     quit 1
   end
 
-  echo "code $code: string $&string nA, bias resistor $&biasres nA"
+  echo "code $code: string $&string nA"
   echo "noise_na = $&inoise"
   echo "rx_floor_na = $&rxfloor"
 

@@ -17,8 +17,7 @@ xdac   VDD VSS VREFH VREFL C6 C5 C4 C3 C2 C1 C0 vdac EN duira_dac
 xccii  VDD VSS vdac X XS ELEC vbn vbp vcn vcp EN duira_ccii
 xshort VDD VSS SHORT ELEC VMID duira_short
 
-* X resistor, 2.46 kOhm with its heads
-xrx    X VRX VSS sky130_fd_pr__res_high_po w=2.85 l=20.3
+xrx    X VRX VSS duira_rx
 
 * estimated loads of the wires between the blocks; the drawn core's own
 * wiring comes with its extraction

@@ -257,7 +257,7 @@ def draw_deck(bench, seed):
         duts += [f"xbias{k}  vdd 0 vbn{k} vbp{k} vcn{k} vcp{k} en duira_bias",
                  f"xccii{k}  vdd 0 y x{k} xs{k} z{k} vbn{k} vbp{k} vcn{k} vcp{k} en duira_ccii",
                  f"vix{k}    x{k} xs{k} 0",
-                 f"xrx{k}    xs{k} vrx{k} 0 sky130_fd_pr__res_high_po w=2.85 l=20.3",
+                 f"xrx{k}    xs{k} vrx{k} 0 duira_rx",
                  f"rrx{k}    rxs vrx{k} {{rsrc}}",
                  f"viz{k}    z{k} zs 0", ""]
         prints += [f"  let vy_{{$code}}_{k} = v(y)",

@@ -7,6 +7,7 @@ duira_ccii block bench
 * Include
 * ----------------------------------------------------------------
 .include cells/duira_bias.sp
+.include cells/duira_rx.sp
 
 * ----------------------------------------------------------------
 * Parameters
@@ -37,7 +38,7 @@ xdut   vdd 0 y x xs z vbn vbp vcn vcp en duira_ccii
 
 * X current sensed ahead of the resistor, XS at its terminal
 vix    x    xs   0
-xrx    xs   vrx  0 sky130_fd_pr__res_high_po w=2.85 l=20.3
+xrx    xs   vrx  0 duira_rx
 viz    z    zr   0
 rz     zr   zs   1k
 

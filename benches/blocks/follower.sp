@@ -47,7 +47,7 @@ ren    vdd    en {rsrc}
 xbias  vdd 0 vbn vbp vcn vcp en duira_bias
 xfol   vdd 0 y x xs gp gn vcpo vcno vbn vbp vcn vcp en duira_follower
 xzm    vdd 0 z gp gn vcpo vcno duira_zmirror
-xrx    x vrx 0 sky130_fd_pr__res_high_po w=2.85 l=20.3
+xrx    x vrx 0 duira_rx
 re     z ves 1k
 
 * sense copies of the output devices, exactly as xpox and xnox

@@ -24,7 +24,7 @@ ren    vdd    en {rsrc}
 xbias  vdd 0 vbn vbp vcn vcp en duira_bias
 xccii  vdd 0 y x xs z vbn vbp vcn vcp en duira_ccii
 vix    x      xs     0
-xrx    xs     vrx    0 sky130_fd_pr__res_high_po w=2.85 l=20.3
+xrx    xs     vrx    0 duira_rx
 viz    z      zs     0
 
 .control

@@ -41,7 +41,7 @@ xbias  vdd 0 vbn vbp vcn vcp en duira_bias
 xccii  vdd 0 y x xs z vbn vbp vcn vcp en duira_ccii
 * X current sensed ahead of RX, XS at its terminal
 vix    x      xs     0
-xrx    xs     vrx    0 sky130_fd_pr__res_high_po w=2.85 l=20.3
+xrx    xs     vrx    0 duira_rx
 viz    z      zr     0
 * noiseless; shorted for the operating points, 1 kOhm for .noise
 rz     zr     zs     1m noisy=0
@@ -116,7 +116,7 @@ if @NOISE@
     alter ve dc = $&vsource
     noise v(z,zs) vy dec 10 100 100k 1
     let core_{$code} = onoise_total/1k
-    let rx_{$code} = sqrt(onoise_total_r.xrx.rbody_thermal^2 + onoise_total_r.xrx.rhead_thermal^2 + onoise_total_rrx_thermal^2)/1k
+    let rx_{$code} = sqrt(onoise_total_r.xrx.x0.x0.rbody_thermal^2 + onoise_total_r.xrx.x0.x0.rhead_thermal^2 + onoise_total_rrx_thermal^2)/1k
     print core_{$code} rx_{$code}
   end
 end

@@ -48,9 +48,9 @@ ren    vdd    en {rsrc}
 * ----------------------------------------------------------------
 xdac   vdd 0 vrefh vrefl c6 clow clow clow clow clow c0 vdac en duira_dac
 
-xrxp   rxp    rxpm   0 sky130_fd_pr__res_high_po w=2.85 l=20.3
+xrxp   rxp    rxpm   0 duira_rx
 virp   rxpm   rxs    0
-xrxn   rxn    rxnm   0 sky130_fd_pr__res_high_po w=2.85 l=20.3
+xrxn   rxn    rxnm   0 duira_rx
 virn   rxnm   rxs    0
 
 xswp   vdd 0 vdd sp mid duira_short
