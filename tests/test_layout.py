@@ -31,6 +31,8 @@ BLOCKS = {
     "duira_ccii": {"elec": "Z", "rings": 14, "n": {"VDD"}, "p": {"VSS"}},
     # the inverter's two rows, and the switch's rows in two rings each
     "duira_short": {"elec": "ELEC", "rings": 6, "n": {"VDD"}, "p": {"VSS"}},
+    # five rows and the resistor's substrate ring
+    "duira_bias": {"elec": None, "rings": 6, "n": {"VDD"}, "p": {"VSS"}},
     # one substrate ring around RX and its dummies
     "duira_rx": {"elec": None, "rings": 1, "n": set(), "p": {"VSS"}},
 }

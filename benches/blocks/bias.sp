@@ -96,7 +96,7 @@ set idd_ua = "$&idd"
 
 * A zero-current or runaway operating point is no reference for the ramps.
 if (in < 0.5 * ides) | (in > 2 * ides) | (ip < 0.5 * ides) | (ip > 2 * ides)
-  echo "error: operating point far from the design current"
+  echo "error: operating point far from the design current, $&in A and $&ip A"
   let bias_not_running = no_such_vector
   quit 1
 end
