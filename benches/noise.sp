@@ -73,37 +73,14 @@ foreach code 127 1
   noise v(elec,ves) vrefhs dec 20 100 100k 1
   let inoise = onoise_total/1k*1e9
 
-  * RX floor: RX and its bench resistor
-  let rxbody = onoise_total_r.xch.xcore.xrx.x0.x0.rbody_thermal
-  let rxhead = onoise_total_r.xch.xcore.xrx.x0.x0.rhead_thermal
-  let rxfloor = sqrt(rxbody^2 + rxhead^2 + onoise_total_rrx_thermal^2)/1k*1e9
+  * Every device's share goes to a file, from which the post adds up
+  * the string, the bias resistor and RX by block, since Magic numbers
+  * the drawn resistors. The kit's width-specific res_high_po cells wrap
+  * the generic model, whose resistors make thermal noise, so they need
+  * no bench generators. The post stops if any of the three is silent.
+  print all > noise_parts_c$code
 
-  * The kit's width-specific res_high_po cells wrap the generic model,
-  * whose resistors make thermal noise, so the string and the bias
-  * resistor are already in the total and need no bench generators.
-  * The string's share is read by name and stops the run if it is
-  * missing or zero, as it would be under a kit whose models were
-  * silent. The bias resistor is drawn, and its extracted instance takes
-  * a number from Magic, so its share is left in the total unread.
-  let string = 0
-  let segment = 0
-  while segment < 128
-    let body = 0
-    let head = 0
-    let body = onoise_total_r.xch.xcore.xdac.xr{$&segment}.x0.rbody_thermal
-    let head = onoise_total_r.xch.xcore.xdac.xr{$&segment}.x0.rhead_thermal
-    let string = string + body^2 + head^2
-    let segment = segment + 1
-  end
-  let string = sqrt(string)/1k*1e9
-  if string le 0
-    echo "string silent in .noise"
-    quit 1
-  end
-
-  echo "code $code: string $&string nA"
   echo "noise_na = $&inoise"
-  echo "rx_floor_na = $&rxfloor"
 
   * output noise density, from the plot before the totals
   setplot previous

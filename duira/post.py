@@ -4,6 +4,7 @@
 
 import argparse
 import os
+import re
 import sys
 
 import numpy as np
@@ -339,12 +340,51 @@ def leak(folder, vdd, span=0.5e-3, band=1e-9, drift=0.05, drift_floor=0.01e-9, d
 
 
 # ----------------------------------------------------------------
+# Noise
+# ----------------------------------------------------------------
+
+NOISE_PART = re.compile(r"^onoise_total_(\S+)_thermal = (\S+)$")
+NOISE_BLOCKS = {"string": r"r\.xch\.xcore\.xdac\.", "bias_resistor": r"r\.xch\.xcore\.xbias\.",
+                "rx": r"r\.xch\.xcore\.xrx\."}
+
+
+def noise_shares(path, load=1e3):
+    """Thermal noise current (nA rms) of the string, the bias resistor and RX, each summed over its block."""
+    if not os.path.exists(path):
+        raise MeasurementError(f"no noise shares in {path}")
+    power = {name: 0.0 for name in NOISE_BLOCKS}
+    with open(path) as handle:
+        for line in handle:
+            match = NOISE_PART.match(line.strip())
+            if not match:
+                continue
+            for name, prefix in NOISE_BLOCKS.items():
+                if re.match(prefix, match[1]):
+                    power[name] += float(match[2]) ** 2
+            if match[1] == "rrx":
+                power["bench_rx"] = float(match[2]) ** 2
+    for name in NOISE_BLOCKS:
+        if power[name] <= 0:
+            raise MeasurementError(f"{path}: the {name.replace('_', ' ')} is silent in .noise")
+    if "bench_rx" not in power:
+        raise MeasurementError(f"{path}: no share of the bench's RX source resistor")
+    shares = {name: np.sqrt(value) / load * 1e9 for name, value in power.items()}
+    shares["rx_floor"] = np.sqrt(power["rx"] + power["bench_rx"]) / load * 1e9
+    return shares
+
+
+def noise(folder, codes=(127, 1)):
+    shares = [noise_shares(os.path.join(folder, f"noise_parts_c{code}")) for code in codes]
+    return {f"{name}_na": [share[name] for share in shares] for name in ("string", "bias_resistor", "rx_floor")}
+
+
+# ----------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m duira.post")
-    parser.add_argument("bench", choices=["cycle", "inl", "compliance", "startup", "standby", "wake", "leak"])
+    parser.add_argument("bench", choices=["cycle", "inl", "compliance", "startup", "standby", "wake", "leak", "noise"])
     parser.add_argument("--vdd", type=float, default=None)
     parser.add_argument("--amp", type=int, default=63)
     parser.add_argument("--tstep", type=float, default=2e-6)
@@ -368,6 +408,8 @@ def main(argv=None):
             figures = wake(folder, vdd, amp=args.amp)
         elif args.bench == "leak":
             figures = leak(folder, vdd)
+        elif args.bench == "noise":
+            figures = noise(folder)
         else:
             figures = startup(folder, vdd, amp=args.amp)
     except MeasurementError as error:

@@ -504,3 +504,39 @@ def test_leak_above_band_is_given_the_window(tmp_path):
     figures = post.leak(str(tmp_path), 1.8)
     assert figures["leak_na"][0] == pytest.approx(2.0, rel=1e-9)
     assert figures["leak_settle_us"][0] == pytest.approx(2000 - 11.5, rel=1e-9)
+
+
+# ----------------------------------------------------------------
+# Noise shares
+# ----------------------------------------------------------------
+
+NOISE_PARTS = """onoise_total = 8.0e-06
+onoise_total_r.xch.xcore.xdac.x12.x0.rbody_thermal = 3.0e-07
+onoise_total_r.xch.xcore.xdac.x13.x0.rbody_thermal = 4.0e-07
+onoise_total_r.xch.xcore.xdac.x13.x0.rbody_1overf = 0.000000e+00
+onoise_total_r.xch.xcore.xbias.x22.x0.rbody_thermal = 1.2e-07
+onoise_total_r.xch.xcore.xbias.x7.x0.rbody_thermal = 0.000000e+00
+onoise_total_r.xch.xcore.xrx.x0.x0.rbody_thermal = 6.0e-07
+onoise_total_rrx_thermal = 8.0e-07
+"""
+
+
+def test_noise_shares_add_up_by_block(tmp_path):
+    for code in (127, 1):
+        (tmp_path / f"noise_parts_c{code}").write_text(NOISE_PARTS)
+    figures = post.noise(str(tmp_path))
+    assert figures["string_na"] == [pytest.approx(0.5)] * 2
+    assert figures["bias_resistor_na"] == [pytest.approx(0.12)] * 2
+    assert figures["rx_floor_na"] == [pytest.approx(1.0)] * 2
+
+
+def test_silent_or_missing_noise_share_fails(tmp_path):
+    silent = NOISE_PARTS.replace("1.2e-07", "0.000000e+00")
+    for code in (127, 1):
+        (tmp_path / f"noise_parts_c{code}").write_text(silent)
+    with pytest.raises(MeasurementError, match="bias resistor is silent"):
+        post.noise(str(tmp_path))
+    (tmp_path / "noise_parts_c127").write_text(NOISE_PARTS)
+    (tmp_path / "noise_parts_c1").unlink()
+    with pytest.raises(MeasurementError, match="no noise shares"):
+        post.noise(str(tmp_path))
