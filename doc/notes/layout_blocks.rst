@@ -159,6 +159,10 @@ shares by instance name. Magic numbers the extracted instances, so the
 schematic names no longer exist once a block is drawn. RX's schematic
 instance is named x0 and uses the kit's res_high_po_2p85 cell, which is
 the generic res_high_po at w = 2.85 um, so RX reads as x0.x0 on the
-schematic and on the extraction. The bias resistor's share stays in the
-noise total but is no longer printed, and the bench checks only the
-string's share for a silent model.
+schematic and on the extraction. Dropping the bias resistor's share from
+the noise bench's check was the first fix, and it eased that check. The
+noise bench now writes every device's share to a file, and its post adds
+up the string, the bias resistor and RX by the block that holds them,
+whatever Magic names them, and stops if any of the three is silent (noise
+bench at tt with the bias, switch, RX and core drawn: string 0.239 nA,
+bias resistor 0.118 to 0.125 nA, RX floor 0.805 nA).
