@@ -26,7 +26,7 @@ dac:
 	$(PYTHON) cells/gen_dac.py
 
 # every drawn block's GDS, and its LEF abstract from Magic
-BLOCKS  := duira_ccii
+BLOCKS  := duira_ccii duira_dac
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout:

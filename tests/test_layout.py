@@ -29,6 +29,8 @@ CONTACT_STEP = 1.0
 BLOCKS = {
     # one a row, the resistors' included, and two collecting rings
     "duira_ccii": {"elec": "Z", "rings": 14, "n": {"VDD"}, "p": {"VSS"}},
+    # string, both banks (the deep n-well's two), and one a logic row
+    "duira_dac": {"elec": None, "rings": 14, "n": {"VDD", "VREFH"}, "p": {"VSS", "VREFL"}},
 }
 
 
