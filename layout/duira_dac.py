@@ -39,12 +39,14 @@ PORTS = ["VDD", "VSS", "VREFH", "VREFL", "C6", "C5", "C4", "C3", "C2", "C1", "C0
 # Rules (um)
 # ----------------------------------------------------------------
 
-ROW = 7.4           # row pitch of the string and the switch banks
+ROW = 8.5           # row pitch of the string and the switch banks
 SLOT = 0.6          # met2 track pitch over a string row
-SLOT_LOW = 0.4      # first track centre above the row base
+SLOT_LOW = 0.6      # first track centre above the row base
 SLOT_WIDTH = 0.3
-GATE_Y = 6.0        # gate contacts above the row base
-UPPER_Y = 6.8       # second met4 level, for the pfet gates
+SHIELD = (-0.1, 5.6)    # met3 shield over the tracks, from the row base
+GATE_Y = 6.3        # gate contacts above the row base
+NLVT_WIRE = 7.1     # group wires on met3, above the gate contacts
+PFET_WIRE = 7.8
 STRIP = 0.6
 WIDE_STRIP = 1.6    # VDAC strip, room for its via stack beside the gate's
 ISLAND_GAP = 1.0
@@ -103,6 +105,13 @@ def up_to_met4(cx, cy, level):
     low, high = min(cy, level), max(cy, level)
     box("met3", cx - LINE / 2, low - 0.3, cx + LINE / 2, high + 0.3)
     via("via3", cx, level)
+
+
+def gate_up(cx, cy):
+    """From a met1 pad to a met4 line, with a met3 pad of legal area."""
+    up_to_met3(cx, cy)
+    box("met3", cx - LINE / 2, cy - 0.3, cx + LINE / 2, cy + 0.3)
+    via("via3", cx, cy)
 
 
 def slot_y(y0, slot):
@@ -259,11 +268,17 @@ for row in range(ROWS):
 # Join channel
 # ----------------------------------------------------------------
 # Each group's top tap (track 8) joins the next group's bottom tap
-# (track 0) on a met3 line here; rtop and rbot run down to the end
-# switches.
+# (track 0) on a met3 line left of the array, where no other track
+# passes. The shortest joins lie nearest the array, so few tracks
+# cross a line; rtop and rbot run down to the end switches.
 
-join_nets = [tap_net(GROUP * (group + 1)) for group in range(GROUPS - 1)] + ["rtop", "rbot"]
-joins = Channel(join_nets, string_outer[2] + 1.5)
+def join_span(index):
+    return abs(ROW_ORDER[index] - ROW_ORDER[index + 1])
+
+
+join_nets = (["rbot", "rtop"] +
+             [tap_net(GROUP * (group + 1)) for group in sorted(range(GROUPS - 1), key=join_span, reverse=True)])
+joins = Channel(join_nets, string_outer[0] - 2.0 - len(join_nets) * PITCH)
 
 # ----------------------------------------------------------------
 # Switch banks
@@ -272,8 +287,11 @@ joins = Channel(join_nets, string_outer[2] + 1.5)
 # n-well with its n-well ring on VDD), the pfet_01v8 bank in an n-well
 # on VREFH. Each string row has its group's eight tap switches and the
 # group switch in both banks, in the same columns, so the tap tracks
-# run straight through. Tap gates leave on met3 lines shared by all
-# rows, group gates on met4 to the logic channel.
+# run straight through. A met3 shield on the bank's body supply covers
+# the tracks of each row, so the tap gates' and VDAC's met4 lines
+# above it couple to one net instead of every tap (each coupled pair
+# is one more capacitor in every bench). Group gates leave on met3,
+# above the shields, for the logic channel.
 
 def bank_islands(kind):
     column = "column{}" if kind == "nlvt" else "column{}b"
@@ -334,7 +352,7 @@ def group_row(kind, x0, y0, group):
         if net == "VDAC":
             strip_column(cx, base, width, [])
             box("met1", cx - 0.16, y0 + 0.1, cx + 0.16, y0 + GATE_Y + 0.16)
-            up_to_met3(cx, y0 + GATE_Y)
+            gate_up(cx, y0 + GATE_Y)
             vdac = cx
             continue
         y = slot_y(y0, slot)
@@ -347,14 +365,19 @@ def group_row(kind, x0, y0, group):
         cx = left + 0.075
         box("poly", left, base - 0.13, left + 0.15, y0 + GATE_Y)
         gate_pad(cx, y0 + GATE_Y)
-        if name == "group":
-            level = y0 + (GATE_Y if kind == "nlvt" else UPPER_Y)
-            up_to_met4(cx, y0 + GATE_Y, level)
-            net = f"group{group}" if kind == "nlvt" else f"group{group}b"
-            lines[net] = (cx, level)
-        else:
-            up_to_met3(cx, y0 + GATE_Y)
+        if name != "group":
+            gate_up(cx, y0 + GATE_Y)
             lines[name] = (cx, None)
+        elif kind == "nlvt":
+            up_to_met3(cx, y0 + GATE_Y)
+            box("met3", cx - LINE / 2, y0 + GATE_Y - 0.3, cx + LINE / 2, y0 + NLVT_WIRE + 0.2)
+            lines[f"group{group}"] = (cx, y0 + NLVT_WIRE)
+        else:
+            # over the nlvt group wire on a met4 stub
+            gate_up(cx, y0 + GATE_Y)
+            box("met4", cx - LINE / 2, y0 + GATE_Y - 0.2, cx + LINE / 2, y0 + PFET_WIRE + 0.2)
+            via("via3", cx, y0 + PFET_WIRE)
+            lines[f"group{group}b"] = (cx, y0 + PFET_WIRE)
     return reach, vdac, lines
 
 
@@ -408,10 +431,10 @@ def end_row(kind, x0, y0, node, reference):
 
 end_y = {"rtop": row_y[1] - END_ROW, "rbot": row_y[1] - 2 * END_ROW}
 bank_y0 = end_y["rbot"] + 0.07 - RING
-bank_y1 = row_y[GROUPS] + GATE_Y + 0.3 + RING
+bank_y1 = row_y[GROUPS] + PFET_WIRE + 0.5 + RING
 
 # deep n-well bank: p+ ring on VREFL inside an n-well ring on VDD
-nlvt_x0 = joins.right + 1.0 + TAP + WELL + DNW_GAP + 2 * TAP + RING + 0.5
+nlvt_x0 = string_outer[2] + 3.0 + WELL + 2 * TAP + DNW_GAP + RING
 _, _, _, nlvt_x1 = bank_layout("nlvt", nlvt_x0)
 vrefl_sides, vrefl_outer = ring(canvas, "p", nlvt_x0 - RING, bank_y0, nlvt_x1 + RING, bank_y1)
 vdd_sides, dnw_outer = ring(canvas, "n", vrefl_outer[0] - DNW_GAP, vrefl_outer[1] - DNW_GAP,
@@ -428,9 +451,13 @@ corner_stacks(vrefh_sides)
 
 rails = {"VSS": string_ring[0][0], "VDD": vdd_sides[0][0], "VREFL": vrefl_sides[0][0],
          "VREFH": vrefh_sides[0][0]}
+# The group wires cross the pfet ring's left side on met3, so VREFH's
+# rail stops below the group rows and each row's shield reaches the
+# ring through its own stack, under the tracks.
+rail_tops = {"VREFH": row_y[1] - 1.0}
 
 # group rows
-logic_left = pfet_outer[2] + 2.0
+logic_left = pfet_outer[2] + 3.0
 group_wires = []
 column_lines = {}
 vdac_lines = set()
@@ -446,19 +473,29 @@ for group in range(GROUPS):
             else:
                 group_wires.append((net, cx, level))
 
+    # shields on the banks' body supplies
+    low, high = y0 + SHIELD[0], y0 + SHIELD[1]
+    box("met3", rails["VREFL"], low, nlvt_x1 + RING, high)
+    box("met3", rails["VREFH"], low, pfet_x1 + RING, high)
+    x = rails["VREFH"]
+    box("met2", x, y0 - 0.09, x + TAP, y0 + 0.23)
+    cuts("via1", x + 0.1, y0 - 0.005, x + TAP - 0.1, y0 + 0.145, 0.15, 0.32)
+    cuts("via2", x + 0.1, y0 - 0.03, x + TAP - 0.1, y0 + 0.17, 0.2, 0.4)
+
     # taps from the string through both banks, bus across both banks
+    top, bottom = tap_net(GROUP * (group + 1)), tap_net(GROUP * group)
     for position in range(GROUP):
-        track(y0, position, array_x0, max(reach_p[position]) + 0.2)
+        start = joins.x[bottom][0] - 0.1 if position == 0 else array_x0
+        track(y0, position, start, max(reach_p[position]) + 0.2)
     track(y0, 8, min(reach_n[8]) - 0.2, max(reach_p[8]) + 0.2)
 
     # the group's top tap ends on its join line, its bottom tap passes one
-    top, bottom = tap_net(GROUP * (group + 1)), tap_net(GROUP * group)
-    track(y0, 8, array_x0, joins.x[top][1] + 0.1)
+    track(y0, 8, joins.x[top][0] - 0.1, array_x1)
     for net, slot in ((top, 8), (bottom, 0)):
         y = slot_y(y0, slot)
         joins.drop(net, y - 0.15, y + 0.15, "met2")
 
-# column and VDAC lines through the group rows, up to the top
+# column and VDAC lines on met4, from the lowest group row up
 lines_low = min(group_y) + GATE_Y - 0.3
 zone = bank_y1 + 2 * TAP + DNW_GAP + 2.0
 
@@ -498,18 +535,22 @@ def stacks(prefix, count, depth):
     return names
 
 
+# Rows from the bottom up. The group decoders face the middle of the
+# banks and the column decoders the top, where the column lines turn,
+# so each channel line spans few rows and crosses few wires.
 BITS = range(6, -1, -1)
+GROUP_ROWS = 4
 LOGIC_ROWS = [
+    [f"xnsg{index}" for index in range(GROUPS)],
+    [f"xpsg{index}" for index in range(GROUPS)],
+    stacks("xndg", GROUPS, 4),
+    [f"xpdg{index}_{k}" for index in range(GROUPS) for k in range(4)],
     [name for bit in BITS for name in (f"xnbb{bit}", f"xnbt{bit}")] + ["xnen"],
     [name for bit in BITS for name in (f"xpbb{bit}", f"xpbt{bit}")] + ["xpen"],
     stacks("xndc", GROUP, 3),
     [f"xpdc{index}_{k}" for index in range(GROUP) for k in range(3)],
     [f"xnsc{index}" for index in range(GROUP)],
     [f"xpsc{index}" for index in range(GROUP)],
-    stacks("xndg", GROUPS, 4),
-    [f"xpdg{index}_{k}" for index in range(GROUPS) for k in range(4)],
-    [f"xnsg{index}" for index in range(GROUPS)],
-    [f"xpsg{index}" for index in range(GROUPS)],
 ]
 
 # nets that only join two neighbouring devices of one row need no contact
@@ -553,9 +594,39 @@ def place(names):
     return strips, gates, islands, x
 
 
-logic_nets = sorted({DEVICES[name][terminal] for names in LOGIC_ROWS for name in names
-                     for terminal in ("d", "g", "s")} - {net for net in uses if local(net)})
-logic_nets = ["VSS", "VDD"] + [net for net in logic_nets if net not in ("VSS", "VDD")]
+def row_size(names):
+    """Strips, gates, islands, extent, tracks, levels and track height of a row."""
+    strips, gates, islands, extent = place(names)
+    tracks = sorted({net for _, net in strips if not local(net)})
+    levels = sorted({net for _, _, net in gates})
+    height = max(max(island[2] for island in islands), len(tracks) * TRACK)
+    return strips, gates, islands, extent, tracks, levels, height
+
+
+def row_height(names):
+    """Ring to ring height of a row, as logic_row draws it."""
+    *_, levels, height = row_size(names)
+    margin = TAP + (WELL if DEVICES[names[0]]["model"] == "p" else 0)
+    return 2 * (margin + RING) + 0.3 + height + LEVEL * len(levels) + 0.225
+
+
+# the group rows' middle at the middle of the banks' group rows
+heights = [row_height(names) + ROW_GAP for names in LOGIC_ROWS]
+bank_middle = (min(group_y) + max(group_y) + ROW) / 2
+logic_y0 = bank_middle - sum(heights[:GROUP_ROWS]) / 2
+logic_middle = bank_middle
+
+# Channel lines from the banks outwards: group lines nearest, ordered
+# by their bank row's distance from the group rows' middle, so a wire
+# from a far row crosses no line of a nearer one; logic-only nets and
+# the supplies face the rows.
+by_distance = sorted(range(GROUPS), key=lambda group: abs(group_y[group] - logic_middle))
+logic_nets = ([net for group in by_distance for net in (f"group{group}", f"group{group}b")] +
+              [f"column{index}" for index in range(GROUP)] + [f"column{index}b" for index in range(GROUP)] +
+              ["EN", "enb"] + [f"bit{bit}{suffix}" for bit in BITS for suffix in ("", "b")] +
+              [f"C{bit}" for bit in BITS] + ["VSS", "VDD"])
+assert set(logic_nets) == ({DEVICES[name][terminal] for names in LOGIC_ROWS for name in names
+                            for terminal in ("d", "g", "s")} - {net for net in uses if local(net)})
 channel = Channel(logic_nets, logic_left, {"VSS": 2.0, "VDD": 2.0})
 logic_x0 = channel.right + 3.0
 
@@ -563,11 +634,8 @@ logic_x0 = channel.right + 3.0
 def logic_row(names, y0):
     """One row of logic devices in its ring. Returns the ring's top edge."""
     model = DEVICES[names[0]]["model"]
-    strips, gates, islands, extent = place(names)
-    tracks = sorted({net for _, net in strips if not local(net)})
-    levels = sorted({net for _, _, net in gates})
+    strips, gates, islands, extent, tracks, levels, height = row_size(names)
     high = max(island[2] for island in islands)
-    height = max(high, len(tracks) * TRACK)
     tap = "n" if model == "p" else "p"
     rail = "VDD" if tap == "n" else "VSS"
     margin = TAP + (WELL if tap == "n" else 0)
@@ -631,37 +699,49 @@ def logic_row(names, y0):
     return outer[3]
 
 
-y = bank_y0 - 2 * TAP - DNW_GAP
-for names in LOGIC_ROWS:
-    y = logic_row(names, y) + ROW_GAP
+y = logic_y0
+for names, height in zip(LOGIC_ROWS, heights):
+    top_edge = logic_row(names, y)
+    assert abs(top_edge + ROW_GAP - y - height) < 1e-6
+    y += height
 logic_top = y
 
-# group and end-switch gates reach the channel on met4
-for net, cx, level in group_wires + end_wires:
+# group wires turn from met3 to met4 past the pfet bank, end-switch
+# gate wires are on met4 from the start
+turn = pfet_outer[2] + 1.5
+for net, cx, level in group_wires:
+    box("met3", cx - LINE / 2, level - LINE / 2, turn + 0.2, level + LINE / 2)
+    via("via3", turn, level)
+    box("met4", turn - 0.2, level - LINE / 2, channel.x[net][1] + 0.1, level + LINE / 2)
+    channel.drop(net, level - LINE / 2, level + LINE / 2, "met4")
+for net, cx, level in end_wires:
     box("met4", cx - LINE / 2, level - LINE / 2, channel.x[net][1] + 0.1, level + LINE / 2)
     channel.drop(net, level - LINE / 2, level + LINE / 2, "met4")
 
 # ----------------------------------------------------------------
 # Top: column lines, rails and pins
 # ----------------------------------------------------------------
-# Above the banks each column line turns onto met4 at its own height
-# and runs to its channel line. The rails lie over the left sides of
-# their rings.
+# Above the banks each column line turns onto met3 at its own height,
+# and onto met4 again past the pfet bank for its channel line. The
+# rails lie over the left sides of their rings.
 
 level = zone
 for net in sorted(column_lines):
     cx = column_lines[net]
-    box("met3", cx - LINE / 2, lines_low, cx + LINE / 2, level + 0.3)
+    box("met4", cx - LINE / 2, lines_low, cx + LINE / 2, level + 0.3)
     via("via3", cx, level)
-    box("met4", cx - LINE / 2, level - LINE / 2, channel.x[net][1] + 0.1, level + LINE / 2)
+    box("met3", cx - LINE / 2, level - LINE / 2, turn + 0.2, level + LINE / 2)
+    via("via3", turn, level)
+    box("met4", turn - 0.2, level - LINE / 2, channel.x[net][1] + 0.1, level + LINE / 2)
     channel.drop(net, level - LINE / 2, level + LINE / 2, "met4")
     level += PITCH
 
 vdac_left, vdac_right = sorted(vdac_lines)
-box("met4", vdac_left - LINE / 2, level - LINE / 2, vdac_right + LINE / 2, level + LINE / 2)
-via("via3", vdac_left, level)
-via("via3", vdac_right, level)
-box("met3", vdac_right - LINE / 2, lines_low, vdac_right + LINE / 2, level + 0.3)
+for cx in (vdac_left, vdac_right):
+    box("met4", cx - LINE / 2, lines_low, cx + LINE / 2, level + 0.3)
+    via("via3", cx, level)
+box("met3", vdac_left - LINE / 2, level - LINE / 2, vdac_right + LINE / 2, level + LINE / 2)
+vdac_level = level
 
 for net in ("VSS", "VDD"):
     level += PITCH + 0.2
@@ -674,10 +754,15 @@ top = max(level + 2.5, logic_top)
 ring_bottoms = {"VSS": string_ring[0][1], "VDD": vdd_sides[0][1], "VREFL": vrefl_sides[0][1],
                 "VREFH": vrefh_sides[0][1]}
 for net, x in rails.items():
-    box("met3", x, ring_bottoms[net], x + TAP, top)
-    canvas.pin(net, "met3", x, top - 1.7, x + TAP, top)
+    if net in rail_tops:
+        bottom = ring_bottoms[net]
+        box("met3", x, bottom, x + TAP, rail_tops[net])
+        canvas.pin(net, "met3", x, bottom, x + TAP, bottom + 1.7)
+    else:
+        box("met3", x, ring_bottoms[net], x + TAP, top)
+        canvas.pin(net, "met3", x, top - 1.7, x + TAP, top)
+box("met3", vdac_left - LINE / 2, vdac_level, vdac_left + LINE / 2, top)
 canvas.pin("VDAC", "met3", vdac_left - LINE / 2, top - 1.7, vdac_left + LINE / 2, top)
-box("met3", vdac_left - LINE / 2, lines_low, vdac_left + LINE / 2, top)
 
 channel.draw(pins=[net for net in PORTS if net in channel.x], top=top)
 
