@@ -20,8 +20,8 @@ xshort VDD VSS SHORT ELEC VMID duira_short
 * X resistor, 2.46 kOhm with its heads
 xrx    X VRX VSS sky130_fd_pr__res_high_po w=2.85 l=20.3
 
-* estimated loads of the wires between the blocks; the drawn core's own
-* wiring comes with its extraction
+* estimated loads of the wires between the blocks; the drawn blocks' own
+* wiring comes with their extraction
 cwdac  vdac VSS 50f
 cwx    X    VSS 150f
 cwelec ELEC VSS 300f

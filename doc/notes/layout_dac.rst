@@ -1,0 +1,107 @@
+DAC layout: string order, first draws and extraction cost
+=========================================================
+
+1 String array
+--------------
+
+The 128 segments (res_high_po_5p73, l = 2.7 um) are drawn alike in one
+array of 16 rows by 8 columns, each along x with its lower tap at the
+left head, so current flows the same way in every segment. A row holds
+one group of eight, and its nine taps run on met2 tracks over the row
+to the switch banks at the right. The tracks cover every real segment
+the same way.
+
+A linear gradient of sheet resistance adds to each tap the running sum
+of its segments' offsets from the array centre. In string order that sum
+reaches 8 column pitches within a group and 32 row pitches across the
+groups. The orders in the script keep them to 2 and 4 (and the
+quadratic sums to 4 and 18 pitches squared), so a gradient's INL falls
+by four along the rows and by eight across them. Every row has the same
+column order, so a gradient along the rows repeats one small sawtooth in
+each group.
+
+=============  ======================================  =================
+Order          Position                                Largest sum
+=============  ======================================  =================
+Columns        tap 0 to 7 of a group in columns        2 pitches
+               2, 7, 3, 1, 6, 4, 0, 5
+Rows           group 0 to 15 in rows 4, 14, 3, 9, 11,  4 pitches
+               0, 12, 5, 6, 15, 7, 1, 8, 13, 2, 10
+=============  ======================================  =================
+
+A dummy column lies at each side and a dummy row at each end, so every
+real segment has neighbours on all sides. Both heads of every dummy are
+tied on met1 to the array's VSS ring, and LVS drops them as shorted
+devices. With the string out of order, a group's top tap reaches the
+next group's bottom tap on a met3 line left of the array, where no other
+track passes.
+
+The tap error over all codes, against the endpoint line of VDAC, is
+2.3e-5 LSB at tt, 3.0e-5 at slow and 1.4e-4 at fast (`signoff run
+signoff/duira_dac.toml`, extracted layout). Against the line between
+the reference pins it is 0.038, 0.048 and 0.034 LSB, the end switches'
+drop, which the channel's endpoint fit takes out as gain and offset.
+
+2 Column lines shorted to the group wires
+-----------------------------------------
+
+The first draw failed LVS with three nets too few. The tap gates' met3
+lines turned onto met4 at heights counted down from just above the
+banks, so the lower turns fell into the top group rows and shorted the
+column lines to the group wires there. The turns now start above the
+banks' rings and count upwards.
+
+3 Wide shields too close to the gate pads
+-----------------------------------------
+
+The met3 shields over the bank tracks are 5.7 um high, and a met3 shape
+wider than 3 um needs 0.4 um to its neighbours (met3.3c and met3.3d in
+Magic, m3.3cd in KLayout). They sat 0.3 um from the gate pads and from
+the previous row's group wire. Each shield now ends 0.4 um from both.
+
+4 Extraction cost in the channel benches
+----------------------------------------
+
+The first layout extracted with 7643 capacitors, 7359 of them between
+two signal nets, against 341 for the whole CCII core. Magic's extraction
+keeps every coupled pair, however small (half of them are under 0.1 fF),
+and each pair is one more element that ngspice loads at every Newton
+iteration. In a cycle run at tt the matrix load took 63 s against 42 s
+with only the 284 capacitors to VSS kept, for the same 17,000
+iterations, and the factorisation twice as long.
+
+Most pairs came from crossings: tap tracks under the join lines (1084
+pairs between taps of different groups), the tap gates' lines over the
+tap tracks (1695) and the bank wires across the logic channel. The join
+lines now lie left of the array, where only the two tracks that each
+line joins reach them, the tap tracks in the banks run under met3
+shields on VREFL and VREFH with the gate and VDAC lines on met4 above,
+and the logic channel's lines are ordered so that a bank wire crosses
+few lines. That leaves 6064 capacitors. Magic still couples the gate
+lines to the tap tracks through the shields' edges, at about 0.003 fF a
+pair, so those 1591 pairs remain.
+
+The table gives the channel benches at tt with the DAC's extraction
+beside the same runs with the DAC as a schematic (`signoff sim` on
+signoff/duira.toml and on a copy with the DAC's layout key removed, run
+two at a time on a shared machine; the CCII core extracted in both).
+
+===========================  ==================  ==================
+Run at tt                    DAC schematic       DAC extracted
+===========================  ==================  ==================
+cycle, analysis time         50 s                78 s
+cycle, settle                0.0092 LSB          0.0093 LSB
+cycle, charge                -0.124 %            -0.128 %
+inl, analysis time           114 s               356 s
+inl, INL                     -0.0342 to 0.0116   -0.0342 to 0.0115
+===========================  ==================  ==================
+
+The figures agree within 0.004 % of charge and 0.0002 LSB, but the
+extraction adds about 28 s to each of the cycle bench's 33 runs and
+about 240 s to each of the three inl runs, roughly 27 CPU-minutes in
+all on a machine of this speed. The CI run of c64de43 took
+63.6 CPU-minutes and that of 1099f0f 82.0 on the same work, so the
+budget of 100 CPU-minutes no longer holds with margin. Fewer coupled
+pairs need a layout whose wires cross fewer other nets (the group
+decoders beside their bank rows, gate lines that end before the tap
+tracks); that rework is not done.
