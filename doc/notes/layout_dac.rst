@@ -96,7 +96,12 @@ inl, analysis time           114 s               356 s
 inl, INL                     -0.0342 to 0.0116   -0.0342 to 0.0115
 ===========================  ==================  ==================
 
-The figures agree within 0.004 % of charge and 0.0002 LSB, but the
+At slow the inl bench on the DAC's extraction gives -0.0580 to 0 LSB
+at mid-supply, and at fast -0.0875 to 0.0586 LSB over the three
+electrode levels (analysis 335 s and 334 s). The CI run of c64de43,
+with the DAC as a schematic, gave -0.058 to 0 and -0.0874 to 0.0591.
+
+The figures agree within 0.004 % of charge and 0.0005 LSB, but the
 extraction adds about 28 s to each of the cycle bench's 33 runs and
 about 240 s to each of the three inl runs, roughly 27 CPU-minutes in
 all on a machine of this speed. The CI run of c64de43 took
