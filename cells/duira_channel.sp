@@ -19,8 +19,8 @@ xshort VDD VSS SHORT ELEC VMID duira_short
 
 xrx    X VRX VSS duira_rx
 
-* estimated loads of the wires between the blocks; the drawn core's own
-* wiring comes with its extraction
+* estimated loads of the wires between the blocks; the drawn blocks' own
+* wiring comes with their extraction
 cwdac  vdac VSS 50f
 cwx    X    VSS 150f
 cwelec ELEC VSS 300f

@@ -35,6 +35,8 @@ BLOCKS = {
     "duira_bias": {"elec": None, "rings": 6, "n": {"VDD"}, "p": {"VSS"}},
     # one substrate ring around RX and its dummies
     "duira_rx": {"elec": None, "rings": 1, "n": set(), "p": {"VSS"}},
+    # string, both banks (the deep n-well's two), and one a logic row
+    "duira_dac": {"elec": None, "rings": 14, "n": {"VDD", "VREFH"}, "p": {"VSS", "VREFL"}},
 }
 
 
