@@ -233,6 +233,22 @@ def test_start_held(trace):
     assert len(held) >= SHORT_MIN, "start was not held long enough after the pulse to show that none followed"
 
 
+def test_tied_cycle(trace):
+    """Width 100, gap 20 and cathodic first give the fixed cycle of the transistor benches."""
+    steps = trace[0]["start_held"]
+    found = check_common("start_held", steps)
+    pulse = steps[found[0].first:found[0].end]
+    runs = []
+    for step in pulse:
+        state = (step.code, step.short)
+        if runs and runs[-1][0] == state:
+            runs[-1][1] += 1
+        else:
+            runs.append([state, 1])
+    assert runs == [[(64, 1), 20], [(24, 0), 100], [(64, 0), 20], [(104, 0), 100], [(64, 1), 500]], runs
+    assert sum(step.en for step in pulse) == 241
+
+
 def test_start_during_pulse(trace):
     steps = trace[0]["start_during_pulse"]
     found = check_common("start_during_pulse", steps)

@@ -10,6 +10,9 @@ module duira_sequencer_reset_tb;
   logic       rst_n;
   logic       start;
   logic [5:0] amp;
+  logic [8:0] width;
+  logic [7:0] gap;
+  logic       anodic_first;
   logic [6:0] code;
   logic       short;
   logic       busy;
@@ -26,9 +29,10 @@ module duira_sequencer_reset_tb;
   // the outputs alone can look clean while the state is not.
   task automatic probe();
     logic [9:0]  outputs;
-    logic [22:0] state;
+    logic [40:0] state;
     outputs = {code, short, busy, en};
-    state   = {3'(dut.phase), dut.count, dut.reset_sync, dut.start_sync, dut.start_last, dut.amp_held};
+    state   = {3'(dut.phase), dut.count, dut.reset_sync, dut.start_sync, dut.start_last, dut.amp_held,
+               dut.width_held, dut.gap_held, dut.anodic_first_held};
     probes++;
     foreach (outputs[i])
       if ($isunknown(outputs[i]))
@@ -57,7 +61,7 @@ module duira_sequencer_reset_tb;
     start = 1'b0;
     clock(2);
 
-    // release between edges, amp still unknown
+    // release between edges, amp and the timing still unknown
     #250 rst_n = 1'b1;
     clock(40);
 

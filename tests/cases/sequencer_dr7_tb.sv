@@ -5,15 +5,20 @@
 
 module sequencer_dr7_tb;
 
-  logic       clk   = 1'b0;
-  logic       rst_n = 1'b1;
-  logic       start = 1'b0;
-  logic [5:0] amp   = 6'd0;
+  logic       clk          = 1'b0;
+  logic       rst_n        = 1'b1;
+  logic       start        = 1'b0;
+  logic [5:0] amp          = 6'd0;
   logic [6:0] code;
   logic       short;
   logic       busy;
   logic       en;
-  int         cycle = 0;
+  int         cycle        = 0;
+
+  // the fixed cycle of the transistor benches
+  logic [8:0] width        = 9'd100;
+  logic [7:0] gap          = 8'd20;
+  logic       anodic_first = 1'b0;
 
   duira_sequencer dut (.*);
 
