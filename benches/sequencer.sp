@@ -2,7 +2,32 @@
 * sequencer.sp  sequencer cosimulation with sc_hd output drivers
 * ----------------------------------------------------------------
 
+* ----------------------------------------------------------------
+* Fixed cycle
+* ----------------------------------------------------------------
+* Width 100, gap 20 and cathodic first, the cycle that every sign-off
+* bench runs. The ties are digital, so they add no bridge and no
+* breakpoint.
 .subckt duira_seq VDD VSS CLK RST_N START A5 A4 A3 A2 A1 A0 C6 C5 C4 C3 C2 C1 C0 SHORT BUSY EN
+ahigh  dhigh seq_high
+alow   dlow  seq_low
+.model seq_high d_pullup
+.model seq_low  d_pulldown
+* width 001100100, gap 00010100, anodic_first 0
+xtimed VDD VSS CLK RST_N START A5 A4 A3 A2 A1 A0
++      dlow dlow dhigh dhigh dlow dlow dhigh dlow dlow
++      dlow dlow dlow dhigh dlow dhigh dlow dlow
++      dlow
++      C6 C5 C4 C3 C2 C1 C0 SHORT BUSY EN duira_seq_timed
+.ends
+
+* ----------------------------------------------------------------
+* Programmable cycle
+* ----------------------------------------------------------------
+* W8 to W0, G7 to G0 and AF are digital nodes, tied by the caller.
+.subckt duira_seq_timed VDD VSS CLK RST_N START A5 A4 A3 A2 A1 A0
++ W8 W7 W6 W5 W4 W3 W2 W1 W0 G7 G6 G5 G4 G3 G2 G1 G0 AF
++ C6 C5 C4 C3 C2 C1 C0 SHORT BUSY EN
 
 * input bridges
 * in_low equals in_high (half supply), so an input never reads as x,
@@ -20,7 +45,8 @@ ain   [%vd(RST_N VSS) %vd(START VSS)
 * Ports go in the module's order, buses most significant bit first.
 * $ROOT is replaced by the sign-off tool, and ivlng.vpi and libvvp
 * are taken from ngspice's own library folder.
-acosim [CLK drst_n dstart da5 da4 da3 da2 da1 da0]
+acosim [CLK drst_n dstart da5 da4 da3 da2 da1 da0
++       W8 W7 W6 W5 W4 W3 W2 W1 W0 G7 G6 G5 G4 G3 G2 G1 G0 AF]
 +      [dc6 dc5 dc4 dc3 dc2 dc1 dc0 dshort dbusy den] seq_logic
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/duira_sequencer.vvp"] delay=1n
 
