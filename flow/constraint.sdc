@@ -18,9 +18,10 @@ set_timing_derate -late  1.05
 
 # inputs
 # start and rst_n are asynchronous and enter through two-flop
-# synchronisers, and amp is held steady around start. Their delays stand
-# for a host bus launched from the same clock.
-set inputs [get_ports {rst_n start amp[*]}]
+# synchronisers, and amp, width, gap and anodic_first are held steady
+# around start. Their delays stand for a host bus launched from the same
+# clock.
+set inputs [get_ports {rst_n start amp[*] width[*] gap[*] anodic_first}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
 set_input_delay -max $io_delay                -clock clk $inputs
 set_input_delay -min [expr {$io_delay / 2.0}] -clock clk $inputs
