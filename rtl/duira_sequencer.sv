@@ -28,7 +28,7 @@ module duira_sequencer (
 
   // A start with a narrower phase is ignored. The pulse range runs keep
   // the net charge within 3 % from this width at every corner.
-  localparam logic [8:0] WIDTH_MIN = 9'd5;
+  localparam logic [8:0] WIDTH_MIN = 9'd25;
 
   typedef enum logic [2:0] {IDLE, WAKE_UP, FIRST, GAP, SECOND, SHORTING} phase_t;
 

@@ -7,7 +7,7 @@ module duira_sequencer_tb;
 
   localparam int WAKE      = 20;
   localparam int SHORT_MIN = 500;
-  localparam int WIDTH_MIN = 5;
+  localparam int WIDTH_MIN = 25;
   localparam int WIDTH_MAX = 511;
   localparam int GAP_MAX   = 255;
   localparam int CODE_ZERO = 64;
@@ -18,7 +18,7 @@ module duira_sequencer_tb;
   localparam int PULSE_TIED = WAKE + 2 * WIDTH_TIED + GAP_TIED + SHORT_MIN;
   localparam int PULSE_MAX  = WAKE + 2 * WIDTH_MAX + GAP_MAX + SHORT_MIN;
 
-  localparam int RANDOM_OPERATIONS = 160;
+  localparam int RANDOM_OPERATIONS = 220;
   localparam int REPORT_LIMIT      = 20;
 
   logic       clk          = 1'b0;
