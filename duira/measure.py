@@ -91,6 +91,53 @@ def phase_edges(time, msb, lsb, short, vdd):
     return cathodic, gap, anodic, shorted
 
 
+def pulse_edges(time, msb, lsb, short, vdd, merge=0.2e-6):
+    """Phase edges of a full-scale pulse in either order, with or without a gap.
+
+    At full scale the MSB and LSB read (0, 1) at code 1, (1, 0) at code 64
+    and (1, 1) at code 127. Bit changes closer than merge are one edge, as
+    the two buffers switch a few nanoseconds apart. Returns the first
+    phase's start and end, the second phase's start and end, and whether
+    the anodic phase came first.
+    """
+    half = vdd / 2
+    opens = crossings(time, short, half, rising=False)
+    closes = crossings(time, short, half, rising=True)
+    if opens.size != 1:
+        raise MeasurementError(f"expected SHORT to open once, found {opens.size} openings")
+    closes = closes[closes > opens[0]]
+    if closes.size != 1:
+        raise MeasurementError(f"expected SHORT to close once after it opens, found {closes.size} closings")
+    opened, closed = opens[0], closes[0]
+
+    changes = np.sort(np.concatenate([crossings(time, msb, half, rising) for rising in (True, False)]
+                                     + [crossings(time, lsb, half, rising) for rising in (True, False)]))
+    changes = changes[(changes > opened - 0.5e-6) & (changes < closed + 0.5e-6)]
+    edges = []
+    for change in changes:
+        if not edges or change - edges[-1] > merge:
+            edges.append(change)
+    states = {(0, 1): "cathodic", (1, 0): "zero", (1, 1): "anodic"}
+    after = []
+    for edge in edges:
+        level = (int(np.interp(edge + merge, time, msb) > half), int(np.interp(edge + merge, time, lsb) > half))
+        if level not in states:
+            raise MeasurementError(f"code bits {level} at {edge:.4g} s are not a full-scale code")
+        after.append(states[level])
+    gapless = ["cathodic", "anodic", "zero"], ["anodic", "cathodic", "zero"]
+    gapped = ["cathodic", "zero", "anodic", "zero"], ["anodic", "zero", "cathodic", "zero"]
+    if after in gapless:
+        first, second, shorted = edges
+        first_end = second
+    elif after in gapped:
+        first, first_end, second, shorted = edges
+    else:
+        raise MeasurementError(f"phases {after} are not one biphasic pulse")
+    if abs(first - opened) > 0.5e-6 or abs(shorted - closed) > 0.5e-6:
+        raise MeasurementError("the code and SHORT edges disagree")
+    return first, first_end, second, shorted, after[0] == "anodic"
+
+
 # ----------------------------------------------------------------
 # Cycle figures
 # ----------------------------------------------------------------

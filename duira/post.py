@@ -96,6 +96,89 @@ def pulse_power(time, en, powers, vdd, cathodic, shorted, period, standby_span):
 
 
 # ----------------------------------------------------------------
+# Pulse range
+# ----------------------------------------------------------------
+
+PULSE_COLUMNS = CYCLE_COLUMNS + ["velec"]
+
+
+def pulse(folder, vdd, amp, short_span=12e-6, margin=0.5, ramp_span=100e-6):
+    """Charge, settling and electrode swing of a full-scale pulse at any width, gap and order.
+
+    The settle row's figure is given only where every phase outlasts its
+    2 us delay and 10 us final span; the settling times are read against
+    the second half of each window.
+    The swing's headroom is the least distance of ELEC from the window of
+    margin to vdd - margin. Where the first phase lasts longer than
+    ramp_span plus 10 us, a line fitted to ELEC over ramp_span from 5 us
+    after the first edge gives the electrode's step and ramp, and from
+    them the width times amp in LSB-cycles of 1 us that would just reach
+    the window at this amp.
+    """
+    time, trace = read(os.path.join(folder, "pulse.txt"), PULSE_COLUMNS)
+    first, first_end, second, shorted, anodic_first = measure.pulse_edges(
+        time, trace["msb"], trace["lsb"], trace["short"], vdd)
+    end = shorted + short_span
+    if end > time[-1] * (1 + 1e-9):
+        raise MeasurementError("the run stops before the short has lasted its span")
+    end = min(end, time[-1])
+    elec = trace["ielec"]
+    drive = trace["ielec"] + trace["imid"]
+
+    # currents over the end of each phase
+    width = first_end - first
+    span = min(50e-6, width / 2)
+    first_mean = measure.mean_between(time, elec, first_end - span, first_end)
+    second_mean = measure.mean_between(time, elec, shorted - span, shorted)
+    anodic_ua, cathodic_ua = (first_mean, -second_mean) if anodic_first else (second_mean, -first_mean)
+    lsb = (anodic_ua + cathodic_ua) / (2 * amp)
+
+    # charge, from the first edge to the short
+    cathodic = (second, shorted) if anodic_first else (first, first_end)
+    cathodic_charge = measure.integral_between(time, elec, *cathodic)
+    if cathodic_charge >= 0:
+        raise MeasurementError("cathodic phase carries no negative charge")
+    net = measure.integral_between(time, elec, first, shorted)
+
+    # settling after each edge, against the end of its own window
+    edges = [first] + ([first_end] if second - first_end > 0.5e-6 else []) + [second]
+    ends = edges[1:] + [shorted]
+    settle_times = [measure.settle_times(time, elec, [edge], [stop], lsb, final_span=(stop - edge) / 2)[0]
+                    for edge, stop in zip(edges, ends)]
+    settle_times += measure.settle_times(time, drive, [shorted], [end], lsb)
+
+    # electrode swing
+    velec = trace["velec"]
+    window = (time >= first - 1e-6) & (time <= end)
+    low, high = np.min(velec[window]), np.max(velec[window])
+    figures = {
+        "anodic_first": [int(anodic_first)],
+        "width_us": [width * 1e6, (shorted - second) * 1e6],
+        "gap_us": [(second - first_end) * 1e6],
+        "fs_ua": [anodic_ua * 1e6, cathodic_ua * 1e6],
+        "lsb_ua": [lsb * 1e6],
+        "charge_pct": [100.0 * net / abs(cathodic_charge)],
+        "net_pc": [net * 1e12],
+        "settle_us": [value * 1e6 for value in settle_times],
+        "elec_min_v": [low],
+        "elec_max_v": [high],
+        "headroom_v": [min(low - margin, vdd - margin - high)],
+    }
+    if all(stop - edge > 12.5e-6 for edge, stop in zip(edges, ends)):
+        figures["settle_lsb"] = [max(measure.settle_lsb(time, elec, edges, ends, lsb),
+                                     measure.settle_lsb(time, drive, [shorted], [end], lsb))]
+    if width > ramp_span + 10e-6:
+        fit = (time >= first + 5e-6) & (time <= first + 5e-6 + ramp_span)
+        slope, offset = np.polyfit(time[fit] - first, velec[fit], 1)
+        step = abs(offset - vdd / 2)
+        per_cycle = abs(slope) * 1e-6 / amp
+        figures["elec_step_mv"] = [step * 1e3]
+        figures["elec_ramp_uv_per_lsb_cycle"] = [per_cycle * 1e6]
+        figures["window_lsb_cycles"] = [(vdd / 2 - margin - step) / per_cycle]
+    return figures
+
+
+# ----------------------------------------------------------------
 # INL and compliance
 # ----------------------------------------------------------------
 
@@ -344,7 +427,7 @@ def leak(folder, vdd, span=0.5e-3, band=1e-9, drift=0.05, drift_floor=0.01e-9, d
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m duira.post")
-    parser.add_argument("bench", choices=["cycle", "inl", "compliance", "startup", "standby", "wake", "leak"])
+    parser.add_argument("bench", choices=["cycle", "pulse", "inl", "compliance", "startup", "standby", "wake", "leak"])
     parser.add_argument("--vdd", type=float, default=None)
     parser.add_argument("--amp", type=int, default=63)
     parser.add_argument("--tstep", type=float, default=2e-6)
@@ -358,6 +441,8 @@ def main(argv=None):
             raise MeasurementError("supply voltage unknown")
         if args.bench == "cycle":
             figures = cycle(folder, vdd, args.amp, args.short_span)
+        elif args.bench == "pulse":
+            figures = pulse(folder, vdd, args.amp, args.short_span)
         elif args.bench == "inl":
             figures = inl(folder, vdd, args.tstep)
         elif args.bench == "compliance":

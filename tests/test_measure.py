@@ -121,6 +121,37 @@ def test_phase_edges_swapped_logic_fails():
         measure.phase_edges(time, lsb, msb, short, 1.8)
 
 
+def pulse_logic(time, first, width, gap, anodic_first, vdd=1.8, skew=3e-9):
+    """Code bits and SHORT of a full-scale pulse, the LSB buffer a few ns behind the MSB."""
+    second = first + width + gap
+    shorted = second + width
+    cathodic_start = second if anodic_first else first
+    msb = np.where((time >= cathodic_start) & (time < cathodic_start + width), 0.0, vdd)
+    late = time - skew
+    driven = ((late >= first) & (late < first + width)) | ((late >= second) & (late < shorted))
+    lsb = np.where(driven, vdd, 0.0)
+    short = np.where((time < first) | (time >= shorted), vdd, 0.0)
+    return msb, lsb, short, (first, first + width, second, shorted, anodic_first)
+
+
+@pytest.mark.parametrize("gap", [0.0, 20e-6])
+@pytest.mark.parametrize("anodic_first", [False, True])
+def test_pulse_edges_either_order_and_gap(gap, anodic_first):
+    time = np.arange(0, 120e-6, 1e-9)
+    msb, lsb, short, expected = pulse_logic(time, 10e-6, 25e-6, gap, anodic_first)
+    found = measure.pulse_edges(time, msb, lsb, short, 1.8)
+    assert found[4] == anodic_first
+    assert np.allclose(found[:4], expected[:4], atol=5e-9)
+
+
+def test_pulse_edges_two_pulses_fail():
+    time = np.arange(0, 80e-6, 1e-9)
+    msb, lsb, short, _ = pulse_logic(time, 10e-6, 10e-6, 0.0, False)
+    short = np.where((time > 50e-6) & (time < 60e-6), 0.0, short)
+    with pytest.raises(MeasurementError):
+        measure.pulse_edges(time, msb, lsb, short, 1.8)
+
+
 def test_window_outside_trace_fails():
     time, current, edges = square_cycle()
     with pytest.raises(MeasurementError):

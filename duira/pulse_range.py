@@ -1,0 +1,82 @@
+# ----------------------------------------------------------------
+# pulse_range.py  table of the pulse range runs
+# ----------------------------------------------------------------
+
+import argparse
+import os
+import re
+import sys
+
+from duira.wrdata import MeasurementError
+
+CORNERS = ("tt", "slow", "fast")
+RUN = re.compile(r"^w(\d+)_g(\d+)_(cathodic|anodic)-(\w+)$")
+
+
+def figures(path):
+    values = {}
+    with open(path) as handle:
+        for line in handle:
+            match = re.match(r"^(\w+) = (\S+)$", line.strip())
+            if match:
+                values.setdefault(match.group(1), []).append(float(match.group(2)))
+    return values
+
+
+def runs(folder):
+    """Figures of every run folder NAME-CORNER under folder, sorted by width, order and corner."""
+    found = []
+    for entry in os.listdir(folder):
+        match = RUN.match(entry)
+        if not match:
+            continue
+        width, gap, order, corner = int(match.group(1)), int(match.group(2)), match.group(3), match.group(4)
+        log = os.path.join(folder, entry, "spec", "pulse", corner, "post.log")
+        if not os.path.exists(log):
+            raise MeasurementError(f"{entry} has no post.log, so the run failed or never ran")
+        values = figures(log)
+        if "charge_pct" not in values:
+            raise MeasurementError(f"{entry} printed no charge")
+        rank = CORNERS.index(corner) if corner in CORNERS else len(CORNERS)
+        found.append(((width, gap, order != "cathodic", rank), width, gap, order, corner, values))
+    if not found:
+        raise MeasurementError(f"no runs under {folder}")
+    return [run[1:] for run in sorted(found)]
+
+
+def table(folder):
+    header = ["Width (cycles)", "Gap", "First phase", "Corner", "Net charge (%)", "Anodic, cathodic (uA)",
+              "Slowest settling (us)", "ELEC low, high (V)", "Headroom (V)", "Window (LSB-cycles)"]
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    rows = [header]
+    for width, gap, order, corner, values in runs(folder):
+        window = values.get("window_lsb_cycles")
+        rows.append([
+            str(width), str(gap), order, corner,
+            f"{values['charge_pct'][0]:+.2f}",
+            f"{values['fs_ua'][0]:.1f}, {values['fs_ua'][1]:.1f}",
+            f"{max(values['settle_us']):.2f}",
+            f"{values['elec_min_v'][0]:.3f}, {values['elec_max_v'][0]:.3f}",
+            f"{values['headroom_v'][0]:+.3f}",
+            f"{window[0]:.0f}" if window else "",
+        ])
+    for row in rows:
+        lines.append(f"   * - {row[0]}")
+        lines.extend(f"     - {cell}" for cell in row[1:])
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m duira.pulse_range")
+    parser.add_argument("folder", help="folder of the run folders, as make pulse-range leaves it")
+    args = parser.parse_args(argv)
+    try:
+        sys.stdout.write(table(args.folder))
+    except MeasurementError as error:
+        print(f"pulse range: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
