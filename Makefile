@@ -92,30 +92,33 @@ crossing: rtl layout
 	done
 
 # pulse range runs, outside CI: the cycle bench with the programmable
-# sequencer at gap 0 and amp 63 in both orders, the width search at tt
-# and the widths around the shortest and 511 at every corner, two runs at
-# a time, then ten mismatch samples of the shortest at slow. Widths under
-# the shortest run a build of the RTL that accepts every width from 1
-# (build/pulse_range/search).
+# sequencer at amp 63. The tied timing runs at tt as a cross-check, then
+# gap 0 in both orders: the width search at tt, the widths around the
+# shortest, 300 (near the electrode's window) and 511 at every corner, two
+# runs at a time, and ten mismatch samples at slow of the shortest and of
+# 100 cycles. Widths under the shortest run a build of the RTL that
+# accepts every width from 1 (build/pulse_range/search).
 PULSE_SEARCH  := w1_g0 w2_g0 w5_g0 w10_g0
-PULSE_CORNERS := w20_g0 w25_g0 w511_g0
+PULSE_CORNERS := w20_g0 w25_g0 w300_g0 w511_g0
+PULSE_SAMPLES := w25_g0 w100_g0
 .PHONY: pulse-range
 pulse-range: rtl layout
 	$(PYTHON) benches/gen_pulse_range.py
 	$(IVERILOG) -g2012 -o build/pulse_range/search/duira_sequencer.vvp build/pulse_range/search/duira_sequencer.sv
 	@mkdir -p build/pulse_range/logs
-	@{ for width in $(PULSE_SEARCH); do for order in cathodic anodic; do \
+	@{ echo "w100_g20_cathodic tt"; \
+	   for width in $(PULSE_SEARCH); do for order in cathodic anodic; do \
 	     echo "$${width}_$$order tt"; done; done; \
 	   for width in $(PULSE_CORNERS); do for order in cathodic anodic; do for corner in tt slow fast; do \
 	     echo "$${width}_$$order $$corner"; done; done; done; } | \
 	  xargs -P 2 -L 1 sh -c '$(SIGNOFF) sim benches/pulse_range.toml pulse -D variant=$$0 --corner $$1 \
 	    --samples 0 --out build/pulse_range/$$0-$$1 > build/pulse_range/logs/$$0-$$1.log 2>&1; \
 	    echo "$$0 $$1: exit $$?"; grep -h "^row " build/pulse_range/logs/$$0-$$1.log'
-	@for order in cathodic anodic; do \
-	  $(SIGNOFF) sim benches/pulse_range.toml pulse -D variant=w25_g0_$$order --corner slow --samples 10 -j 2 \
-	    --out build/pulse_range/samples-w25_g0_$$order-slow > build/pulse_range/logs/samples-w25_g0_$$order-slow.log 2>&1; \
-	  echo "w25_g0_$$order slow, 10 samples: exit $$?"; grep -h "^row " build/pulse_range/logs/samples-w25_g0_$$order-slow.log; \
-	done
+	@for width in $(PULSE_SAMPLES); do for order in cathodic anodic; do \
+	  $(SIGNOFF) sim benches/pulse_range.toml pulse -D variant=$${width}_$$order --corner slow --samples 10 -j 2 \
+	    --out build/pulse_range/samples-$${width}_$$order-slow > build/pulse_range/logs/samples-$${width}_$$order-slow.log 2>&1; \
+	  echo "$${width}_$$order slow, 10 samples: exit $$?"; grep -h "^row " build/pulse_range/logs/samples-$${width}_$$order-slow.log; \
+	done; done
 	$(PYTHON) -m duira.pulse_range build/pulse_range
 
 # ----------------------------------------------------------------

@@ -44,25 +44,37 @@ def runs(folder):
     return [run[1:] for run in sorted(found)]
 
 
+def simple_table(header, rows):
+    widths = [max(len(row[index]) for row in [header] + rows) for index in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    line = lambda row: "  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
+    return [rule, line(header), rule] + [line(row) for row in rows] + [rule]
+
+
 def table(folder):
-    header = ["Width (cycles)", "Gap", "First phase", "Corner", "Net charge (%)", "Anodic, cathodic (uA)",
-              "Slowest settling (us)", "ELEC low, high (V)", "Headroom (V)", "Window (LSB-cycles)"]
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    rows = [header]
+    """Figures of each run, and the electrode's window where a run measured it."""
+    figures = [["Width", "Gap", "First", "Corner", "Charge (%)", "Anodic, cathodic (uA)", "Settling (us)",
+                "ELEC low, high (V)", "Headroom (V)"]]
+    windows = [["Width", "First", "Corner", "Step (mV)", "Ramp (uV/LSB-cycle)", "Window (LSB-cycles)"]]
     for width, gap, order, corner, values in runs(folder):
-        window = values.get("window_lsb_cycles")
-        rows.append([
+        figures.append([
             str(width), str(gap), order, corner,
             f"{values['charge_pct'][0]:+.2f}",
             f"{values['fs_ua'][0]:.1f}, {values['fs_ua'][1]:.1f}",
             f"{max(values['settle_us']):.2f}",
             f"{values['elec_min_v'][0]:.3f}, {values['elec_max_v'][0]:.3f}",
             f"{values['headroom_v'][0]:+.3f}",
-            f"{window[0]:.0f}" if window else "",
         ])
-    for row in rows:
-        lines.append(f"   * - {row[0]}")
-        lines.extend(f"     - {cell}" for cell in row[1:])
+        if "window_lsb_cycles" in values:
+            windows.append([
+                str(width), order, corner,
+                f"{values['elec_step_mv'][0]:.1f}",
+                f"{values['elec_ramp_uv_per_lsb_cycle'][0]:.2f}",
+                f"{values['window_lsb_cycles'][0]:.0f}",
+            ])
+    lines = simple_table(figures[0], figures[1:])
+    if len(windows) > 1:
+        lines += [""] + simple_table(windows[0], windows[1:])
     return "\n".join(lines) + "\n"
 
 
