@@ -75,7 +75,32 @@ def table(folder):
     lines = simple_table(figures[0], figures[1:])
     if len(windows) > 1:
         lines += [""] + simple_table(windows[0], windows[1:])
+    near = near_window(folder)
+    if near:
+        lines += [""] + simple_table(["Width", "First", "Corner", "Headroom (mV)", "Window (LSB-cycles)"], near)
     return "\n".join(lines) + "\n"
+
+
+def near_window(folder, amp=63):
+    """The window read from runs that end just inside or outside it.
+
+    Each run whose headroom is within 20 mV adds its headroom over the ramp
+    of the widest run of the same order and corner to its own width times
+    amp, so the edge glitches on ELEC count, which the ramp's line leaves
+    out.
+    """
+    found = runs(folder)
+    ramps = {}
+    for width, gap, order, corner, values in found:
+        if "elec_ramp_uv_per_lsb_cycle" in values:
+            ramps[(order, corner)] = values["elec_ramp_uv_per_lsb_cycle"][0] * 1e-6
+    rows = []
+    for width, gap, order, corner, values in found:
+        headroom = values["headroom_v"][0]
+        if abs(headroom) < 0.02 and (order, corner) in ramps:
+            rows.append([str(width), order, corner, f"{headroom * 1e3:+.1f}",
+                         f"{width * amp + headroom / ramps[(order, corner)]:.0f}"])
+    return rows
 
 
 def main(argv=None):
