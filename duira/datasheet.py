@@ -382,6 +382,20 @@ def span(values):
 
 PULSE_RATES = (1, 10, 20, 50, 100, 200)
 
+# cathodic first; en falls one cycle after SHORT closes
+PULSE_DIAGRAM = [
+    "           |<- 20 -->|<-- width -->|<-- gap -->|<-- width -->|<----- 500 ----->|",
+    "start  _|--|_______________________________________________________________________",
+    "busy   ____|-------------------------------------------------------------------|___",
+    "en     ____|--------------------------------------------------|____________________",
+    "short  --------------|_______________________________________|---------------------",
+    "code           64    |  64 - amp   |    64     |  64 + amp   |         64",
+]
+
+# width times amp at full scale that keeps the bench electrode in the
+# compliance window at the slow corner (note 'Pulse range')
+PULSE_WINDOW = "18,700"
+
 
 def modes(run):
     figures = {bench: [bench_figures(run_folder(run, bench, corner)) for corner in CORNERS]
@@ -398,8 +412,30 @@ def modes(run):
 
     lines = ["3 Modes", "-" * 7, "",
              "EN selects the mode. The sequencer raises EN at the synchronised start",
-             "edge, 20 clock cycles before the cathodic phase, and lowers it one cycle",
-             "after SHORT closes, so the short runs in standby.", ""]
+             "edge, 20 clock cycles before the first phase, and lowers it one cycle",
+             "after SHORT closes, so the short runs in standby. The diagram shows one",
+             "pulse with the cathodic phase first.", ""]
+    lines += ["::", ""] + ["    " + line for line in PULSE_DIAGRAM] + [""]
+    lines += ["The sequencer latches amp, width, gap and anodic_first at the start edge,",
+              "two cycles after start rises, so the host holds them steady until then.",
+              "A change after that edge does not affect the running pulse. With",
+              "anodic_first high the two phases swap codes, and with gap 0 the second",
+              "phase follows on the next edge. A start with a width under 25 cycles",
+              "starts no pulse, so SHORT stays high at code 64 and EN and busy stay low.", "",
+              "The shortest width comes from the cycle bench at gap 0 and amp 63 in",
+              "both orders, without mismatch (make pulse-range, note 'Pulse range').",
+              "The second phase loses a nearly fixed charge of 36 to 50 pC at the",
+              "turn-around, so the net charge at 25 cycles is 1.3 to 2.4 % of the",
+              "phase charge over the three corners, against the charge row's 3 %.",
+              "Mismatch is not covered by that choice. Four of ten mismatch samples",
+              "at slow and 25 cycles fall outside 3 % in each order, the worst at",
+              "-5.4 %.", "",
+              "The bench electrode stays inside the compliance window of 0.5 V to",
+              f"VDD - 0.5 V up to {PULSE_WINDOW} LSB-cycles of width times amp at full",
+              "scale (slow corner, cathodic first, same runs). A larger product drives",
+              "ELEC out of the window at the end of the first phase, where the ramp",
+              "of the electrode's charge meets a dip of about 10 mV at the",
+              "turn-around edge.", ""]
     lines += list_table(["Mode", "EN", "What runs"], [
         ["Active", "high", "bias, DAC string and decoder, follower, class-AB control and Z mirrors"],
         ["Standby", "low", "leakage only; the string is open at both ends, the output devices are held off, SHORT still ties ELEC to VMID"],
@@ -487,9 +523,12 @@ def document(root, run, margins_run, out, label):
         f"leaves ELEC. The LSB is 1.588 uA by design and {lsb_text} in the cycle",
         "bench's runs without mismatch (min, typical, max over the three corners).",
         "A SystemVerilog sequencer steps the code",
-        "through a 100 us cathodic phase, a 20 us gap and a 100 us anodic phase,",
-        "then closes the shorting switch from ELEC to VMID for at least 500 us.",
-        "Between pulses the sequencer lowers EN, and the channel sleeps on leakage.", "",
+        "through two phases of opposite sign and equal width, 25 to 511 clock",
+        "cycles, with 0 to 255 cycles between them and either phase first, then",
+        "closes the shorting switch from ELEC to VMID for at least 500 cycles.",
+        "The sign-off benches run it at 1 MHz with 100 us phases and a 20 us gap,",
+        "cathodic first. Between pulses the sequencer lowers EN, and the channel",
+        "sleeps on leakage.", "",
         "::", "",
         "    VREFH --+",
         "            | 128 x Ru                   +------------ CCII+ ------------+",
@@ -516,6 +555,21 @@ def document(root, run, margins_run, out, label):
         ["EN", "digital", "input", "0 or VDD", "Enable, active high; low puts the channel in standby"],
         ["ELEC", "analog", "output", "0.5 V to VDD - 0.5 V", "Electrode current"],
     ], [10, 8, 8, 18, 40])
+    lines += ["The sequencer's ports are listed below. Its outputs drive the channel's",
+              "C6 .. C0, SHORT and EN.", ""]
+    lines += list_table(["Port", "Direction", "Bits", "Description"], [
+        ["clk", "input", "1", "Clock, 1 MHz in the benches; every count below is in its cycles"],
+        ["rst_n", "input", "1", "Reset, active low, released through two flip-flops"],
+        ["start", "input", "1", "A rising edge starts a pulse, taken through two flip-flops"],
+        ["amp", "input", "6", "Amplitude, 0 to 63 LSB"],
+        ["width", "input", "9", "Width of each phase, 25 to 511 cycles; a start with a smaller width is ignored"],
+        ["gap", "input", "8", "Cycles between the phases, 0 to 255"],
+        ["anodic_first", "input", "1", "High for the anodic phase first, low for the cathodic phase first"],
+        ["code", "output", "7", "DAC code, 64 - amp in the cathodic phase and 64 + amp in the anodic phase"],
+        ["short", "output", "1", "Shorting switch, low during both phases and the gap"],
+        ["busy", "output", "1", "High from the start edge to the end of the short"],
+        ["en", "output", "1", "Channel enable, high from the start edge to one cycle after SHORT closes"],
+    ], [14, 10, 6, 60])
 
     # 3 Modes
     lines += modes(run)

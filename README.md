@@ -1,6 +1,6 @@
 # Duira
 
-Duira is one channel of a biphasic current stimulator for a wearable neuromuscular stimulation chip, in SKY130 at 1.8 V. A 7-bit offset-binary code selects a tap of a 128-segment res_high_po string between 0.8 V and 1.3 V. A low-voltage second-generation current conveyor (CCII+) forces the tap voltage onto node X, where a 2.46 kOhm res_high_po resistor to 1.05 V turns it into a current. The follower's class-AB output devices carry that current, and cascoded copies of the same devices, on the same gates and cascode gates, deliver it to the electrode pin ELEC. Codes 1 to 127 give -63 to +63 LSB of 1.588 uA, code 64 gives zero, and positive current leaves ELEC. A SystemVerilog sequencer wakes the channel through its enable EN, waits 20 us, steps the code through a 100 us cathodic phase, a 20 us gap and a 100 us anodic phase, then closes the shorting switch from ELEC to VMID for at least 500 us and lets the channel sleep. With EN low the channel draws only leakage, from VDD and from the references alike, while the shorting switch still works.
+Duira is one channel of a biphasic current stimulator for a wearable neuromuscular stimulation chip, in SKY130 at 1.8 V. A 7-bit offset-binary code selects a tap of a 128-segment res_high_po string between 0.8 V and 1.3 V. A low-voltage second-generation current conveyor (CCII+) forces the tap voltage onto node X, where a 2.46 kOhm res_high_po resistor to 1.05 V turns it into a current. The follower's class-AB output devices carry that current, and cascoded copies of the same devices, on the same gates and cascode gates, deliver it to the electrode pin ELEC. Codes 1 to 127 give -63 to +63 LSB of 1.588 uA, code 64 gives zero, and positive current leaves ELEC. A SystemVerilog sequencer wakes the channel through its enable EN, waits 20 clock cycles, steps the code through two phases of opposite sign and equal width (25 to 511 cycles) with 0 to 255 cycles between them and either phase first, then closes the shorting switch from ELEC to VMID for at least 500 cycles and lets the channel sleep. The sign-off benches run it at 1 MHz with 100 us phases, a 20 us gap and the cathodic phase first. With EN low the channel draws only leakage, from VDD and from the references alike, while the shorting switch still works.
 
 ```
  VREFH --+
@@ -26,11 +26,11 @@ The channel is built from one hand-written SPICE subcircuit a block. The four le
 | duira_short | cells/duira_short.sp | Transmission gate from ELEC to VMID with its own inverter |
 | duira_channel | cells/duira_channel.sp | Top: duira_core (the four cells, RX and estimated loads of the wires between the blocks, with X and XS apart) with XS tied to X. The loop and startup benches instantiate duira_core too |
 
-The sequencer (rtl/duira_sequencer.sv) releases its reset through a two-flop synchroniser and passes start through two flip-flops before taking its rising edge, so a pulse starts two clock cycles after start rises. At that edge it latches the amplitude (the host holds amp steady for three cycles after start rises) and raises en, then holds code 64 with SHORT asserted for 20 cycles while the channel wakes before the cathodic edge. It lowers en one cycle after SHORT closes at the end of the anodic phase, so the short runs in standby. It ignores start while busy, and leaves SHORT asserted with code 64 and en low in reset and idle. In the transistor benches it runs under Icarus as a d_cosim instance, and its outputs reach the channel through bridges with 1 ns edges and sky130_fd_sc_hd__buf_2 drivers (benches/sequencer.sp).
+The sequencer (rtl/duira_sequencer.sv) releases its reset through a two-flop synchroniser and passes start through two flip-flops before taking its rising edge, so a pulse starts two clock cycles after start rises. At that edge it latches the amplitude, the phase width, the gap and the order (the host holds amp, width, gap and anodic_first steady for three cycles after start rises) and raises en, then holds code 64 with SHORT asserted for 20 cycles while the channel wakes before the first phase. It lowers en one cycle after SHORT closes at the end of the second phase, so the short runs in standby. It ignores start while busy or when width is under 25 cycles, and leaves SHORT asserted with code 64 and en low in reset and idle. In the transistor benches it runs under Icarus as a d_cosim instance, with width 100, gap 20 and anodic_first low tied by digital pull cells, and its outputs reach the channel through bridges with 1 ns edges and sky130_fd_sc_hd__buf_2 drivers (benches/sequencer.sp).
 
 The Python model (duira/model.py) writes the channel current as I = a (Vtap + Vos - VRX) / (RX + Rsrc) (1 - 1/A) + Gout (VE - VE0). Its command bench, `model`, takes every parameter from block runs at the corner, compares the full-scale current with the whole channel, and gives the INL and charge under mismatch, the output noise and the electrode drift over 1,000 pulses.
 
-The channel has two modes, chosen by EN. Active (EN high) runs every block as above. Standby (EN low) holds the bias at zero current with its lines at the rails, clamps the gates of the follower's second stage, class-AB control and fold sources, holds the output devices and their copies off, and opens the string at both ends, so the channel draws only leakage from VDD and from the references, while SHORT still ties ELEC to VMID. On each rise of EN the bias's start-up acts as on a supply ramp, and the drive current is within 1 LSB of its active value in under 15 us at every corner (wake row), so the sequencer wakes the channel 20 cycles before the cathodic phase. The datasheet's section 3 gives the standby current, wake time, leakage and the average power against pulse rate from the final CI run.
+The channel has two modes, chosen by EN. Active (EN high) runs every block as above. Standby (EN low) holds the bias at zero current with its lines at the rails, clamps the gates of the follower's second stage, class-AB control and fold sources, holds the output devices and their copies off, and opens the string at both ends, so the channel draws only leakage from VDD and from the references, while SHORT still ties ELEC to VMID. On each rise of EN the bias's start-up acts as on a supply ramp, and the drive current is within 1 LSB of its active value in under 15 us at every corner (wake row), so the sequencer wakes the channel 20 cycles before the first phase. The datasheet's section 3 gives the standby current, wake time, leakage and the average power against pulse rate from the final CI run.
 
 The ports of the top are listed below.
 
@@ -131,7 +131,7 @@ The first needs apt and pip rights (it calls apt through sudo when not run as ro
 
 `make layout` draws the CCII core to build/layout/duira_ccii.gds with KLayout's Python module ($PYTHON_EXE); `make test` does it first. `klayout -zz -r layout/plot_layout.py` draws doc/plots/duira_ccii_layout.png from it.
 
-`make logic` runs the sequencer's self-checking bench and reset test in Icarus, and `make flow` routes the sequencer with the stock OpenROAD flow on sky130hd into build/flow; both are benches of the sign-off run as well. `make cycle-plot` runs one full-scale cycle at tt and plots it, and `make model-plots` runs the model bench at tt and copies its histograms and drift plot to doc/plots. Block benches outside CI run with `make blocks` (bias start-up, DAC step, sequencer drive) or `signoff sim signoff/duira.toml BENCH --corner CORNER`. Five design runs stay outside CI: `make zcopy-rc` (the Z copy row with wire resistance), `make spread` (30 fixed-seed mismatch samples of the cycle at tt, schematic, with their charge spread), `make crossing` (each block's shortest bench, the loop, start-up, inl, compliance, the cycle and the standby, wake and leak benches at the six crossings of benches/crossing.toml, on the drawn core's extraction) `make draws` (96 mismatch draws of the whole channel at DC at tt and slow, extracted core, set beside the model's charge spread) and `make solver-check` (the cycle bench's nominal run and ten samples at slow against the default solver with a 20 ns bound on the step).
+`make logic` runs the sequencer's self-checking bench and reset test in Icarus, and `make flow` routes the sequencer with the stock OpenROAD flow on sky130hd into build/flow; both are benches of the sign-off run as well. `make cycle-plot` runs one full-scale cycle at tt and plots it, and `make model-plots` runs the model bench at tt and copies its histograms and drift plot to doc/plots. Block benches outside CI run with `make blocks` (bias start-up, DAC step, sequencer drive) or `signoff sim signoff/duira.toml BENCH --corner CORNER`. Six design runs stay outside CI: `make zcopy-rc` (the Z copy row with wire resistance), `make spread` (30 fixed-seed mismatch samples of the cycle at tt, schematic, with their charge spread), `make crossing` (each block's shortest bench, the loop, start-up, inl, compliance, the cycle and the standby, wake and leak benches at the six crossings of benches/crossing.toml, on the drawn core's extraction), `make draws` (96 mismatch draws of the whole channel at DC at tt and slow, extracted core, set beside the model's charge spread), `make solver-check` (the cycle bench's nominal run and ten samples at slow against the default solver with a 20 ns bound on the step) and `make pulse-range` (the cycle bench at other phase widths, gap 0 and both orders, benches/pulse_range.toml, with its figures in the note on the pulse range).
 
 `make wake-sleep` wakes the channel after a 20 ms sleep, a period at 50 Hz, at tt on the extracted core and outside CI (benches/sleep.toml); its figures are in the note on standby.
 
