@@ -26,8 +26,9 @@ module duira_sequencer (
 
   localparam logic [6:0] CODE_ZERO = 7'd64;
 
-  // A start with a narrower phase is ignored. The pulse range runs keep
-  // the net charge within 3 % from this width at every corner.
+  // A start with a narrower phase is ignored. From this width the pulse
+  // range runs keep the net charge at gap 0 within 3 % at every corner,
+  // without mismatch.
   localparam logic [8:0] WIDTH_MIN = 9'd25;
 
   typedef enum logic [2:0] {IDLE, WAKE_UP, FIRST, GAP, SECOND, SHORTING} phase_t;
