@@ -151,7 +151,7 @@ make datasheet
 
 The first needs apt and pip rights (it calls apt through sudo when not run as root). The rest must come with the machine: `signoff`, the project's sign-off tool, with ngspice 45 (built with d_cosim), Icarus Verilog, Magic, netgen, KLayout with its Python module ($PYTHON_EXE) and the SKY130 kit under $PDK_ROOT. The sequencer's flow needs OpenROAD-flow-scripts under $FLOW_HOME with Yosys and OpenROAD. Only a last line of SIGNOFF PASS from `signoff run` means that the design is signed off. SIGNOFF OPEN means that every failing item is on the pending list. The datasheet reads signoff/pending when it is generated, so it is generated after the last change to that list. Once set up, `make test` reruns the tests alone.
 
-`make layout` draws the CCII core to build/layout/duira_ccii.gds with KLayout's Python module ($PYTHON_EXE); `make test` does it first. `klayout -zz -r layout/plot_layout.py` draws doc/plots/duira_ccii_layout.png from it.
+`make layout` draws the five blocks into build/layout with KLayout's Python module ($PYTHON_EXE), and Magic writes each block's LEF beside its GDS; `make test` does it first. `make layout-plots` draws each block's plot in doc/plots from them, and `make view` runs the model bench at tt and writes the behavioural view from it.
 
 `make logic` runs the sequencer's self-checking bench and reset test in Icarus, and `make flow` routes the sequencer with the stock OpenROAD flow on sky130hd into build/flow; both are benches of the sign-off run as well. `make cycle-plot` runs one full-scale cycle at tt and plots it, and `make model-plots` runs the model bench at tt and copies its histograms and drift plot to doc/plots. Block benches outside CI run with `make blocks` (bias start-up, DAC step, sequencer drive) or `signoff sim signoff/duira.toml BENCH --corner CORNER`. Six design runs stay outside CI: `make zcopy-rc` (the Z copy row with wire resistance), `make spread` (30 fixed-seed mismatch samples of the cycle at tt, schematic, with their charge spread), `make crossing` (each block's shortest bench, the loop, start-up, inl, compliance, the cycle and the standby, wake and leak benches at the six crossings of benches/crossing.toml, on the drawn core's extraction), `make draws` (96 mismatch draws of the whole channel at DC at tt and slow, extracted core, set beside the model's charge spread), `make solver-check` (the cycle bench's nominal run and ten samples at slow against the default solver with a 20 ns bound on the step) and `make pulse-range` (the cycle bench at other phase widths, gap 0 and both orders, benches/pulse_range.toml, with its figures in the note on the pulse range).
 
