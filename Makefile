@@ -117,12 +117,14 @@ crossing: rtl layout
 # sequencer at amp 63. The tied timing runs at tt as a cross-check, then
 # gap 0 in both orders: the width search at tt, the widths around the
 # shortest, 300 (near the electrode's window) and 511 at every corner, two
-# runs at a time, and ten mismatch samples at slow of the shortest and of
-# 100 cycles. Widths under the shortest run a build of the RTL that
-# accepts every width from 1 (build/pulse_range/search).
+# runs at a time, ten mismatch samples at slow of 25 and 100 cycles, and
+# ten at every corner of the shortest accepted width. Widths under the
+# shortest run a build of the RTL that accepts every width from 1
+# (build/pulse_range/search).
 PULSE_SEARCH  := w1_g0 w2_g0 w5_g0 w10_g0
 PULSE_CORNERS := w20_g0 w25_g0 w300_g0 w511_g0
 PULSE_SAMPLES := w25_g0 w100_g0
+PULSE_SHORTEST := w92_g0
 .PHONY: pulse-range
 pulse-range: rtl layout
 	$(PYTHON) benches/gen_pulse_range.py
@@ -140,6 +142,11 @@ pulse-range: rtl layout
 	  $(SIGNOFF) sim benches/pulse_range.toml pulse -D variant=$${width}_$$order --corner slow --samples 10 -j 2 \
 	    --out build/pulse_range/samples-$${width}_$$order-slow > build/pulse_range/logs/samples-$${width}_$$order-slow.log 2>&1; \
 	  echo "$${width}_$$order slow, 10 samples: exit $$?"; grep -h "^row " build/pulse_range/logs/samples-$${width}_$$order-slow.log; \
+	done; done
+	@for corner in slow tt fast; do for order in cathodic anodic; do \
+	  $(SIGNOFF) sim benches/pulse_range.toml pulse -D variant=$(PULSE_SHORTEST)_$$order --corner $$corner --samples 10 -j 2 \
+	    --out build/pulse_range/samples-$(PULSE_SHORTEST)_$$order-$$corner > build/pulse_range/logs/samples-$(PULSE_SHORTEST)_$$order-$$corner.log 2>&1; \
+	  echo "$(PULSE_SHORTEST)_$$order $$corner, 10 samples: exit $$?"; grep -h "^row " build/pulse_range/logs/samples-$(PULSE_SHORTEST)_$$order-$$corner.log; \
 	done; done
 	$(PYTHON) -m duira.pulse_range build/pulse_range
 

@@ -27,7 +27,7 @@ ORDERS      = {"cathodic": 0, "anodic": 1}
 SHORTEST    = re.compile(r"^(  localparam logic \[8:0\] WIDTH_MIN = 9'd)(\d+);$", re.MULTILINE)
 
 # the variants of make pulse-range: width, gap, order
-VARIANTS = [(width, 0, order) for width in (1, 2, 5, 10, 20, 25, 100, 300, 511) for order in ORDERS] \
+VARIANTS = [(width, 0, order) for width in (1, 2, 5, 10, 20, 25, 92, 100, 300, 511) for order in ORDERS] \
     + [(100, 20, "cathodic")]
 
 

@@ -765,3 +765,51 @@ as schematics.
        the six crossings.
      - make crossing and its table in the README; note 'INL bow at ss,
        1.7 V, 85 °C after the output-device resize'
+
+10 Outcome of the drawn-blocks and pulse work
+---------------------------------------------
+
+Two findings of the review in section 8 were left to the work that draws
+every block and makes the pulses programmable. The table gives their
+outcome in that work and the runs that cover them. The channel is now
+simulated with all five blocks extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or outcome
+     - Covered by
+   * - W8
+     - Equal widths do not balance charge at the ends of a programmable
+       range.
+     - serious
+     - At gap 0 the second phase loses a nearly fixed 36 to 50 pC at
+       the turn-around, so the net charge falls as one over the width:
+       -61 % at 1 cycle and 2.3 % at 25 (slow, without mismatch).
+       Under mismatch the worst of ten samples at slow is -5.37 % at 25
+       cycles, -2.98 % at 92 and -2.91 % at 100. The sequencer ignores a
+       start with a width under 92 cycles, the shortest width at which
+       the charge row's worst sample stays within 3 % at every corner in
+       both orders. The largest width times amp that keeps the bench
+       electrode in the compliance window is 18,700 LSB-cycles at full
+       scale.
+     - make pulse-range (note 'Pulse range of the programmable
+       sequencer'); logic_bench row (widths under the shortest start
+       no pulse); planted fault sequencer_short_count
+   * - W10
+     - Drawn blocks do not make the wires between them drawn, and RX is
+       not a leaf cell.
+     - minor
+     - RX is the leaf cell duira_rx. The DAC, bias, switch and RX are
+       drawn by their own scripts beside the core, each with a LEF and a
+       configuration of its own, and the channel benches simulate all
+       five extractions. The wires between the blocks keep their
+       estimated loads in the top, and the README and the datasheet say
+       that the wiring, with the X and XS tie at RX's terminal, is the
+       integrator's until a top is drawn.
+     - the configurations of the five drawn blocks (DRC, LVS, extraction,
+       LEF and one row each); tests/test_layout.py; datasheet, section 12

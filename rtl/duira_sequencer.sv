@@ -27,9 +27,9 @@ module duira_sequencer (
   localparam logic [6:0] CODE_ZERO = 7'd64;
 
   // A start with a narrower phase is ignored. From this width the pulse
-  // range runs keep the net charge at gap 0 within 3 % at every corner,
-  // without mismatch.
-  localparam logic [8:0] WIDTH_MIN = 9'd25;
+  // range runs keep the worst of ten mismatch samples of net charge at
+  // gap 0 within 3 % at every corner.
+  localparam logic [8:0] WIDTH_MIN = 9'd92;
 
   typedef enum logic [2:0] {IDLE, WAKE_UP, FIRST, GAP, SECOND, SHORTING} phase_t;
 

@@ -7,7 +7,7 @@ module duira_sequencer_tb;
 
   localparam int WAKE      = 20;
   localparam int SHORT_MIN = 500;
-  localparam int WIDTH_MIN = 25;
+  localparam int WIDTH_MIN = 92;
   localparam int WIDTH_MAX = 511;
   localparam int GAP_MAX   = 255;
   localparam int CODE_ZERO = 64;
@@ -471,7 +471,7 @@ module duira_sequencer_tb;
     int earlier = pulses_started;
     change_inputs('{63, WIDTH_TIED, GAP_TIED, 1'b0});
     change_inputs('{37, 211, 9, 1'b1});
-    change_inputs('{50, 64, 0, 1'b1});
+    change_inputs('{50, 140, 0, 1'b1});
     change_inputs('{12, WIDTH_MIN, 0, 1'b0});
     expect_pulses("inputs changed mid-pulse", earlier, 4);
     expect_rest("inputs changed mid-pulse");

@@ -3,12 +3,12 @@ Pulse range of the programmable sequencer
 
 The sequencer takes the width of each phase (width, 9 bits), the gap
 between the phases (gap, 8 bits) and their order (anodic_first) at the
-start edge, beside amp. It ignores a start with a width under 25 cycles.
+start edge, beside amp. It ignores a start with a width under 92 cycles.
 Every sign-off bench runs duira_seq, which ties width 100, gap 20 and
 cathodic first through digital pull cells, so those benches keep the
 fixed cycle. The cycle bench at tt on the tree of c296b6d wrote the same
 waveform, point for point, as on the tree of 36ed4b7 before the change.
-The range runs below set the shortest width at 25 cycles and the largest
+The range runs below set the shortest width at 92 cycles and the largest
 width times amp at 18,700 LSB-cycles at full scale.
 
 1 Runs
@@ -26,7 +26,8 @@ both orders: widths 1, 2, 5 and 10 at tt, widths 20, 25 and 511 at tt,
 slow and fast, and ten mismatch samples of 25 cycles at slow. The
 300-cycle runs, the cross-check at width 100 and gap 20 and the mismatch
 samples of 100 cycles ran with the same commands on the tree of 6082ccf,
-whose RTL, benches and post are those of 2d498c4. Widths under 25 ran a
+whose RTL, benches and post are those of 2d498c4. Widths under 25, the
+shortest accepted width of that RTL, ran a
 build of the RTL with the shortest width lowered to 1, since the
 sequencer itself starts no pulse there. In every run the CCII core was
 its capacitance-only extraction, and the DAC, bias, shorting switch and
@@ -96,30 +97,43 @@ instead of the electrode. The net charge is that loss over the phase
 charge, so it falls as one over the width. At 1 and 2 cycles the phase
 is no longer than the settling itself.
 
-At 20 cycles the slow corner gives 2.92 % and 2.93 %, within 0.1 % of
-the charge row's 3 %. The shortest width is set at 25 cycles, where the
-net charge is 1.3 to 2.4 % over the corners and orders and the slow
-corner keeps 0.65 % in hand.
+Without mismatch the row's 3 % would allow 25 cycles: at 20 cycles the
+slow corner gives 2.92 % and 2.93 %, and at 25 cycles the net charge is
+1.3 to 2.4 % over the corners and orders. The charge row is judged on
+the worst of ten mismatch samples at every corner, so the shortest width
+is set from samples. The table gives them, drawn with the sign-off
+tool's fixed seeds.
 
-That choice holds without mismatch only. The table gives ten mismatch
-samples at slow, drawn with the sign-off tool's fixed seeds.
+=====  ========  ======  =======  ===========================  ===========
+Width  First     Corner  Nominal  Samples, least to most (%)   Outside 3 %
+=====  ========  ======  =======  ===========================  ===========
+25     cathodic  slow    -2.31    -5.37 to -0.72               4 of 10
+25     anodic    slow    +2.35    +0.48 to +3.83               4 of 10
+92     cathodic  tt      -0.46    -2.73 to +0.86               0 of 10
+92     cathodic  slow    -0.52    -2.98 to +0.91               0 of 10
+92     cathodic  fast    -0.34    -2.45 to +0.90               0 of 10
+92     anodic    tt      +0.52    -1.57 to +1.84               0 of 10
+92     anodic    slow    +0.72    -1.43 to +2.12               0 of 10
+92     anodic    fast    +0.40    -1.62 to +1.64               0 of 10
+100    cathodic  slow    -0.47    -2.91 to +0.96               0 of 10
+100    anodic    slow    +0.67    -1.48 to +2.07               0 of 10
+=====  ========  ======  =======  ===========================  ===========
 
-=====  ========  =======  ===========================  ==================
-Width  First     Nominal  Samples, least to most (%)   Outside 3 %
-=====  ========  =======  ===========================  ==================
-25     cathodic  -2.31    -5.37 to -0.72               4 of 10
-25     anodic    +2.35    +0.48 to +3.83               4 of 10
-100    cathodic  -0.47    -2.91 to +0.96               0 of 10
-100    anodic    +0.67    -1.48 to +2.07               0 of 10
-=====  ========  =======  ===========================  ==================
+Each sample's charge follows a + b / width closely: sample 9, the worst
+in every cathodic-first set, gives -5.37 % at 25 cycles and -2.91 % at
+100, so -2.09 - 82 / width, which crosses -3 % at 91 cycles, and the run
+at 92 gave -2.98 %, as that line predicts. The shortest accepted width
+is therefore 92 cycles, the shortest at which the worst sample stays
+within 3 % at every corner in both orders. The margin there is 0.02 %
+at slow, and it grows only slowly with the width (0.09 % at 100). At the
+sign-off timing, with its 20-cycle gap, the charge row's worst sample at
+slow is -2.53 % (datasheet, CI run of c64de43). The margin follows the
+channel's charge spread, which stands open as channel_charge_3sigma.
 
-The samples move the charge by up to 3.1 % from its nominal value. At
-the sign-off timing the charge row's worst sample at slow is -2.53 %
-(datasheet, CI run of c64de43). At gap 0 the fixed loss adds to that
-spread, so under mismatch the row holds at 100 cycles, with 0.09 % in
-hand, and fails at 25. The shortest width that the row allows under
-mismatch follows the channel's charge spread, which stands open in the
-charge_3sigma row.
+The samples at 92 cycles ran by the same command as the others (signoff
+sim benches/pulse_range.toml pulse with --samples 10 at each corner and
+order) on the tree of 25cc8f9 with width 92 added to the range decks,
+the CCII core extracted and the other blocks as schematics.
 
 4 Electrode window
 ------------------

@@ -1,6 +1,6 @@
 # Duira
 
-Duira is one channel of a biphasic current stimulator for a wearable neuromuscular stimulation chip, in SKY130 at 1.8 V. A 7-bit offset-binary code selects a tap of a 128-segment res_high_po string between 0.8 V and 1.3 V. A low-voltage second-generation current conveyor (CCII+) forces the tap voltage onto node X, where a 2.46 kOhm res_high_po resistor to 1.05 V turns it into a current. The follower's class-AB output devices carry that current, and cascoded copies of the same devices, on the same gates and cascode gates, deliver it to the electrode pin ELEC. Codes 1 to 127 give -63 to +63 LSB of 1.588 uA, code 64 gives zero, and positive current leaves ELEC. A SystemVerilog sequencer wakes the channel through its enable EN, waits 20 clock cycles, steps the code through two phases of opposite sign and equal width (25 to 511 cycles) with 0 to 255 cycles between them and either phase first, then closes the shorting switch from ELEC to VMID for at least 500 cycles and lets the channel sleep. The sign-off benches run it at 1 MHz with 100 us phases, a 20 us gap and the cathodic phase first. With EN low the channel draws only leakage, from VDD and from the references alike, while the shorting switch still works.
+Duira is one channel of a biphasic current stimulator for a wearable neuromuscular stimulation chip, in SKY130 at 1.8 V. A 7-bit offset-binary code selects a tap of a 128-segment res_high_po string between 0.8 V and 1.3 V. A low-voltage second-generation current conveyor (CCII+) forces the tap voltage onto node X, where a 2.46 kOhm res_high_po resistor to 1.05 V turns it into a current. The follower's class-AB output devices carry that current, and cascoded copies of the same devices, on the same gates and cascode gates, deliver it to the electrode pin ELEC. Codes 1 to 127 give -63 to +63 LSB of 1.588 uA, code 64 gives zero, and positive current leaves ELEC. A SystemVerilog sequencer wakes the channel through its enable EN, waits 20 clock cycles, steps the code through two phases of opposite sign and equal width (92 to 511 cycles) with 0 to 255 cycles between them and either phase first, then closes the shorting switch from ELEC to VMID for at least 500 cycles and lets the channel sleep. The sign-off benches run it at 1 MHz with 100 us phases, a 20 us gap and the cathodic phase first. With EN low the channel draws only leakage, from VDD and from the references alike, while the shorting switch still works.
 
 ```
  VREFH --+
@@ -27,7 +27,7 @@ The channel is built from one hand-written SPICE subcircuit a block. The five le
 | duira_rx | cells/duira_rx.sp | RX, the 2.46 kOhm res_high_po from X to VRX that sets full scale. Drawn by layout/duira_rx.py |
 | duira_channel | cells/duira_channel.sp | Top: duira_core (the five cells and estimated loads of the wires between them, with X and XS apart) with XS tied to X. The loop and startup benches instantiate duira_core too |
 
-The sequencer (rtl/duira_sequencer.sv) releases its reset through a two-flop synchroniser and passes start through two flip-flops before taking its rising edge, so a pulse starts two clock cycles after start rises. At that edge it latches the amplitude, the phase width, the gap and the order (the host holds amp, width, gap and anodic_first steady for three cycles after start rises) and raises en, then holds code 64 with SHORT asserted for 20 cycles while the channel wakes before the first phase. It lowers en one cycle after SHORT closes at the end of the second phase, so the short runs in standby. It ignores start while busy or when width is under 25 cycles, and leaves SHORT asserted with code 64 and en low in reset and idle. In the transistor benches it runs under Icarus as a d_cosim instance, with width 100, gap 20 and anodic_first low tied by digital pull cells, and its outputs reach the channel through bridges with 1 ns edges and sky130_fd_sc_hd__buf_2 drivers (benches/sequencer.sp).
+The sequencer (rtl/duira_sequencer.sv) releases its reset through a two-flop synchroniser and passes start through two flip-flops before taking its rising edge, so a pulse starts two clock cycles after start rises. At that edge it latches the amplitude, the phase width, the gap and the order (the host holds amp, width, gap and anodic_first steady for three cycles after start rises) and raises en, then holds code 64 with SHORT asserted for 20 cycles while the channel wakes before the first phase. It lowers en one cycle after SHORT closes at the end of the second phase, so the short runs in standby. It ignores start while busy or when width is under 92 cycles, and leaves SHORT asserted with code 64 and en low in reset and idle. In the transistor benches it runs under Icarus as a d_cosim instance, with width 100, gap 20 and anodic_first low tied by digital pull cells, and its outputs reach the channel through bridges with 1 ns edges and sky130_fd_sc_hd__buf_2 drivers (benches/sequencer.sp).
 
 The Python model (duira/model.py) writes the channel current as I = a (Vtap + Vos - VRX) / (RX + Rsrc) (1 - 1/A) + Gout (VE - VE0). Its command bench, `model`, takes every parameter from block runs at the corner, compares the full-scale current with the whole channel, and gives the INL and charge under mismatch, the output noise and the electrode drift over 1,000 pulses.
 
