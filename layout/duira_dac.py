@@ -44,6 +44,8 @@ SLOT = 0.6          # met2 track pitch over a string row
 SLOT_LOW = 0.6      # first track centre above the row base
 SLOT_WIDTH = 0.3
 SHIELD = (-0.1, 5.6)    # met3 shield over the tracks, from the row base
+ROW_SHIELD = (6.8, 8.2) # met2 shield on VSS between one row's tracks and the next
+UPPER_SHIELD = {"nlvt": 7.0, "pfet": 7.7}  # met3 shield above the gate pads and the nlvt group wire
 GATE_Y = 6.3        # gate contacts above the row base
 NLVT_WIRE = 7.1     # group wires on met3, above the gate contacts
 PFET_WIRE = 7.8
@@ -336,6 +338,11 @@ def group_row(kind, x0, y0, group):
     strips, gates, islands, _ = bank_layout(kind, x0)
     width = DEVICES["xnt0" if kind == "nlvt" else "xpt0"]["w"]
     base = y0 + 0.2
+    if kind == "nlvt":
+        # Bare poly under a track couples its gate to that tap, a gate
+        # over diffusion does not. The short nlvt switches therefore sit
+        # at the top of the tracks, so their gates leave upwards at once.
+        base = y0 + SHIELD[1] - 0.1 - width
     for left, right in islands:
         box("diff", left, base, right, base + width)
     implant = "nsdm" if kind == "nlvt" else "psdm"
@@ -477,6 +484,14 @@ for group in range(GROUPS):
     low, high = y0 + SHIELD[0], y0 + SHIELD[1]
     box("met3", rails["VREFL"], low, nlvt_x1 + RING, high)
     box("met3", rails["VREFH"], low, pfet_x1 + RING, high)
+
+    # Above the gate pads each shield reaches up to the next row's, left
+    # of the group gate and clear of the group wires, so the column
+    # lines see the tracks of two rows through one narrow band only.
+    gate_n = next(cx for cx, level in lines_n.values() if level is not None)
+    gate_p = next(cx for cx, level in lines_p.values() if level is not None)
+    box("met3", rails["VREFL"], y0 + UPPER_SHIELD["nlvt"], gate_n - 0.6, y0 + ROW + SHIELD[0])
+    box("met3", rails["VREFH"], y0 + UPPER_SHIELD["pfet"], gate_p - 0.6, y0 + ROW + SHIELD[0])
     x = rails["VREFH"]
     box("met2", x, y0 - 0.09, x + TAP, y0 + 0.23)
     cuts("via1", x + 0.1, y0 - 0.005, x + TAP - 0.1, y0 + 0.145, 0.15, 0.32)
@@ -517,6 +532,16 @@ for node, reference in (("rtop", "VREFH"), ("rbot", "VREFL")):
     cuts("via2", rail + 0.1, low + 0.1, rail + TAP - 0.1, high - 0.1, 0.2, 0.4)
 
 joins.draw()
+
+# Between group rows a met2 strip on VSS runs beside the tracks from
+# the join lines to the pfet bank's ring, so the top track of one row
+# and the bottom track of the next couple to VSS instead of each other.
+shield_left = min(left for left, _ in joins.x.values()) - 0.1
+for row in range(1, GROUPS):
+    low, high = row_y[row] + ROW_SHIELD[0], row_y[row] + ROW_SHIELD[1]
+    box("met2", shield_left, low, pfet_outer[2] - WELL, high)
+    for side in string_ring[2:]:
+        cuts("via1", side[0] + 0.1, low + 0.1, side[2] - 0.1, high - 0.1, 0.15, 0.32)
 
 # ----------------------------------------------------------------
 # Logic
