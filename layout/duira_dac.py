@@ -290,10 +290,11 @@ joins = Channel(join_nets, string_outer[0] - 2.0 - len(join_nets) * PITCH)
 # on VREFH. Each string row has its group's eight tap switches and the
 # group switch in both banks, in the same columns, so the tap tracks
 # run straight through. A met3 shield on the bank's body supply covers
-# the tracks of each row, so the tap gates' and VDAC's met4 lines
-# above it couple to one net instead of every tap (each coupled pair
-# is one more capacitor in every bench). Group gates leave on met3,
-# above the shields, for the logic channel.
+# the tracks of each row, and above the gate pads the space up to the
+# next row, so the tap gates' and VDAC's met4 lines above it couple
+# mostly to that net (each coupled pair is one more capacitor in every
+# bench). Group gates leave on met3, between the shields, for the
+# logic channel.
 
 def bank_islands(kind):
     column = "column{}" if kind == "nlvt" else "column{}b"
