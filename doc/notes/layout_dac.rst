@@ -1,5 +1,5 @@
-DAC layout: string order, first draws and extraction cost
-=========================================================
+DAC layout: string order, first draws, extraction cost and coupling
+===================================================================
 
 1 String array
 --------------
@@ -106,7 +106,75 @@ extraction adds about 28 s to each of the cycle bench's 33 runs and
 about 240 s to each of the three inl runs, roughly 27 CPU-minutes in
 all on a machine of this speed. The CI run of c64de43 took
 63.6 CPU-minutes and that of 1099f0f 82.0 on the same work, so the
-budget of 100 CPU-minutes no longer holds with margin. Fewer coupled
-pairs need a layout whose wires cross fewer other nets (the group
-decoders beside their bank rows, gate lines that end before the tap
-tracks); that rework is not done.
+budget of 100 CPU-minutes no longer holds with margin.
+
+5 Coupling between signal nets
+------------------------------
+
+Magic's extraction style in the SKY130 technology file (extract
+section) sets a side halo and a fringe shield halo of 8 um. Two nets
+on different planes couple wherever their shapes lie within 8 um of
+each other, unless a shape on a plane between them covers the whole
+path. On one plane an edge couples only to the nearest shape it faces.
+A met3 shield therefore removes a pair only if it covers the met2 track
+for 8 um on both sides of the met4 line above it, and any narrower
+shield leaves a pair of a few aF.
+
+Three changes in the banks and the array act on this:
+
+* The nlvt switches are 2.5 um wide and sat at the bottom of a row, so
+  their gates ran as bare poly under the upper five tracks. A gate over
+  diffusion does not couple to the track above it, so the nlvt
+  diffusion now ends 0.1 um below the top of the tracks, as the 5 um
+  pfet diffusion nearly does.
+* A met2 strip on VSS lies between every two group rows, from the join
+  lines to the pfet bank's ring, and meets the string's ring on both
+  sides. It faces the top track of one row and the bottom track of the
+  next, so they no longer couple to each other.
+* Above the gate pads each bank's met3 shield reaches up to the next
+  row's, left of the group gate, so the column lines see the tracks
+  through a band of 1.4 um (nlvt) or 2.1 um (pfet) per row.
+
+The table gives the signal pairs of the DAC's extraction before and
+after these changes (`signoff extract signoff/duira_dac.toml
+duira_dac`, pairs whose nodes are both other than VSS, VDD, VREFH and
+VREFL, net indices dropped).
+
+=====================  ==========  ==========
+Pairs                  Before      After
+=====================  ==========  ==========
+column-t               1016        620
+columnb-t              575         575
+t-t                    906         729
+bus-t                  246         127
+group-t                246         246
+other                  2206        2205
+all signal pairs       5195        4502
+all capacitors         6064        5375
+=====================  ==========  ==========
+
+The remaining pairs follow from the floorplan. Every track of a row
+passes within 8 um of every switch in both banks and of the nlvt VDAC
+strip, so the nine taps of a row couple to each other, to the bus and
+to every column line, and the column lines are shared by all sixteen
+rows (560 of the t-t pairs are within one group). In the logic channel
+each group row wire crosses the lines of every group farther from the
+banks, and the sixteen group and sixteen inverted group nets couple in
+all 496 combinations. Removing these pairs needs a different floorplan,
+for example the switches placed beside the string rows with each row's
+tracks enclosed by shields on met1 and met3, and each group's decoder
+beside its bank row.
+
+On the shared machine the analysis time of one run varies by more
+than the change itself, so the run deck of `signoff sim
+signoff/duira.toml cycle --corner tt --samples 0` was rerun in ngspice
+two at a time, the earlier and the new extraction beside each other.
+They took 44.5 s and 42.5 s, then 44.0 s and 40.1 s. The deck with the DAC as a schematic took 43.3 s beside 64.2 s
+for the earlier extraction and 26.6 s beside 51.1 s for the new one.
+The inl bench at tt took 286 s beside a cycle run on the new
+extraction (`signoff sim signoff/duira.toml inl --corner tt`), against
+356 s before. Settle (0.0086 LSB), charge (-0.127 %) and INL (-0.0342
+to 0.0115 LSB) are unchanged within 0.001 LSB and 0.002 %, and the tap
+error stays at 2.3e-5 to 1.4e-4 LSB over the three corners (`signoff
+run signoff/duira_dac.toml`). The budget problem of section 4 is not
+solved by these changes.
