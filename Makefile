@@ -57,10 +57,15 @@ layout-plots: layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Four jobs, not eight: eight ngspice runs side by side each took about a
+# third more CPU time than four (a cycle run 83 s against 62 s), so the
+# whole run costs fewer CPU-minutes on four cores and takes longer.
+SIGNOFF_JOBS ?= 4
+
 signoff: rtl layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
+	  $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 
 test: pytest signoff
