@@ -406,7 +406,9 @@ CHECKS_LEFT_OUT = [
     ("Wire resistance of the drawn blocks", "sign-off extracts capacitance only; make zcopy-rc runs the core's Z copy row with wire resistance outside CI"),
     ("Drain-source margins on the layout", "the extraction renumbers and splits devices, so make margins reads them from the schematic"),
     ("Periodic noise of the clocked channel", "ngspice has no periodic noise analysis and its devices are silent in transient; the noise row is an estimate from .noise"),
-    ("Crossings of the ranges", "make crossing runs outside CI, on the schematic; its figures are in the README and not in this datasheet"),
+    ("Crossings of the ranges", "make crossing runs outside CI; its figures in the README come from runs with only the CCII core drawn and were not rerun with the five blocks drawn"),
+    ("Pulse range on the drawn blocks", "make pulse-range ran with only the CCII core drawn, and the shortest width's margin of 0.02 % at slow was not checked again with the five blocks drawn"),
+    ("Whole-channel draws on the drawn blocks", "make draws ran with only the CCII core drawn and was not rerun with the five blocks drawn"),
     ("Standby, wake and leakage under mismatch", "the standby, wake and leak benches run without mismatch samples"),
     ("Charge spread over 30 samples", "make spread runs outside CI; it was not rerun for this datasheet"),
 ]
