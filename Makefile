@@ -57,10 +57,11 @@ layout-plots: layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Three jobs, not eight: eight ngspice runs side by side each took about a
-# third more CPU time than four (a cycle run 83 s against 62 s), and the
-# whole run cost 116.2 CPU-minutes on eight and 100.8 on four, so it runs
-# on three cores and takes longer.
+# Three jobs, not eight. Eight ngspice runs side by side each took about
+# a third more CPU time than four (a cycle run 83 s against 62 s). The
+# whole run cost 116.2 CPU-minutes with eight jobs, 100.8 with four and
+# 112.6 with three, a spread that the machine's own speed sets as much as
+# the job count.
 SIGNOFF_JOBS ?= 3
 
 signoff: rtl layout

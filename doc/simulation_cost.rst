@@ -118,3 +118,41 @@ threshold of 0.1, as the cycle bench did. In the CI run of 1099f0f the
 inl and standby_ua figures print as before to three digits, and the wake
 time moved from 8.31 to 8.38 us at tt and from 5.69 to 5.70 us at fast;
 section 1 gives the benches' times in CI.
+
+4 The five drawn blocks
+-----------------------
+
+With the DAC, bias, switch and RX drawn, every channel bench simulates
+five extractions. The DAC's is the largest: 5375 capacitors against the
+core's 341, 4502 of them between two signal nets, from Magic's 8 um
+coupling halo around the tap tracks, the column and group lines and the
+switch banks (note 'DAC layout', section 5). The table gives the three
+CI runs of this work, each `.ci/run` on a clean clone with an empty HOME
+timed by /usr/bin/time, all green with SIGNOFF PASS on the six
+configurations.
+
+========  ====  ==========  ===========  ===============  ============
+Tree      Jobs  Wall time   CPU-minutes  Cycle runs       inl runs
+========  ====  ==========  ===========  ===============  ============
+f78791e   8     17 min 55   116.2        81 to 93 s       406 to 451 s
+4af12cd   4     28 min 0    100.8        60 to 82 s       343 to 359 s
+744c4db   3     38 min 0    112.6        71 to 128 s      370 to 401 s
+========  ====  ==========  ===========  ===============  ============
+
+The cycle runs took 39 to 67 s and the inl runs 174 to 183 s in the run
+of c64de43, with only the core drawn. Copies of the cycle deck of the
+run of f78791e at tt, run by hand, give the split. The same deck alone
+took 31 to 48 s of analysis from one run to the next. With the DAC's
+schematic in place of its extraction it took 21 to 25 s, and with the
+extraction's capacitors taken out 22 to 35 s. The capacitors double the
+time spent in factoring the matrix (7.4 s against 3.3 s). Grounding
+every coupling capacitor, or dropping those under 0.3 fF, changed the
+total by less than the machine's own spread. Eight copies side by side
+took 80 to 85 s of user time each, and four side by side 54 to 65 s.
+
+The budget of 100 CPU-minutes is missed after three recorded attempts:
+shields in the DAC (signal pairs from 5195 to 4502, with no run time
+gained that the machine's spread would show), four jobs, and three jobs.
+It stands in the pending list as ci_cpu_minutes with the best figure,
+100.8 CPU-minutes. A floorplan of the DAC with its switches beside the
+string rows, which would end most of the coupling, was not drawn.

@@ -860,7 +860,7 @@ def handover(root, blocks):
              "extractions with estimated loads of those wires, which the top's netlist",
              "holds (cells/duira_channel.sp).", ""]
     lines += ["Each block's own configuration checks DRC, LVS, extraction and its LEF, and",
-              "judges one row on that block alone at the three corners, in the same",
+              "judges one row on that block alone, on its extraction, at the three corners, in the same",
               "make test as the channel. Size is the LEF's.", ""]
     lines += list_table(DRAWN_HEADER, drawn_rows(root, blocks), [12, 14, 9, 20, 9, 9, 9, 14])
     lines += ["views/duira_channel.sv is a behavioural SystemVerilog view of the channel",
