@@ -88,6 +88,31 @@ def stack(canvas, x0, y0, x1, y1, lower, upper):
         canvas.cuts(via, x0 + inset, y0 + inset, x1 - inset, y1 - inset, size, pitch)
 
 
+def resistor(canvas, x0, y0, width, length, head=2.3):
+    """A res_high_po body along x with a contact head at each end.
+
+    Each head holds 0.19 um licon slots along the body, under li1 and
+    met1. Returns the heads' met1 boxes, left first.
+    """
+    end = x0 + 2 * head + length
+    canvas.box("poly", x0, y0, end, y0 + width)
+    canvas.box("polyres", x0 + head, y0, x0 + head + length, y0 + width)
+    slots = max(1, int((width - 0.16 + 0.17) / 0.36 + 1e-6))
+    span = slots * 0.19 + (slots - 1) * 0.17
+    centre = y0 + width / 2
+    heads = []
+    for left in (x0 + 0.1, end - 2.1):
+        for k in range(slots):
+            low = centre - span / 2 + k * 0.36
+            canvas.box("licon", left, low, left + 2.0, low + 0.19)
+        box = (left - 0.08, centre - span / 2 - 0.08, left + 2.08, centre + span / 2 + 0.08)
+        canvas.box("li1", *box)
+        canvas.box("met1", *box)
+        canvas.cuts("mcon", left, centre - span / 2, left + 2.0, centre + span / 2, 0.17, 0.36)
+        heads.append(box)
+    return heads
+
+
 # ----------------------------------------------------------------
 # Guard rings
 # ----------------------------------------------------------------

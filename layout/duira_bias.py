@@ -6,7 +6,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from common import TAP, WELL, Canvas, ring as tap_ring, snap
+from common import TAP, WELL, Canvas, resistor as resistor_heads, ring as tap_ring, snap
 
 # ----------------------------------------------------------------
 # Devices
@@ -249,19 +249,7 @@ def row(fingers, y0):
 
 def resistor_body(x0, y0):
     """One res_high_po body with its contact heads. Returns the heads' met1 boxes."""
-    length = RESISTOR[2]
-    end = x0 + 2 * HEAD + length
-    box("poly", x0, y0, end, y0 + RES_WIDTH)
-    box("polyres", x0 + HEAD, y0, x0 + HEAD + length, y0 + RES_WIDTH)
-    centre, heads = y0 + RES_WIDTH / 2, []
-    for left in (x0 + 0.1, end - 2.1):
-        box("licon", left, centre - 0.095, left + 2.0, centre + 0.095)
-        head = (left - 0.08, centre - 0.175, left + 2.08, centre + 0.175)
-        box("li1", *head)
-        box("met1", *head)
-        cuts("mcon", left, centre - 0.085, left + 2.0, centre + 0.085, 0.17, 0.36)
-        heads.append(head)
-    return heads
+    return resistor_heads(canvas, x0, y0, RES_WIDTH, RESISTOR[2], HEAD)
 
 
 def resistor(y0):

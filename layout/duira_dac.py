@@ -7,7 +7,7 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from common import TAP, WELL, Canvas, ring
+from common import TAP, WELL, Canvas, resistor, ring
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NETLIST = os.path.join(ROOT, "cells", "duira_dac.sp")
@@ -216,23 +216,7 @@ array_y0, array_y1 = row_y[0], row_y[-1] + SEG_W
 
 def segment(x, y):
     """One segment along x with a contact head at each end. Returns the heads' met1 spans."""
-    end = x + 2 * HEAD + SEG_L
-    box("poly", x, y, end, y + SEG_W)
-    box("polyres", x + HEAD, y, x + HEAD + SEG_L, y + SEG_W)
-    yc = y + SEG_W / 2
-    slots = max(1, int((SEG_W - 0.16 + 0.17) / 0.36 + 1e-6))
-    span = slots * 0.19 + (slots - 1) * 0.17
-    heads = []
-    for left in (x + 0.1, end - 2.1):
-        for k in range(slots):
-            low = yc - span / 2 + k * 0.36
-            box("licon", left, low, left + 2.0, low + 0.19)
-        head = (left - 0.08, yc - span / 2 - 0.08, left + 2.08, yc + span / 2 + 0.08)
-        box("li1", *head)
-        box("met1", *head)
-        cuts("mcon", left, yc - span / 2, left + 2.0, yc + span / 2, 0.17, 0.36)
-        heads.append(head)
-    return heads
+    return resistor(canvas, x, y, SEG_W, SEG_L, HEAD)
 
 
 def head_via(head, y0, slot):

@@ -6,7 +6,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from common import Canvas, ring, stack
+from common import Canvas, resistor, ring, stack
 
 # ----------------------------------------------------------------
 # Sizes (um)
@@ -22,27 +22,9 @@ canvas = Canvas("duira_rx")
 box, cuts = canvas.box, canvas.cuts
 
 
-def resistor(x0, y0):
+def body(x0, y0):
     """One res_high_po body along x with a contact head at each end. Returns the heads' met1 boxes."""
-    end = x0 + 2 * HEAD + LENGTH
-    box("poly", x0, y0, end, y0 + WIDTH)
-    box("polyres", x0 + HEAD, y0, x0 + HEAD + LENGTH, y0 + WIDTH)
-
-    # 0.19 um contact slots along the body
-    slots = max(1, int((WIDTH - 0.16 + 0.17) / 0.36 + 1e-6))
-    span = slots * 0.19 + (slots - 1) * 0.17
-    centre = y0 + WIDTH / 2
-    heads = []
-    for left in (x0 + 0.1, end - 2.1):
-        for k in range(slots):
-            low = centre - span / 2 + k * 0.36
-            box("licon", left, low, left + 2.0, low + 0.19)
-        head = (left - 0.08, centre - span / 2 - 0.08, left + 2.08, centre + span / 2 + 0.08)
-        box("li1", *head)
-        box("met1", *head)
-        cuts("mcon", left, centre - span / 2, left + 2.0, centre + span / 2, 0.17, 0.36)
-        heads.append(head)
-    return heads
+    return resistor(canvas, x0, y0, WIDTH, LENGTH, HEAD)
 
 
 # ----------------------------------------------------------------
@@ -52,9 +34,9 @@ def resistor(x0, y0):
 # the substrate ring, so the dummy is shorted and LVS drops it.
 
 x0, y0 = 0.0, 0.0
-bottom_dummy = resistor(x0, y0)
-main = resistor(x0, y0 + WIDTH + GAP)
-top_dummy = resistor(x0, y0 + 2 * (WIDTH + GAP))
+bottom_dummy = body(x0, y0)
+main = body(x0, y0 + WIDTH + GAP)
+top_dummy = body(x0, y0 + 2 * (WIDTH + GAP))
 x1, y1 = x0 + 2 * HEAD + LENGTH, y0 + 3 * WIDTH + 2 * GAP
 
 for layer in ("rpm", "psdm", "npc"):
