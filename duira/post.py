@@ -236,7 +236,10 @@ def compliance(folder, low, high, tlevel=1e-6, tcode=4e-6, levels=25, settle=0.6
 
     The electrode level steps every tlevel after tcode for the code change,
     first at code 1 and then at code 127; each level is the mean over its
-    settled end.
+    settled end. ELEC sits I x 1 kOhm from the source's level, so the
+    window's ends fall between levels: the current there is interpolated
+    between the levels on either side, since the nearest level inside can
+    miss the last 50 mV, where the cascodes leave saturation.
     """
     time, trace = read(os.path.join(folder, "compliance.txt"), ["velec", "iz", "irx"])
     sweep = tcode + levels * tlevel
@@ -249,14 +252,18 @@ def compliance(folder, low, high, tlevel=1e-6, tcode=4e-6, levels=25, settle=0.6
                                                       start + (1 - end_guard) * tlevel)
                                  for start in starts])
                  for name, values in trace.items()}
-        if steps["velec"].min() > low + 1e-3 or steps["velec"].max() < high - 1e-3:
-            raise MeasurementError(f"code {code}: the levels do not cover {low} V to {high} V")
-        middle = np.argmin(np.abs(steps["velec"] - (low + high) / 2))
-        ratio = steps["iz"][middle] / steps["irx"][middle]
+        velec, iz = steps["velec"], steps["iz"]
+        if np.any(np.diff(velec) <= 0):
+            raise MeasurementError(f"code {code}: ELEC does not rise with every level")
+        if velec[0] > low or velec[-1] < high:
+            raise MeasurementError(f"code {code}: the levels do not reach {low} V and {high} V")
+        middle = np.argmin(np.abs(velec - (low + high) / 2))
+        ratio = iz[middle] / steps["irx"][middle]
         if abs(ratio - 1) > 0.01:
             raise MeasurementError(f"code {code}: Z current is {ratio:.4f} of the X resistor current at mid-supply")
-        inside = (steps["velec"] >= low) & (steps["velec"] <= high)
-        figures.append(measure.change_pct(steps["iz"][inside]))
+        inside = (velec > low) & (velec < high)
+        window = np.concatenate(([np.interp(low, velec, iz)], iz[inside], [np.interp(high, velec, iz)]))
+        figures.append(measure.change_pct(window))
     return {"change_pct": figures}
 
 

@@ -205,7 +205,13 @@ def test_inl_missing_level_fails(tmp_path):
 # Compliance and start-up
 # ----------------------------------------------------------------
 
-def compliance_files(folder, slope_1=0.0, slope_127=0.0, vdd=1.8, tlevel=1e-6, tcode=4e-6):
+def compliance_files(folder, slope_1=0.0, slope_127=0.0, vdd=1.8, tlevel=1e-6, tcode=4e-6,
+                     offsets=(0.0, 0.0), shapes=None):
+    """Two staircases of 25 source levels, code 1 then code 127.
+
+    ELEC sits offsets[index] from each source level. The current's
+    relative change is slope (v - vdd/2), or shapes[index](v) where given.
+    """
     levels = 0.35 + 0.05 * np.arange(25)
     sweep = tcode + len(levels) * tlevel
     time = np.arange(0, 2 * sweep + 1e-12, tlevel / 100)
@@ -214,8 +220,9 @@ def compliance_files(folder, slope_1=0.0, slope_127=0.0, vdd=1.8, tlevel=1e-6, t
         local = time - index * sweep - tcode
         level = np.clip(np.floor(local / tlevel).astype(int), 0, len(levels) - 1)
         inside = (local >= 0) & (local < len(levels) * tlevel)
-        velec[inside] = levels[level[inside]]
-        iz[inside] = full * (1 + slope * (velec[inside] - vdd / 2))
+        velec[inside] = levels[level[inside]] + offsets[index]
+        change = shapes[index](velec[inside]) if shapes else slope * (velec[inside] - vdd / 2)
+        iz[inside] = full * (1 + change)
         irx[inside] = full
         # a glitch at the start of every level, which the settled window must skip
         glitch = inside & (local - level * tlevel < 0.3 * tlevel)
@@ -223,11 +230,28 @@ def compliance_files(folder, slope_1=0.0, slope_127=0.0, vdd=1.8, tlevel=1e-6, t
     write_wrdata(folder / "compliance.txt", time, velec, iz, irx)
 
 
+def bend(low_corner, low_gain, high_corner, high_gain):
+    """Relative current change that is flat between two corners and linear beyond them."""
+    return lambda v: low_gain * np.maximum(low_corner - v, 0) + high_gain * np.maximum(v - high_corner, 0)
+
+
 def test_compliance_in_both_orders(tmp_path):
     compliance_files(tmp_path, slope_1=0.01, slope_127=0.02)
     assert post.compliance(str(tmp_path), 0.5, 1.3)["change_pct"] == pytest.approx([0.8, 1.6], rel=0.02)
     compliance_files(tmp_path, slope_1=0.02, slope_127=0.01)
     assert post.compliance(str(tmp_path), 0.5, 1.3)["change_pct"] == pytest.approx([1.6, 0.8], rel=0.02)
+
+
+def test_compliance_reads_the_window_ends_between_levels(tmp_path):
+    # ELEC sits 110 mV from each source level, as full scale through the
+    # 1 kOhm does, so no level lands on 0.5 V or 1.3 V. The current moves
+    # only within the last 40 mV inside each end: code 1 by +0.3 % at 0.5 V
+    # and -0.1 % at 1.3 V, code 127 by -0.2 % at 0.5 V and -0.5 % at 1.3 V.
+    # Each corner lies on a level, so interpolation between levels is exact.
+    code_1 = bend(0.54, 0.003 / 0.04, 1.29, -0.001 / 0.01)
+    code_127 = bend(0.51, -0.002 / 0.01, 1.26, -0.005 / 0.04)
+    compliance_files(tmp_path, offsets=(-0.11, 0.11), shapes=(code_1, code_127))
+    assert post.compliance(str(tmp_path), 0.5, 1.3)["change_pct"] == pytest.approx([0.4, 0.5], rel=2e-3)
 
 
 def test_compliance_short_sweep_fails(tmp_path):
