@@ -107,7 +107,7 @@ draws: layout
 	done
 
 # crossing runs, outside CI: each bench of benches/crossing.toml at each
-# crossing, on the drawn core's extraction
+# crossing, on the extractions of the five drawn blocks
 CROSSINGS := ss_hot ff_cold_low ss_rlow ff_rhigh sf fs
 CROSS_BENCHES := follower classab dac_rout short startup loop inl compliance cycle standby wake leak
 crossing: rtl layout

@@ -29,8 +29,7 @@ vclow  clow   0 0
 vc0    c0     0 0
 vshort short  0 0
 
-* electrode returned through 1 kOhm to mid-supply, offset by the
-* expected drop so that ELEC sits at mid-supply
+* electrode returned through 1 kOhm to mid-supply
 ve     ebs    0 {vdd/2}
 vam    ves    ebs 0
 re     elec   ves 1k

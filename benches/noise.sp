@@ -28,8 +28,7 @@ vclow  clow   0 {vdd}
 vc0    c0     0 {vdd}
 vshort short  0 0
 
-* electrode returned through 1 kOhm to mid-supply, offset by the
-* expected drop so that ELEC sits at mid-supply
+* electrode returned through 1 kOhm to mid-supply
 ve     ebs    0 {vdd/2}
 vam    ves    ebs 0
 * noiseless, so that only the channel's noise reaches the output

@@ -813,3 +813,26 @@ simulated with all five blocks extracted.
        integrator's until a top is drawn.
      - the configurations of the five drawn blocks (DRC, LVS, extraction,
        LEF and one row each); tests/test_layout.py; datasheet, section 12
+
+11 Findings on the published figures
+------------------------------------
+
+The table gives a finding on how a row's figure is read, with its fix and
+covering test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or outcome
+     - Covered by
+   * - D1
+     - The compliance reading left out up to 50 mV at each end of the
+       window, which halved the change at fast.
+     - minor
+     - The current at each end is interpolated between the levels on
+       either side.
+     - tests/test_post.py; compliance row

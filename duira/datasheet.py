@@ -274,6 +274,11 @@ def source_text(row, netlists, root="."):
     return text
 
 
+# conditions that a row's corners leave unsaid
+ROW_CONDITIONS = {
+    "compliance": "codes 1 and 127, ELEC from 0.5 V to VDD - 0.5 V",
+}
+
 # rows whose figure comes from no process corner
 CONDITIONS = {
     "logic": "RTL in Icarus, no process corner",
@@ -286,7 +291,8 @@ def conditions_text(row, corners):
     if bench in CONDITIONS:
         return CONDITIONS[bench]
     samples = f"worst of {row['samples']} mismatch samples a corner, " if row.get("samples") else ""
-    return samples + (", ".join(corners) if corners else "not run")
+    condition = f"{ROW_CONDITIONS[row['name']]}, " if row["name"] in ROW_CONDITIONS else ""
+    return condition + samples + (", ".join(corners) if corners else "not run")
 
 
 def characteristics(rows, values, allowances, nominal=None):
@@ -406,7 +412,7 @@ CHECKS_LEFT_OUT = [
     ("Wire resistance of the drawn blocks", "sign-off extracts capacitance only; make zcopy-rc runs the core's Z copy row with wire resistance outside CI"),
     ("Drain-source margins on the layout", "the extraction renumbers and splits devices, so make margins reads them from the schematic"),
     ("Periodic noise of the clocked channel", "ngspice has no periodic noise analysis and its devices are silent in transient; the noise row is an estimate from .noise"),
-    ("Crossings of the ranges", "make crossing runs outside CI; its figures in the README come from runs with only the CCII core drawn and were not rerun with the five blocks drawn"),
+    ("Crossings of the ranges", "make crossing runs outside CI; its figures in the README come from runs with only the CCII core drawn and were not rerun with the five blocks drawn, except the compliance bench's"),
     ("Pulse range on the drawn blocks", "make pulse-range ran with only the CCII core drawn, and the shortest width's margin of 0.02 % at slow was not checked again with the five blocks drawn"),
     ("Whole-channel draws on the drawn blocks", "make draws ran with only the CCII core drawn and was not rerun with the five blocks drawn"),
     ("Standby, wake and leakage under mismatch", "the standby, wake and leak benches run without mismatch samples"),
@@ -447,7 +453,7 @@ PULSE_DIAGRAM = [
 PULSE_WINDOW = "18,700"
 
 
-def modes(run):
+def modes(run, extracted):
     figures = {bench: [bench_figures(run_folder(run, bench, corner)) for corner in CORNERS]
                for bench in ("standby", "wake", "leak")}
     cycle = bench_figures(run_folder(run, "cycle", "tt"))
@@ -492,7 +498,7 @@ def modes(run):
         ["Wake", "rising", "the bias's start-up acts on every rise of EN as on a supply ramp"],
     ], [10, 8, 70])
     lines += ["The figures below come from the standby, wake and leak benches at each",
-              "corner and the idle and cycle benches at tt, with the CCII core extracted.", ""]
+              f"corner and the idle and cycle benches at tt ({extracted}).", ""]
     table = []
     for text, bench, name in (
         ("Standby current, largest of VDD, VREFH, VREFL, VRX and VMID (uA)", "standby", "standby_ua"),
@@ -520,7 +526,7 @@ def modes(run):
               "since VRX and VMID are made from VDD on a chip and a sinking reference",
               "returns nothing to it. The average power at full scale is the standby",
               "power plus the pulse energy times the pulse rate (cycle bench at tt,",
-              "extracted core); the pulse_power_uw row is its value at 50 Hz.", ""]
+              f"{extracted}). The pulse_power_uw row is its value at 50 Hz.", ""]
     lines += list_table(["Pulse rate (Hz)", "Average power (uW)"],
                         [[str(rate), number(standby + energy * 1e-3 * rate)] for rate in PULSE_RATES])
     return lines
@@ -611,7 +617,8 @@ def document(root, run, margins_run, out, label):
     lines += list_table(["Port", "Direction", "Bits", "Description"], [
         ["clk", "input", "1", "Clock, 1 MHz in the benches; every count below is in its cycles"],
         ["rst_n", "input", "1", "Reset, active low, released through two flip-flops"],
-        ["start", "input", "1", "A rising edge starts a pulse, taken through two flip-flops"],
+        ["start", "input", "1", "A rising edge starts a pulse, taken through two flip-flops. A rising edge less "
+         "than three clock cycles after rst_n rises is ignored; start must then fall and rise again."],
         ["amp", "input", "6", "Amplitude, 0 to 63 LSB"],
         ["width", "input", "9", "Width of each phase, 92 to 511 cycles; a start with a smaller width is ignored"],
         ["gap", "input", "8", "Cycles between the phases, 0 to 255"],
@@ -623,7 +630,7 @@ def document(root, run, margins_run, out, label):
     ], [14, 10, 6, 60])
 
     # 3 Modes
-    lines += modes(run)
+    lines += modes(run, extracted)
 
     # 4 Default conditions
     lines += ["4 Default conditions", "-" * 20, "",
@@ -631,8 +638,12 @@ def document(root, run, margins_run, out, label):
               "row names fewer. The references and the clock reach the channel through",
               "100 Ohm, and transient benches load ELEC with 1 kOhm in series with",
               "100 nF shunted by 1 MOhm, returned to mid-supply. DC, AC and noise",
-              "benches return ELEC through the 1 kOhm to a DC source at the electrode",
-              "voltage under test.", ""]
+              "benches return ELEC through the 1 kOhm to a DC source. The inl and",
+              "margins benches set that source so that ELEC itself sits near each",
+              "level under test, and the loop and noise benches set it to mid-supply. The",
+              "compliance row is read at ELEC itself. Its bench steps the source in",
+              "50 mV levels beyond both ends of the window, and the current at ELEC =",
+              "0.5 V and VDD - 0.5 V is interpolated between the levels on either side.", ""]
     lines += list_table(["Corner", "Process", "Supply", "Temperature", "Resistors and capacitors"], [
         ["tt", "tt", "1.8 V", "27 °C", "typical"],
         ["slow", "ss", "1.7 V", "0 °C", "high"],
@@ -652,12 +663,12 @@ def document(root, run, margins_run, out, label):
               "without mismatch; where a row is judged on its worst mismatch sample,",
               "that sample at tt is named beside it. The logic and flow rows have no",
               "process corner, and their conditions say what was run.",
-              "The CCII core is simulated from its capacitance-only extraction in every",
-              "channel bench, and the bias, DAC and switch as schematics.", ""]
+              "Every channel bench simulates the capacitance-only extractions of the",
+              "five drawn blocks, with estimated loads of the wires between them.", ""]
     lines += list_table(header, characteristics(binding, values, ALLOWANCES, nominal), [22, 10, 7, 9, 7, 10, 9, 7, 12])
     lines += ["The settle row reads the largest error from 2 us after each edge. The",
               "table below gives the time after each edge for the current to stay",
-              "within 1 LSB of its final value (cycle bench, extracted core), from the",
+              f"within 1 LSB of its final value (cycle bench, {extracted}), from the",
               "run without mismatch and the largest over the mismatch samples at each",
               "corner.", ""]
     lines += list_table(["Time to 1 LSB, nominal / worst sample (us)"] + CORNERS, settle_table(settle_times(run)),

@@ -75,6 +75,12 @@ def test_logic_rows_name_no_corner():
     assert table[0][3] == "0.252"
 
 
+def test_compliance_conditions_name_elec_itself():
+    row = {"name": "compliance", "figure": "compliance.change_pct", "max": 1.0, "unit": "%"}
+    table = datasheet.characteristics([row], {"compliance": [("fast", 0.23, "extracted", "fast")]}, {})
+    assert table[0][1] == "codes 1 and 127, ELEC from 0.5 V to VDD - 0.5 V, fast"
+
+
 def test_source_follows_what_the_bench_includes():
     channel = datasheet.channel_benches(str(ROOT))
     assert {"standby", "wake", "leak", "cycle", "inl"} <= channel
