@@ -254,6 +254,15 @@ def test_compliance_reads_the_window_ends_between_levels(tmp_path):
     assert post.compliance(str(tmp_path), 0.5, 1.3)["change_pct"] == pytest.approx([0.4, 0.5], rel=2e-3)
 
 
+def test_compliance_falling_elec_fails(tmp_path):
+    # a source level that does not move ELEC on, as a collapsed output would
+    compliance_files(tmp_path, shapes=(bend(0.5, 0, 1.3, 0), bend(0.5, 0, 1.3, 0)))
+    text = (tmp_path / "compliance.txt").read_text().replace("1.000000000000e+00", "9.500000000000e-01")
+    (tmp_path / "compliance.txt").write_text(text)
+    with pytest.raises(MeasurementError):
+        post.compliance(str(tmp_path), 0.5, 1.3)
+
+
 def test_compliance_short_sweep_fails(tmp_path):
     compliance_files(tmp_path)
     with pytest.raises(MeasurementError):

@@ -130,7 +130,7 @@ The bias holds the beta multiplier's 1:4 pair with the single device centred amo
 
 ### Crossing runs
 
-Each block's shortest bench, the loop, start-up, the inl and compliance benches, the cycle with the sequencer's enable, and the standby, wake and leak benches ran once at each crossing that the ranges allow (`make crossing`, benches/crossing.toml, no mismatch), on the tree of f560d6f. In those runs every channel bench simulated the drawn core's capacitance-only extraction, with the bias, the DAC, the shorting switch and RX as schematics. Apart from the compliance bench, the crossings were not run again once the five blocks were drawn. The quiescent, class-AB, DAC Rout and short figures come from block benches on the schematic. The 72 runs took 5001 s of one process, 12 to 16 min a crossing, and the six crossings were run by hand as two parallel jobs of three crossings with separate run folders. The cycle and leak benches were then run again at every crossing on the tree of a4f5199, with the cycle bench's KLU, digital clock and time-step marks and the leak bench's steady reading after a pulse and from power-up, and the table gives those runs' full-scale, settle, charge and leak figures. The reruns took 55 to 71 s of analysis a cycle and 93 to 128 s a leak run. The compliance bench was run again alone at every crossing on the tree of a030f81, with all five blocks extracted and the current read at ELEC = 0.5 V and VDD - 0.5 V, interpolated between the source levels on either side of each end, and the compliance column gives those runs' figures at codes 1 and 127. Those runs took 42 to 54 s of analysis each. Every row was met.
+Each block's shortest bench, the loop, start-up, the inl and compliance benches, the cycle with the sequencer's enable, and the standby, wake and leak benches ran once at each crossing that the ranges allow (`make crossing`, benches/crossing.toml, no mismatch), on the tree of f560d6f. In those runs every channel bench simulated the drawn core's capacitance-only extraction, with the bias, the DAC, the shorting switch and RX as schematics. Apart from the compliance bench, the crossings were not run again once the five blocks were drawn. The quiescent, class-AB, DAC Rout and short figures come from block benches on the schematic. The 72 runs took 5001 s of one process, 12 to 16 min a crossing, and the six crossings were run by hand as two parallel jobs of three crossings with separate run folders. The cycle and leak benches were then run again at every crossing on the tree of a4f5199, with the cycle bench's KLU, digital clock and time-step marks and the leak bench's steady reading after a pulse and from power-up, and the table gives those runs' full-scale, settle, charge and leak figures. The reruns took 55 to 71 s of analysis a cycle and 93 to 128 s a leak run. The compliance bench was run again alone at every crossing, from a working tree whose decks, cells, layout scripts and reading are those of a030f81, with all five blocks extracted and the current read at ELEC = 0.5 V and VDD - 0.5 V, interpolated between the source levels on either side of each end, and the compliance column gives those runs' figures at codes 1 and 127. Those runs took 42 to 54 s of analysis each. Every row was met.
 
 The table gives each row's figures at each crossing, as a range where the bench gives several.
 
